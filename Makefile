@@ -1,0 +1,24 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNER ?= tt
+DELAY ?= 0.58
+
+LEAVES := gm_in gm_res cmfb qenh capbank dac gm_sum strongarm srlatch bias
+NETLISTS := $(LEAVES:%=build/netlists/%.spice)
+
+.PHONY: all netlists coeffs tran test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs a user folder even with an empty HOME, and runs started together need the memory undo
+build/netlists/%.spice: design/%.sch
+	@mkdir -p build/netlists $(HOME)/.xschem
+	cd design && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o ../build/netlists $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,216 @@
+"""Figures taken from simulated waveforms and sweeps."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A figure that cannot be taken from the data given."""
+
+
+def _array(values, name, minimum=2):
+    data = np.asarray(values, dtype=float)
+    if data.ndim != 1 or data.size < minimum:
+        raise MeasureError(f"{name} needs at least {minimum} samples")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return data
+
+
+def sample_bits(times, values, instants, threshold, margin):
+    """Logic levels of a waveform at given instants, by linear interpolation.
+
+    A level closer to the threshold than the margin is no valid bit and fails.
+    """
+    times = _array(times, "times")
+    values = _array(values, "values")
+    if times.size != values.size:
+        raise MeasureError("times and values differ in length")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times must rise")
+    instants = _array(instants, "instants", 1)
+    if instants[0] < times[0] or instants[-1] > times[-1]:
+        raise MeasureError("an instant lies outside the waveform")
+    levels = np.interp(instants, times, values)
+    unclear = np.abs(levels - threshold) < margin
+    if np.any(unclear):
+        index = int(np.argmax(unclear))
+        raise MeasureError(f"no valid level at {instants[index]:.4g} s ({levels[index]:.3f} V)")
+    return np.where(levels > threshold, 1, -1)
+
+
+def hann_tone(bits, cycle):
+    """Peak amplitude of the tone in DFT bin `cycle`, Hann window, whole record."""
+    bits = _array(bits, "bits", 16)
+    if not np.all(np.isin(bits, (-1.0, 1.0))):
+        raise MeasureError("bits must be +1 or -1")
+    count = bits.size
+    if not 0 < cycle < count // 2:
+        raise MeasureError(f"bin {cycle} lies outside the first Nyquist zone of {count} points")
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    phasor = np.exp(-2j * np.pi * cycle * np.arange(count) / count)
+    return float(2 * abs(np.sum(window * bits * phasor)) / np.sum(window))
+
+
+def level_error_db(measured, expected):
+    """Signed error of an amplitude against its expected value, in dB."""
+    if not measured > 0 or not expected > 0:
+        raise MeasureError("amplitudes must be positive")
+    return 20 * math.log10(measured / expected)
+
+
+def longest_run(bits):
+    """Longest stretch of equal bits."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise MeasureError("no bits")
+    edges = np.flatnonzero(np.diff(bits) != 0)
+    bounds = np.concatenate(([-1], edges, [bits.size - 1]))
+    return int(np.max(np.diff(bounds)))
+
+
+def resonance(frequencies, response):
+    """Resonant frequency and signed Q from a complex AC response near one peak.
+
+    The frequency is the interpolated peak of the magnitude. Q comes from the
+    phase slope there, Q = -(f0 / 2) dphi/df, which is negative for a pole pair
+    in the right half plane where the peak alone cannot tell.
+    """
+    frequencies = _array(frequencies, "frequencies", 5)
+    response = np.asarray(response, dtype=complex)
+    if response.shape != frequencies.shape:
+        raise MeasureError("frequencies and response differ in length")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("frequencies must rise")
+    magnitude = np.abs(response)
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == magnitude.size - 1:
+        raise MeasureError("the peak lies at the edge of the sweep")
+
+    # parabola through the three points around the peak, in dB
+    left, middle, right = 20 * np.log10(magnitude[peak - 1:peak + 2])
+    step = frequencies[peak + 1] - frequencies[peak]
+    curvature = left - 2 * middle + right
+    offset = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
+    centre = frequencies[peak] + offset * step
+
+    phase = np.unwrap(np.angle(response))
+    slope = (phase[peak + 1] - phase[peak - 1]) / (frequencies[peak + 1] - frequencies[peak - 1])
+    quality = -0.5 * centre * slope
+    return float(centre), float(quality)
+
+
+def predict_code(coarse, target):
+    """Tuning code whose resonance lies nearest the target, from a coarse sweep.
+
+    The node capacitance grows in equal steps with the code, so 1/f^2 is close
+    to a straight line in the code; a least-squares line predicts the code.
+    """
+    if len(coarse) < 2:
+        raise MeasureError("the coarse sweep needs two codes or more")
+    codes = np.array(sorted(coarse), dtype=float)
+    inverse = np.array([1.0 / coarse[int(code)] ** 2 for code in codes])
+    slope, intercept = np.polyfit(codes, inverse, 1)
+    if slope <= 0:
+        raise MeasureError("the resonance does not fall as the code rises")
+    code = (1.0 / target ** 2 - intercept) / slope
+    return int(min(255, max(0, round(code))))
+
+
+def nearest_code(sweep, target):
+    """Code of a sweep whose resonance is nearest the target."""
+    if not sweep:
+        raise MeasureError("no codes were swept")
+    return min(sorted(sweep), key=lambda code: abs(sweep[code] - target))
+
+
+def phase_margin(frequencies, ratio):
+    """Phase margin in degrees of a loop from its return ratio.
+
+    The return ratio is positive real at low frequency for negative feedback.
+    The margin is 180 degrees plus its unwrapped phase at the first unity crossing.
+    """
+    frequencies = _array(frequencies, "frequencies", 3)
+    ratio = np.asarray(ratio, dtype=complex)
+    if ratio.shape != frequencies.shape:
+        raise MeasureError("frequencies and return ratio differ in length")
+    magnitude = np.abs(ratio)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"the return ratio starts at {phase[0]:.0f} degrees, not near 0: positive feedback or a sign slip")
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls to one")
+    index = int(below[0])
+    low, high = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+    share = low / (low - high)
+    crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return float(180.0 + crossing_phase)
+
+
+def _tone_amplitude(values, times, frequency):
+    phasor = np.exp(-2j * np.pi * frequency * times)
+    return 2 * abs(np.sum(values * phasor)) / values.size
+
+
+def intermodulation(times, values, first, second):
+    """Third-order intermodulation of a two-tone record, in dBc for each sideband.
+
+    The record must be uniformly sampled and hold a whole number of periods of
+    both tones, so that a plain DFT at each frequency has no leakage. Each
+    sideband is referred to the tone beside it.
+    """
+    times = _array(times, "times", 8)
+    values = _array(values, "values", 8)
+    if times.size != values.size:
+        raise MeasureError("times and values differ in length")
+    step = np.diff(times)
+    if np.max(np.abs(step - step.mean())) > 1e-6 * step.mean():
+        raise MeasureError("the record is not uniformly sampled")
+    if not 0 < first < second:
+        raise MeasureError("tones must be positive and in rising order")
+    duration = step.mean() * values.size
+    for frequency in (first, second):
+        periods = frequency * duration
+        if abs(periods - round(periods)) > 1e-3:
+            raise MeasureError(f"the record holds {periods:.4f} periods of {frequency:.6g} Hz, not a whole number")
+    if 2 * second - first >= 0.5 / step.mean():
+        raise MeasureError("the sampling is too coarse for the upper sideband")
+    centred = values - values.mean()
+    tone_low = _tone_amplitude(centred, times, first)
+    tone_high = _tone_amplitude(centred, times, second)
+    side_low = _tone_amplitude(centred, times, 2 * first - second)
+    side_high = _tone_amplitude(centred, times, 2 * second - first)
+    floor = 1e-12 * max(tone_low, tone_high)
+    return (20 * math.log10(max(side_low, floor) / tone_low),
+            20 * math.log10(max(side_high, floor) / tone_high))
+
+
+def decay_db(times, values, kick_end, frequency, periods=200, largest_kick=0.010):
+    """Decay of a small kick over a number of resonance periods, in dB.
+
+    The kick is the envelope over the first three periods after kick_end, the
+    final envelope is that of the last five periods. A kick larger than
+    largest_kick could decay onto a limit cycle and pass, so it fails.
+    """
+    times = _array(times, "times")
+    values = _array(values, "values")
+    if times.size != values.size:
+        raise MeasureError("times and values differ in length")
+    period = 1.0 / frequency
+    if times[-1] - kick_end < periods * period:
+        raise MeasureError(f"the record follows the ringing for {(times[-1] - kick_end) / period:.0f} periods, fewer than {periods}")
+    after = times >= kick_end
+    start = after & (times < kick_end + 3 * period)
+    end = times >= times[-1] - 5 * period
+    centre = np.mean(values[times >= kick_end + 5 * period])
+    kick = np.max(np.abs(values[start] - centre))
+    final = np.max(np.abs(values[end] - centre))
+    if kick > largest_kick:
+        raise MeasureError(f"the kick of {kick * 1e3:.1f} mV exceeds {largest_kick * 1e3:.1f} mV")
+    if kick <= 0:
+        raise MeasureError("no kick was seen")
+    return 20 * math.log10(kick / max(final, 1e-12))
