@@ -20,5 +20,14 @@ build/netlists/%.spice: design/%.sch
 	  --rcfile $(XSCHEMRC) -o ../build/netlists $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+coeffs:
+	$(PYTHON) -m ridbp.coeffs --delay $(DELAY)
+
+tran: netlists
+	signoff sim signoff/ridbp.toml modulator --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
 clean:
 	rm -rf build

@@ -1,0 +1,26 @@
+* ridbp top level
+
+.subckt ridbp vdd vss inp inn clk iref tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 bit
+
+* bias and input transconductor
+xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm vdd vss bias
+xgmin inp inn v1p v1n vcm ib_gmin vdd vss gm_in
+
+* loop filter
+xres v1p v1n v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3
++ vcm ib_gf ib_gr ib_cmfb ib_qenh vdd vss resonator
+
+* k2 is negative, so the DAC's V2 outputs land crossed
+xdac bit v1p v1n v2n v2p ib_dac vdd vss dac
+xsum v1p v1n v2p v2n bit yp yn ib_sum vdd vss gm_sum
+
+* comparator, rising edge
+xclockbuffer clk vss vss vdd vdd clocklatch sky130_fd_sc_hd__clkbuf_2
+xlatch yp yn clocklatch decisionp decisionn vdd vss strongarm
+xhold decisionp decisionn held heldb vdd vss srlatch
+
+* retiming on the falling edge
+xclockinverter clk vss vss vdd vdd clockflop sky130_fd_sc_hd__clkinv_1
+xflop clockflop held vss vss vdd vdd bit sky130_fd_sc_hd__dfxtp_1
+
+.ends ridbp

@@ -1,0 +1,289 @@
+"""Command benches: trim search, notch, ring and the whole modulator on transistors."""
+
+import argparse
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from ridbp import coeffs, measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TARGET = coeffs.FS / 4
+PERIOD = coeffs.T
+
+# one Q-enhancement code for every corner
+QEN_CODE = 8
+
+COARSE_CODES = (0, 64, 128, 192, 255)
+INPUT_COMMON_MODE = 0.9
+TEST_AMPLITUDE = 0.100
+CLOCK_START = 150e-9
+CYCLES = 620
+RECORD = 512
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or gave no usable result."""
+
+
+class Environment:
+    """What signoff hands a command bench, read from its variables."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if not environ.get(name)]
+        if missing:
+            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+        self.header = environ["SIGNOFF_HEADER"]
+        self.netlist = environ["SIGNOFF_NETLIST"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+
+    def simulate(self, name, body):
+        """Run one ngspice deck in the run folder and return the folder."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        parts = [
+            f"* {name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'design' / 'resonator.spice'}",
+            f".include {ROOT / 'design' / 'ridbp.spice'}",
+            body,
+            ".end",
+        ]
+        deck.write_text("\n".join(parts) + "\n")
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        run = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder,
+                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        text = log.read_text(errors="replace") if log.exists() else ""
+        errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+        if run.returncode != 0 or errors or "simulation(s) aborted" in text:
+            detail = "; ".join(errors[:3]) or run.stderr.strip()[-300:] or f"exit {run.returncode}"
+            raise BenchError(f"{name}: ngspice failed: {detail} (see {log})")
+        return self.folder
+
+
+def static_pins(prefix, code, width, high="vdd"):
+    """Static code pins, each tied to a rail through 1 kohm."""
+    lines = []
+    for bit in range(width):
+        rail = high if code >> bit & 1 else "0"
+        lines.append(f"r{prefix}{bit} {prefix}{bit} {rail} 1k")
+    return "\n".join(lines)
+
+
+def code_sources(prefix, code, width):
+    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}"
+                     for bit in range(width))
+
+
+def code_alters(prefix, code, width, vdd):
+    return "\n".join(f"alter v{prefix}{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(width))
+
+
+def reference_current(supply="vdd"):
+    """IREF as the receiver bias generator gives it: a fixed voltage across res_high_po."""
+    # 39.2 um of the 0.35 um resistor gives 20 uA from 0.8 V at the typical corner
+    return "\n".join([
+        "vbandgap bandgap 0 0.8",
+        "xrref bandgap refsense 0 sky130_fd_pr__res_high_po_0p35 l=39.2 mult=1",
+        "vrefsense refsense 0 0",
+        f"fref {supply} iref vrefsense 1",
+    ])
+
+
+def loop_filter(tune_lines, qen_code, input_lines):
+    """The resonator with its real neighbours and the bit held low."""
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        reference_current(),
+        input_lines,
+        tune_lines,
+        static_pins("qen", qen_code, 4),
+        "vbit bit 0 0",
+        "vclk clk 0 0",
+        "xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm vdd 0 bias",
+        "xgmin inp inn v1p v1n vcm ib_gmin vdd 0 gm_in",
+        "xres v1p v1n v2p v2n " + " ".join(f"tune{bit}" for bit in range(8)) + " "
+        + " ".join(f"qen{bit}" for bit in range(4)) + " vcm ib_gf ib_gr ib_cmfb ib_qenh vdd 0 resonator",
+        "xdac bit v1p v1n v2n v2p ib_dac vdd 0 dac",
+        "xsum v1p v1n v2p v2n bit yp yn ib_sum vdd 0 gm_sum",
+        "xlatch yp yn clk dp dn vdd 0 strongarm",
+    ])
+
+
+def quiet_input(ac=False):
+    drive = " ac 0.5" if ac else ""
+    drive_negative = " ac 0.5 180" if ac else ""
+    return "\n".join([
+        f"vinp sourcep 0 dc {INPUT_COMMON_MODE}{drive}",
+        f"vinn sourcen 0 dc {INPUT_COMMON_MODE}{drive_negative}",
+        "rinp sourcep inp 50",
+        "rinn sourcen inn 50",
+    ])
+
+
+def sweep(environment, name, codes, start, stop, points):
+    """Resonance and Q of the loop filter at each code, from one AC run."""
+    control = [".control"]
+    for code in codes:
+        control += [code_alters("tune", code, 8, environment.vdd),
+                    f"ac lin {points} {start} {stop}",
+                    f"wrdata {name}_{code}.dat v(v2p)-v(v2n)",
+                    "destroy all"]
+    control.append(".endc")
+    body = loop_filter(code_sources("tune", codes[0], 8), QEN_CODE, quiet_input(ac=True)) + "\n" + "\n".join(control)
+    folder = environment.simulate(name, body)
+    results = {}
+    for code in codes:
+        data = np.loadtxt(folder / f"{name}_{code}.dat", ndmin=2)
+        if data.shape[1] != 3:
+            raise BenchError(f"{name}: code {code} gave no complex response")
+        results[code] = measure.resonance(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return results
+
+
+def trim(environment):
+    """Tuning code whose loop-filter resonance lies nearest fs/4, with its resonance and Q."""
+    coarse = sweep(environment, "trim_coarse", COARSE_CODES, 30e6, 75e6, 4501)
+    guess = measure.predict_code({code: found[0] for code, found in coarse.items()}, TARGET)
+    codes = sorted({min(255, max(0, guess + step)) for step in range(-2, 3)})
+    fine = sweep(environment, "trim_fine", codes, 47e6, 53e6, 3001)
+    code = measure.nearest_code({code: found[0] for code, found in fine.items()}, TARGET)
+    return code, fine[code][0], fine[code][1]
+
+
+def notch(environment):
+    code, frequency, quality = trim(environment)
+    print(f"error_pct = {100 * (frequency - TARGET) / TARGET:.4f}")
+    print(f"code = {code}")
+    print(f"q = {quality:.1f}")
+
+
+def read_vectors(path, count):
+    """Time and values of a wrdata file of `count` real vectors."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * count:
+        raise BenchError(f"{path.name}: expected {2 * count} columns, found {data.shape[1]}")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
+
+
+def ring(environment):
+    code, frequency, _ = trim(environment)
+    kick_start, kick_width = 400e-9, 1e-9
+    stop = kick_start + 210 / frequency
+    body = "\n".join([
+        loop_filter(code_sources("tune", code, 8), QEN_CODE, quiet_input()),
+        f"ikick v2n v2p pulse(0 10u {kick_start} 100p 100p {kick_width} 1)",
+        ".control",
+        f"tran 0.1n {stop} 0 0.1n",
+        "linearize 0.2n",
+        "wrdata ring.dat v(v2p)-v(v2n)",
+        ".endc",
+    ])
+    folder = environment.simulate("ring", body)
+    times, (values,) = read_vectors(folder / "ring.dat", 1)
+    decay = measure.decay_db(times, values, kick_start + kick_width + 200e-12, frequency)
+    print(f"code = {code}")
+    print(f"decay_db = {decay:.2f}")
+
+
+def modulator(environment):
+    code, _, _ = trim(environment)
+    vdd = environment.vdd
+    stop = CLOCK_START + CYCLES * PERIOD
+    body = "\n".join([
+        "vdd vdd 0 pwl(0 0 100n {vdd})",
+        reference_current("vdd"),
+        f"vinp sourcep 0 sin({INPUT_COMMON_MODE} {TEST_AMPLITUDE / 2} {coeffs.TONE})",
+        f"vinn sourcen 0 sin({INPUT_COMMON_MODE} {-TEST_AMPLITUDE / 2} {coeffs.TONE})",
+        "rinp sourcep inp 50",
+        "rinn sourcen inn 50",
+        f"vclock clocksource 0 pulse(0 {{vdd}} {CLOCK_START} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
+        "rclock clocksource clk 50",
+        static_pins("tune", code, 8),
+        static_pins("qen", QEN_CODE, 4),
+        "xdut vdd 0 inp inn clk iref " + " ".join(f"tune{bit}" for bit in range(8)) + " "
+        + " ".join(f"qen{bit}" for bit in range(4)) + " bit ridbp",
+        "cbit bit 0 5f",
+        ".save v(bit) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)",
+        ".control",
+        f"tran 20p {stop} 0 20p",
+        "wrdata modulator.dat v(bit) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)",
+        ".endc",
+    ])
+    folder = environment.simulate("modulator", body)
+    times, (bit, clock, v1p, v1n, v2p, v2n, supply) = read_vectors(folder / "modulator.dat", 7)
+    figures = modulator_figures(times, bit, clock, (v1p, v1n), (v2p, v2n), supply, vdd)
+    print(f"code = {code}")
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+
+
+def edges(times, values, threshold, rising=True):
+    """Times at which a waveform crosses a threshold in one direction."""
+    above = values > threshold
+    index = np.flatnonzero(above[1:] != above[:-1] if rising is None else
+                           (above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))
+    share = (threshold - values[index]) / (values[index + 1] - values[index])
+    return times[index] + share * (times[index + 1] - times[index])
+
+
+def modulator_figures(times, bit, clock, node_one, node_two, supply, vdd):
+    """Figures of one modulator run over its last RECORD cycles."""
+    rising = edges(times, clock, vdd / 2, rising=True)
+    if rising.size < RECORD + 1:
+        raise BenchError(f"only {rising.size} clock edges were seen")
+    instants = rising[-RECORD:] - 0.1e-9
+    bits = measure.sample_bits(times, bit, instants, vdd / 2, 0.3 * vdd)
+    amplitude = measure.hann_tone(bits, round(coeffs.TONE / coeffs.FS * RECORD))
+    expected = abs(coeffs.signal_transfer(coeffs.TONE)) * TEST_AMPLITUDE / coeffs.FULL_SCALE
+    error = measure.level_error_db(amplitude, expected)
+
+    window = times >= instants[0]
+    span = times[window]
+    def average(values):
+        return np.trapezoid(values[window], span) / (span[-1] - span[0])
+    power = -vdd * average(supply)
+    common_errors = [abs(average((p + n) / 2) - vdd / 2) for p, n in (node_one, node_two)]
+
+    # loop delay to the flop output; the DAC drivers add a little more
+    toggles = edges(times, bit, vdd / 2, rising=None)
+    toggles = toggles[toggles > instants[0]]
+    if toggles.size == 0:
+        raise BenchError("the bit never toggles")
+    previous = rising[np.searchsorted(rising, toggles) - 1]
+    delay = np.mean(toggles - previous) / PERIOD
+
+    return [
+        ("tone_error_db", abs(error)),
+        ("tone_signed_db", error),
+        ("max_run", measure.longest_run(bits)),
+        ("power_mw", power * 1e3),
+        ("cm_error_mv", common_errors[0] * 1e3),
+        ("cm_error_mv", common_errors[1] * 1e3),
+        ("loop_delay_t", delay),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ridbp.bench")
+    parser.add_argument("bench", choices=("notch", "ring", "modulator"))
+    args = parser.parse_args(argv)
+    try:
+        environment = Environment()
+        {"notch": notch, "ring": ring, "modulator": modulator}[args.bench](environment)
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
