@@ -20,13 +20,18 @@ build/netlists/%.spice: design/%.sch
 	  --rcfile $(XSCHEMRC) -o ../build/netlists $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-coeffs:
+build/python.stamp:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	@touch $@
+
+coeffs: build/python.stamp
 	$(PYTHON) -m ridbp.coeffs --delay $(DELAY)
 
-tran: netlists
+tran: netlists build/python.stamp
 	signoff sim signoff/ridbp.toml modulator --corner $(CORNER)
 
-test:
+test: build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
 clean:

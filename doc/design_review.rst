@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who read only the
+specification and the plan. Each finding below was shown with a failing case, and the plan was
+changed before any circuit was drawn. The second table holds the cases of a later review of the
+plan, each checked by the shortest simulation that shows it. The coverage column names the test or
+the sign-off row that now holds each case.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At a loop delay of half a period the mapped loop gives 0, 0.207, 1, 0, -1 where the
+       prototype gives 0, 0, 1, 0, -1. The residue at n = 1 turns the NTF into
+       (1 + z^-2)/(1 - p1 z^-1 - p1 z^-3) and costs about 5 dB of SQNR in band.
+     - serious
+     - A direct path from the retimed bit into gm_sum with weight -p1, computed with the DAC weights
+       from the loop delay. It changes state at the loop delay, so it acts at n = 1 only.
+     - Coefficient tests (every sample from n = 1, a flipped sign of each weight fails);
+       the sndr rows once the model is built.
+   * - F2
+     - With resistors and capacitors low at -40 C the resonance needs 1.35 to 1.41 of nominal
+       capacitance, and with both high at 85 C 0.74 to 0.77. A bank of 0.78 to 1.31 leaves the
+       notch 1 to 8% off. The three sign-off corners pair the spreads so that this is never seen.
+     - serious
+     - An 8-bit bank spanning 0.70 to 1.45 of nominal in 0.3% steps.
+     - The notch bench at the crossed corners, run outside CI.
+   * - F3
+     - Uncascoded loads give Q0 near 25, and an undegenerated Q-enhancement pair tracks the
+       resonator gm so poorly that no single code gives Q of 100 at ff_hot without oscillating at
+       ss_cold.
+     - serious
+     - Cascoded PMOS loads in gm_in, gf and gr, a Q-enhancement pair degenerated with res_high_po,
+       a tuning switch time constant of 8 ps or less, and one QEN code for every corner.
+     - The ring row at every corner, and the Q that the notch bench prints.
+   * - F4
+     - A resonator whose enhancement exceeds its loss by 5% settles on a limit cycle of about
+       141 mV. A 300 mV kick decays onto it and reads +6.6 dB. The AC peak width has the same
+       value for poles on either side of the axis.
+     - serious
+     - The ring bench kicks V2 by 10 mV at most and follows the envelope for at least 200
+       resonance periods. Q is taken from the AC phase slope, whose sign shows the damping.
+     - The ring row, the decay measurement tests (a kick over 10 mV fails), and the planted
+       Q-enhancement fault.
+   * - F5
+     - One tail with the degeneration resistor in each source leg drops 0.13 V, which leaves the
+       gm_in tail at 0.08 V at ss_cold.
+     - moderate
+     - Split tails with the resistor between the sources.
+     - The tail margin that the im3 bench prints at every corner.
+   * - F6
+     - At 150 mV per normalised unit, a comparator at the specification's 8 mV offset sigma gives
+       runs of 10 at a 3-sigma offset.
+     - moderate
+     - At least 240 mV per unit at the comparator input (264 mV is used), with the offset of
+       gm_sum counted in the sigma.
+     - The offset row, and one modulator run at typical with a fixed mismatch seed.
+   * - F7
+     - The flop's clock-to-output delay puts the DAC edge near 0.65 T at ss_cold, outside the
+       0.55 T to 0.6 T first planned.
+     - moderate
+     - A delay range of 0.55 T to 0.65 T. Coefficients for 0.58 T keep the NTF poles within
+       radius 0.71 from 0.52 T to 0.70 T.
+     - The loop delay that the modulator bench prints at every corner.
+   * - F8
+     - The SQNR was budgeted from one tone. Across the band the loop with the residue gives 47.9
+       to 57 dB at -6 dBFS, and Q of 100 costs 2.4 dB more.
+     - serious
+     - The direct path of F1, Q of 200 or more, and SNDR judged at five tones.
+     - The sndr rows, once the model is built.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - gf and gr see up to 200 mV peak differential, but the notch is judged by AC analysis and
+       the model holds only the cubic term of gm_in. A resonator gm that compresses by 5% at that
+       swing would move the notch about 0.65 MHz in operation while every row still passed.
+     - serious
+     - Headroom for 100 mV of swing on each gate is kept in the resonator transconductors at
+       ss_cold, and their large-signal gm is measured at 200 mV.
+     - The compress row of the project's own configuration at every corner. The model's use of
+       the measured curve stands on the pending list until the model is built.
