@@ -25,18 +25,25 @@ xretime clkb q vss vss vdd vdd bit sky130_fd_sc_hd__dfxtp_1
 cbit bit 0 5f
 
 .control
-save v(vdd) v(clk) v(q) v(bit) v(inp) v(inn) i(vvdd)
+save v(vdd) v(clk) v(clkb) v(q) v(bit) v(inp) v(inn) i(vvdd)
 tran 2p 22.5n
 let half = v(vdd)[0] / 2
 
-* +1 mV at the third edge, q must rise
+* +1 mV at the third edge, q must rise and the flop must take it at the next falling edge
 let tedge = -1
 let tq = -1
+let tcapture = -1
 meas tran tedge when v(clk)=$&half rise=3
 meas tran tq when v(q)=$&half rise=1 td=12n
+meas tran tcapture when v(clkb)=$&half rise=3
+meas tran bithigh find v(bit) at=16n
 if tedge > 0 and tq > tedge and tq < tedge + 5n
   let resolve = (tq - tedge) * 1e9
   echo "resolve_ns = $&resolve"
+  if tcapture > tq and bithigh > half
+    let setup = (tcapture - tq) * 1e9
+    echo "setup_ns = $&setup"
+  end
 else
   echo "no decision for +1 mV"
 end
@@ -44,14 +51,33 @@ end
 * -1 mV at the fourth edge, q must fall
 let tedge = -1
 let tq = -1
+let tcapture = -1
 meas tran tedge when v(clk)=$&half rise=4
 meas tran tq when v(q)=$&half fall=1 td=17n
+meas tran tcapture when v(clkb)=$&half rise=4
+meas tran bitlow find v(bit) at=21n
 if tedge > 0 and tq > tedge and tq < tedge + 5n
   let resolve = (tq - tedge) * 1e9
   echo "resolve_ns = $&resolve"
+  if tcapture > tq and bitlow < half
+    let setup = (tcapture - tq) * 1e9
+    echo "setup_ns = $&setup"
+  end
 else
   echo "no decision for -1 mV"
 end
+
+* kickback into the source over the last cycle, from the applied -1 mV and 1.2 V
+let differential = v(inp) - v(inn) + 1m
+let common = (v(inp) + v(inn)) / 2 - 1.2
+meas tran diffhigh max differential from=17.5n to=22.5n
+meas tran difflow min differential from=17.5n to=22.5n
+meas tran commonhigh max common from=17.5n to=22.5n
+meas tran commonlow min common from=17.5n to=22.5n
+let kickback = 1000 * max(vecmax(diffhigh), -difflow)
+let kickbackcm = 1000 * max(commonhigh, -commonlow)
+echo "kickback_mv = $&kickback"
+echo "kickback_cm_mv = $&kickbackcm"
 
 * supply current over the two measured cycles
 meas tran iavg avg i(vvdd) from=12.5n to=22.5n

@@ -15,9 +15,11 @@ xdac bit v1p v1n v2n v2p ib_dac vdd vss dac
 xsum v1p v1n v2p v2n bit yp yn ib_sum vdd vss gm_sum
 
 * comparator, rising edge
-xclockbuffer clk vss vss vdd vdd clocklatch sky130_fd_sc_hd__clkbuf_2
+xclockbuffer clk vss vss vdd vdd clocklatch sky130_fd_sc_hd__clkbuf_4
 xlatch yp yn clocklatch decisionp decisionn vdd vss strongarm
-xhold decisionp decisionn held heldb vdd vss srlatch
+
+* the StrongARM pulls decisionn low when yp is above yn, and a low s sets the latch
+xhold decisionn decisionp held heldb vdd vss srlatch
 
 * retiming on the falling edge
 xclockinverter clk vss vss vdd vdd clockflop sky130_fd_sc_hd__clkinv_1

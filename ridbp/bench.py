@@ -171,6 +171,10 @@ def read_vectors(path, count):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * count:
         raise BenchError(f"{path.name}: expected {2 * count} columns, found {data.shape[1]}")
+
+    # ngspice repeats a time point at each breakpoint; keep the later one
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
@@ -182,8 +186,7 @@ def ring(environment):
         loop_filter(code_sources("tune", code, 8), QEN_CODE, quiet_input()),
         f"ikick v2n v2p pulse(0 10u {kick_start} 100p 100p {kick_width} 1)",
         ".control",
-        f"tran 0.1n {stop} 0 0.1n",
-        "linearize 0.2n",
+        f"tran 0.2n {stop} 0 0.2n",
         "wrdata ring.dat v(v2p)-v(v2n)",
         ".endc",
     ])

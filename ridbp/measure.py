@@ -104,17 +104,17 @@ def resonance(frequencies, response):
 def predict_code(coarse, target):
     """Tuning code whose resonance lies nearest the target, from a coarse sweep.
 
-    The node capacitance grows in equal steps with the code, so 1/f^2 is close
-    to a straight line in the code; a least-squares line predicts the code.
+    Both resonator nodes carry a bank, so w0 = gm / C and 1/f grows in equal
+    steps with the code; a least-squares line through 1/f predicts the code.
     """
     if len(coarse) < 2:
         raise MeasureError("the coarse sweep needs two codes or more")
     codes = np.array(sorted(coarse), dtype=float)
-    inverse = np.array([1.0 / coarse[int(code)] ** 2 for code in codes])
+    inverse = np.array([1.0 / coarse[int(code)] for code in codes])
     slope, intercept = np.polyfit(codes, inverse, 1)
     if slope <= 0:
         raise MeasureError("the resonance does not fall as the code rises")
-    code = (1.0 / target ** 2 - intercept) / slope
+    code = (1.0 / target - intercept) / slope
     return int(min(255, max(0, round(code))))
 
 

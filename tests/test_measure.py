@@ -99,7 +99,7 @@ def test_resonance_refuses_edge_peak():
 
 def test_trim_search_predicts_code():
     def frequency(code):
-        return 50e6 / math.sqrt((0.70 + 0.75 * code / 255) / 1.02)
+        return 50e6 / ((0.70 + 0.75 * code / 255) / 1.02)
 
     coarse = {code: frequency(code) for code in (0, 64, 128, 192, 255)}
     predicted = measure.predict_code(coarse, 50e6)

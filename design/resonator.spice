@@ -1,0 +1,22 @@
+.subckt resonator v1p v1n v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 vcm ib_gf ib_gr ib_cmfb ib_qenh vdd vss
+
+* forward and return transconductors
+xgf v1p v1n v2p v2n vpb_gf prep_gf vcm ib_gf vdd vss gm_res
+xgr v2n v2p v1p v1n prep_gr prep_gr vcm ib_gr vdd vss gm_res
+
+* common mode of V2
+xcmfb v2p v2n vcm vpb_gf ib_cmfb vdd vss cmfb
+
+* Q enhancement on V2
+xqenh v2p v2n qen0 qen1 qen2 qen3 ib_qenh vdd vss qenh
+
+* tuning banks
+xbank1 v1p v1n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vss capbank
+xbank2 v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vss capbank
+
+* fixed node capacitance, each side to vss so that it also loads the common-mode loops
+xc1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
+xc1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
+xc2p v2p vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
+xc2n v2n vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
+.ends

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -10 60 90 {}
+T {@symname} 0 100 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -30 0 0 0.25 0.25 {hcenter=true}
+L 4 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=s dir=in}
+T {s} -55 4 0 0 0.2 0.2 {}
+L 4 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=r dir=in}
+T {r} -55 24 0 0 0.2 0.2 {}
+L 4 60 10 80 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=q dir=out}
+T {q} 55 4 0 1 0.2 0.2 {}
+L 4 60 30 80 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=qb dir=out}
+T {qb} 55 24 0 1 0.2 0.2 {}
+L 4 60 50 80 50 {}
+B 5 77.5 47.5 82.5 52.5 {name=vdd dir=inout}
+T {vdd} 55 44 0 1 0.2 0.2 {}
+L 4 60 70 80 70 {}
+B 5 77.5 67.5 82.5 72.5 {name=vss dir=inout}
+T {vss} 55 64 0 1 0.2 0.2 {}
