@@ -28,8 +28,8 @@ iinj1n 0 sensen dc 0 ac 0
 
 * The V2 loop closes inside the resonator, so its cells are placed here as in the resonator
 * (tuning code 97, qen code 9) with a zero-volt injection source between cmfb and the gf loads.
-xgf v1p v1n v2p v2n vpbl prep_gf vcm ib2 vdd 0 gm_res
-xgr v2n v2p v1p v1n prep_gr prep_gr vcm ib3 vdd 0 gm_res
+xgf v1p v1n v2p v2n vpbl prep_gf ib2 vdd 0 gm_res
+xgr v2n v2p v1p v1n prep_gr prep_gr ib3 vdd 0 gm_res
 xcmfb v2p v2n vcm vpbc ib4 vdd 0 cmfb
 vinj2 vpbl vpbc dc 0 ac 0
 iinj2 0 vpbl dc 0 ac 0

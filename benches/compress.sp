@@ -7,7 +7,6 @@ vbgs bgm 0 0
 fib vdd ibias vbgs 1
 
 vdd vdd 0 {vdd}
-vcm vcm 0 {vdd/2}
 
 * 50 MHz sine at the node common mode through the 100 ohm differential source of a node
 .param amp=0.1
@@ -18,7 +17,7 @@ rsp sp inp 50
 rsn sn inn 50
 
 * outputs held at the node common mode by ammeters, loads biased by the replica as in gr
-xdut inp inn outp outn prep prep vcm ibias vdd 0 gm_res
+xdut inp inn outp outn prep prep ibias vdd 0 gm_res
 vop outp 0 {vdd/2}
 von outn 0 {vdd/2}
 

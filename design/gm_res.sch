@@ -10,7 +10,6 @@ C {opin.sym} -300 -360 0 0 {name=p3 lab=outp}
 C {opin.sym} -300 -340 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=vpb}
 C {opin.sym} -300 -300 0 0 {name=p6 lab=prep}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=ibias}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=vss}
@@ -146,12 +145,18 @@ C {lab_pin.sym} 280 810 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 780 0 0 {name=l89 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 780 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {replica half at one sixth of the tail current} 200 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 780 0 0 {name=MRI W=16.7 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 780 0 0 {name=MRIP W=8.35 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 750 0 1 {name=l91 sig_type=std_logic lab=prd}
 C {lab_pin.sym} 540 810 0 1 {name=l92 sig_type=std_logic lab=prs}
-C {lab_pin.sym} 500 780 0 0 {name=l93 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 500 780 0 0 {name=l93 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 540 780 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {holds the replica tail at the drain voltage of the real tails} 460 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1040 0 0 {name=MRIN W=8.35 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 1010 0 1 {name=l200 sig_type=std_logic lab=prd}
+C {lab_pin.sym} 540 1070 0 1 {name=l201 sig_type=std_logic lab=prs}
+C {lab_pin.sym} 500 1040 0 0 {name=l202 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 540 1040 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {replica input split between inp and inn, so that its tail follows the input common mode like the real tails and the loads cancel the common-mode current of the tails} 460 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 780 0 0 {name=MRN W=16.7 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 750 0 1 {name=l95 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 800 810 0 1 {name=l96 sig_type=std_logic lab=prd}

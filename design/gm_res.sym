@@ -27,15 +27,12 @@ T {vpb} -95 -26 0 0 0.2 0.2 {}
 B 5 117.5 -22.5 122.5 -17.5 {name=prep dir=out pinnumber=6}
 L 7 120 -20 100 -20 {}
 T {prep} 95 -26 0 1 0.2 0.2 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=vcm dir=in pinnumber=7}
-L 7 -120 0 -100 0 {}
-T {vcm} -95 -6 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=ibias dir=in pinnumber=8}
+B 5 -122.5 17.5 -117.5 22.5 {name=ibias dir=in pinnumber=7}
 L 7 -120 20 -100 20 {}
 T {ibias} -95 14 0 0 0.2 0.2 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=vdd dir=inout pinnumber=9}
+B 5 -122.5 37.5 -117.5 42.5 {name=vdd dir=inout pinnumber=8}
 L 7 -120 40 -100 40 {}
 T {vdd} -95 34 0 0 0.2 0.2 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=vss dir=inout pinnumber=10}
+B 5 -122.5 57.5 -117.5 62.5 {name=vss dir=inout pinnumber=9}
 L 7 -120 60 -100 60 {}
 T {vss} -95 54 0 0 0.2 0.2 {}

@@ -1,8 +1,8 @@
 .subckt resonator v1p v1n v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 vcm ib_gf ib_gr ib_cmfb ib_qenh vdd vss
 
 * forward and return transconductors
-xgf v1p v1n v2p v2n vpb_gf prep_gf vcm ib_gf vdd vss gm_res
-xgr v2n v2p v1p v1n prep_gr prep_gr vcm ib_gr vdd vss gm_res
+xgf v1p v1n v2p v2n vpb_gf prep_gf ib_gf vdd vss gm_res
+xgr v2n v2p v1p v1n prep_gr prep_gr ib_gr vdd vss gm_res
 
 * common mode of V2
 xcmfb v2p v2n vcm vpb_gf ib_cmfb vdd vss cmfb

@@ -4,7 +4,8 @@
 
 * bias and input transconductor
 xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm vdd vss bias
-xgmin inp inn v1p v1n vcm ib_gmin vdd vss gm_in
+* the CMFB of gm_in senses V1 through its own pins
+xgmin inp inn v1p v1n v1p v1n vcm ib_gmin vdd vss gm_in
 
 * loop filter
 xres v1p v1n v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3

@@ -109,7 +109,7 @@ def loop_filter(tune_lines, qen_code, input_lines):
         "vbit bit 0 0",
         "vclk clk 0 0",
         "xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm vdd 0 bias",
-        "xgmin inp inn v1p v1n vcm ib_gmin vdd 0 gm_in",
+        "xgmin inp inn v1p v1n v1p v1n vcm ib_gmin vdd 0 gm_in",
         "xres v1p v1n v2p v2n " + " ".join(f"tune{bit}" for bit in range(8)) + " "
         + " ".join(f"qen{bit}" for bit in range(4)) + " vcm ib_gf ib_gr ib_cmfb ib_qenh vdd 0 resonator",
         "xdac bit v1p v1n v2n v2p ib_dac vdd 0 dac",
@@ -151,7 +151,7 @@ def sweep(environment, name, codes, start, stop, points):
 
 def trim(environment):
     """Tuning code whose loop-filter resonance lies nearest fs/4, with its resonance and Q."""
-    coarse = sweep(environment, "trim_coarse", COARSE_CODES, 30e6, 75e6, 4501)
+    coarse = sweep(environment, "trim_coarse", COARSE_CODES, 20e6, 100e6, 8001)
     guess = measure.predict_code({code: found[0] for code, found in coarse.items()}, TARGET)
     codes = sorted({min(255, max(0, guess + step)) for step in range(-2, 3)})
     fine = sweep(environment, "trim_fine", codes, 47e6, 53e6, 3001)
@@ -192,7 +192,7 @@ def ring(environment):
     ])
     folder = environment.simulate("ring", body)
     times, (values,) = read_vectors(folder / "ring.dat", 1)
-    decay = measure.decay_db(times, values, kick_start + kick_width + 200e-12, frequency)
+    decay = measure.decay_db(times, values, kick_start, kick_start + kick_width + 200e-12, frequency)
     print(f"code = {code}")
     print(f"decay_db = {decay:.2f}")
 

@@ -189,12 +189,15 @@ def intermodulation(times, values, first, second):
             20 * math.log10(max(side_high, floor) / tone_high))
 
 
-def decay_db(times, values, kick_end, frequency, periods=200, largest_kick=0.010):
+def decay_db(times, values, kick_start, kick_end, frequency, periods=200, largest_kick=0.010):
     """Decay of a small kick over a number of resonance periods, in dB.
 
     The kick is the envelope over the first three periods after kick_end, the
     final envelope is that of the last five periods. A kick larger than
-    largest_kick could decay onto a limit cycle and pass, so it fails.
+    largest_kick could decay onto a limit cycle and pass, so it fails. A
+    resonator already ringing above a tenth of that before the kick oscillates
+    with zero input, so its final envelope is read against largest_kick, which
+    is negative once the oscillation outgrows any allowed kick.
     """
     times = _array(times, "times")
     values = _array(values, "values")
@@ -203,12 +206,14 @@ def decay_db(times, values, kick_end, frequency, periods=200, largest_kick=0.010
     period = 1.0 / frequency
     if times[-1] - kick_end < periods * period:
         raise MeasureError(f"the record follows the ringing for {(times[-1] - kick_end) / period:.0f} periods, fewer than {periods}")
-    after = times >= kick_end
-    start = after & (times < kick_end + 3 * period)
-    end = times >= times[-1] - 5 * period
+    if kick_start - times[0] < 10 * period:
+        raise MeasureError("the record starts less than ten periods before the kick")
     centre = np.mean(values[times >= kick_end + 5 * period])
-    kick = np.max(np.abs(values[start] - centre))
-    final = np.max(np.abs(values[end] - centre))
+    before = np.max(np.abs(values[(times >= kick_start - 5 * period) & (times < kick_start)] - centre))
+    kick = np.max(np.abs(values[(times >= kick_end) & (times < kick_end + 3 * period)] - centre))
+    final = np.max(np.abs(values[times >= times[-1] - 5 * period] - centre))
+    if before > 0.1 * largest_kick:
+        return 20 * math.log10(largest_kick / max(final, before))
     if kick > largest_kick:
         raise MeasureError(f"the kick of {kick * 1e3:.1f} mV exceeds {largest_kick * 1e3:.1f} mV")
     if kick <= 0:

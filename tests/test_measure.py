@@ -193,26 +193,46 @@ def test_intermodulation_refuses_uneven_sampling():
         measure.intermodulation(times, values, 49.5e6, 50.5e6)
 
 
-def ringing(growth_db, periods=210, kick=0.008, frequency=50e6):
-    times = np.arange(0, periods / frequency, 1 / frequency / 40)
+def ringing(growth_db, periods=210, kick=0.008, frequency=50e6, quiet=20, before=0.0):
+    period = 1 / frequency
+    times = np.arange(-quiet * period, periods * period, period / 40)
     envelope = kick * 10 ** (growth_db / 20 * times / times[-1])
+    envelope = np.where(times < 0, before, envelope)
     return times, envelope * np.sin(2 * np.pi * frequency * times)
+
+
+def decay(times, values):
+    return measure.decay_db(times, values, -1e-9, 0.0, 50e6)
 
 
 def test_decay_of_known_envelope():
     times, values = ringing(-27.0)
-    assert measure.decay_db(times, values, 0.0, 50e6) == pytest.approx(27.0, abs=0.8)
+    assert decay(times, values) == pytest.approx(27.0, abs=0.8)
 
 
 def test_decay_of_growing_envelope_is_negative():
     times, values = ringing(+3.0, kick=0.002)
-    assert measure.decay_db(times, values, 0.0, 50e6) == pytest.approx(-3.0, abs=0.8)
+    assert decay(times, values) == pytest.approx(-3.0, abs=0.8)
+
+
+def test_oscillation_before_the_kick_reads_negative():
+    # a limit cycle of 40 mV that was there before a kick reads against the 10 mV limit
+    times, values = ringing(0.0, kick=0.040, before=0.040)
+    assert decay(times, values) == pytest.approx(-12.04, abs=0.3)
+
+
+def test_decaying_start_up_before_the_kick_is_no_oscillation():
+    times, values = ringing(-30.0, kick=0.008, before=0.002)
+    assert decay(times, values) > 0
 
 
 def test_decay_refuses_large_kick_and_short_record():
     times, values = ringing(-20.0, kick=0.3)
     with pytest.raises(MeasureError, match="kick"):
-        measure.decay_db(times, values, 0.0, 50e6)
+        decay(times, values)
     times, values = ringing(-20.0, periods=100)
     with pytest.raises(MeasureError, match="periods"):
-        measure.decay_db(times, values, 0.0, 50e6)
+        decay(times, values)
+    times, values = ringing(-20.0, quiet=2)
+    with pytest.raises(MeasureError, match="before the kick"):
+        decay(times, values)

@@ -1,15 +1,32 @@
-# Return ratio of the V1 common-mode loop
+# Return ratios of the common-mode loops
 
-## Failure
+## Design
 
-The V1 loop closes inside gm_in, so it cannot be broken at a cell pin. Driving the vcm input of gm_in and taking T = H/(1 - H) from the closed-loop response gave a return ratio of -48 at low frequency, because the error amplifier also responds to the common mode of its own inputs (about 2% of its differential gain), which makes H slightly above one.
+gm_in brings the gates of its CMFB error amplifier out as the pins sensep and sensen, which the level above ties to outp and outn. benches/cmfb.sp opens the V1 loop at these wires and the V2 loop at the gate line of the gf loads, and takes each return ratio from Middlebrook's voltage and current injections (in common mode for V1, both sense wires together). Each loop is measured with the other one closed.
 
-## Cause and method
+| corner | V1 margin | V2 margin |
+|---|---|---|
+| tt | 63.5 deg | 78.6 deg |
+| ss_cold | 68.5 deg | 83.1 deg |
+| ff_hot | 57.8 deg | 74.0 deg |
 
-benches/cmfb.sp injects a common-mode current at V1 and takes the return ratio as the ratio of the current returned by the gm_in outputs to the current taken by the rest of the node. This is exact when the common-mode output admittance of gm_in without feedback is small against the rest of the node, which holds above about 100 kHz where the 3 pF of the node dominates.
+Both return ratios are positive and real at low frequency at every corner (98 to 133 for V1, 79 to 107 for V2).
 
-Below 100 kHz the rest of node V1 has a small negative common-mode conductance at the typical corner. A rise of V1 raises the sources of gf, its tails carry slightly more current, V2 falls by about 0.1 of the V1 step through the finite gain of cmfb, and the tails of gr then carry less current out of V1. The ratio is then negative at DC, although the loop itself is stable.
+## First failure
+
+The V1 loop first closed inside gm_in, so benches/cmfb.sp split an injected common-mode current between the gm_in outputs and the rest of node V1. That ratio is the return ratio only where the 3 pF of the node dominates, and below about 100 kHz it started at -180 degrees at the typical corner, so the phase-margin measurement refused it.
+
+## Second failure
+
+With the loop opened at the sense wires, both return ratios still started at -180 degrees at ss_cold (about -110 for V1 and -140 for V2). An open-loop common-mode analysis at 1 Hz at ss_cold gave the conductance matrix of the two nodes with both loops open:
+
+| | into V1 | into V2 |
+|---|---|---|
+| from V1 | 6.0 uS | 85 uS |
+| from V2 | 78 uS | 4.7 uS |
+
+The cross terms are the common-mode transconductance of gf and gr. A rise of the input common mode of a gm_res raises its source nodes, its tails (about 90 mV above their saturation voltage at ss_cold) then carry more current, and the loads, biased by a replica whose input sat at vcm, did not follow. The product of the cross terms (6.6e-9 S2) exceeded the product of each node's own conductance and the other loop's correction (about 3.5e-9 S2), so each node seen from its own CMFB had a negative conductance at DC. Making the cmfb share of the gf loads larger (50% instead of 20%) cured the V1 loop but not the V2 loop.
 
 ## Fix
 
-Tails of gm_res were lengthened to 2 um, which cut the coupling by four. The V1 ratio starts at 0 degrees at ff_hot but still starts at -180 degrees at the typical corner, so the phase-margin measurement refuses it there. The crossing itself (20 MHz, -117 degrees, 63 degrees of margin) lies where the method holds.
+The replica input of gm_res is now two devices of half width (MRIP and MRIN) whose gates are the inputs inp and inn of the cell, sharing the replica tail. The replica tail then follows the input common mode exactly as the real tails do, and its current change is mirrored into the loads, so the common-mode transconductance of the cell cancels to first order (wholly in gr, whose loads are all from the replica, and in the 80% replica share of gf). The differential signal cancels in the replica pair. gm_res no longer has a vcm pin.

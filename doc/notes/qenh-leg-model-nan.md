@@ -12,11 +12,11 @@ The circuit itself has a valid DC state at ss_cold. With the leg replaced, the o
 
 | device | margin |
 |---|---|
-| cmfb tails | 78 mV |
 | qenh tails | 74 mV |
+| cmfb tails | 77 mV |
+| gm_res replica tail | 88 mV |
+| gm_res cascode bias source (MPD) | 88 mV |
 | gm_res tails | 89 mV |
-| gm_res replica tail | 94 mV |
-| gm_res cascode bias source (MPD) | 95 mV |
 | gm_in CMFB tails | 102 mV |
 
 ## Fix
