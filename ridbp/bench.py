@@ -210,6 +210,7 @@ def modulator(environment):
         "rinn sourcen inn 50",
         f"vclock clocksource 0 pulse(0 {{vdd}} {CLOCK_START} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
         "rclock clocksource clk 50",
+        "cclock clk 0 50f",
         static_pins("tune", code, 8),
         static_pins("qen", QEN_CODE, 4),
         "xdut vdd 0 inp inn clk iref " + " ".join(f"tune{bit}" for bit in range(8)) + " "

@@ -72,7 +72,36 @@ Units are C V_u / T of current into a node, with C = 1.5 pF differential and V_u
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic netlists (no block is drawn yet), in the run of
+`signoff run signoff/ridbp.toml` that `.ci/run` makes on a clean clone. The input-referred noise is
+an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in
+transient.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| notch offset from fs/4, % | -0.5 to 0.5 | -0.064 (code 84) | +0.134 (code 35) | +0.015 (code 167) | met |
+| gm_in IM3 at 100 mV per tone, dBc | -45 at most | -47.3 | -47.3 | -47.3 | met |
+| CMFB phase margin, V1 and V2 loops, deg | 55 at least | 63.5, 78.6 | 68.5, 83.1 | 57.8, 74.0 | met |
+| output common mode from vdd/2, V1 and V2, mV | 50 at most | 1.1, 12.5 | 4.9, 4.3 | 16.4, 31.6 | met |
+| comparator resolves 1 mV, +1 and -1 mV, ns | 1.5 at most | 0.48, 0.53 | 0.75, 0.81 | 0.40, 0.43 | met |
+| comparator offset sigma, 30 samples, mV | 8 at most | 2.45 | | | met |
+| ring decay with zero input, dB | 0 at least | 22.4 | 81.9 | -36.7 | pending at ff_hot |
+| tone from its signal-transfer value, dB | 1.5 at most | 0.08 | 0.31 | 0.21 | met |
+| longest run of equal bits | 8 at most | 7 | 7 | 7 | met |
+| power, mW | 7.5 at most | 2.63 | | | met |
+| gm_res compression at 200 mV, % | 0.5 at most (project's own) | 2.38 | 2.64 | 2.31 | pending |
+| input-referred noise (estimate from .noise), nV/rtHz | stretch, no limit | 74.4 | 75.1 | 70.2 | printed |
+| IM3 stretch, dBc | -55 at most | -47.3 | -47.3 | -47.3 | stretch, missed |
+| SNDR at -6 dBFS (model), dB | 46 at least | | | | pending, no model yet |
+| model against transistors, dB | 1 at most | | | | pending, no model yet |
+
+The modulator bench also prints the loop delay it sees at the flop output: 0.557 T at tt, 0.580 T at
+ss_cold and 0.547 T at ff_hot. The whole of `.ci/run` took about 15 minutes on 8 cores.
+
+signoff/pending lists every row that is not met and every part that is not built yet, each with
+its reason, and CI prints it. The resonator oscillates at ff_hot at the one Q-enhancement code, and
+the gm of the resonator transconductors compresses by more than the project's own 0.5% at full
+swing; both stand there with their best figures.
 
 ## Set-up and use
 

@@ -1,0 +1,13 @@
+# Q-enhancement faults and the ring row
+
+## Failure
+
+A shorted degeneration resistor in qenh was planted as the circuit fault that the ring row should catch. At the typical corner the ring decay fell from 22.4 dB to 7.8 dB, so the resonator still settles and the row still passes. The fault is not caught at any corner where the clean design passes.
+
+## Cause
+
+The pair runs in weak inversion on a few microamperes, and its undegenerated transconductance is only about twice the degenerated one. At QEN = 8 the extra negative conductance stays below the loss of node V2.
+
+## Fix
+
+None in the design, which is not weakened to expose the fault. The shorted resistor stays planted as a listed miss on the pending list. A second fault, a slipped decimal point that draws the qen3 leg of the tail ten times too wide, makes the resonator oscillate at the typical corner (ring decay -39 dB), and the ring row catches it.
