@@ -69,8 +69,8 @@ First review
      - The flop's clock-to-output delay puts the DAC edge near 0.65 T at ss_cold, outside the
        0.55 T to 0.6 T first planned.
      - moderate
-     - A delay range of 0.55 T to 0.65 T. Coefficients for 0.58 T keep the NTF poles within
-       radius 0.71 from 0.52 T to 0.70 T.
+     - A delay range of 0.55 T to 0.65 T. With the direct path, coefficients for 0.58 T keep
+       the NTF poles within radius 0.49 from 0.52 T to 0.70 T (`make coeffs`).
      - The loop delay that the modulator bench prints at every corner.
    * - F8
      - The SQNR was budgeted from one tone. Across the band the loop with the residue gives 47.9

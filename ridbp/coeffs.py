@@ -122,6 +122,16 @@ def map_loop(delay):
     return Mapping(delay, clean(k1), clean(k2), clean(-residue), clean(residue))
 
 
+def noise_transfer_poles(mapping, delay):
+    """Poles of the NTF when weights mapped for one delay meet another.
+
+    From n = 2 the sampled response is that of the free resonator, y[n] = -y[n - 2],
+    so L(z) = y1 z^-1 + (y2 z^-2 + y3 z^-3) / (1 + z^-2) and NTF = 1 / (1 - L).
+    """
+    y = sampled_response(mapping.k1, mapping.k2, mapping.direct, check_delay(delay), 4)
+    return np.roots([1.0, -y[1], 1.0 - y[2], -(y[1] + y[3])])
+
+
 def loop_transfer(mapping, s):
     """Continuous-time response of the summed nodes to the DAC, per unit and period."""
     k1, k2 = mapping.k1, mapping.k2
@@ -176,6 +186,8 @@ def report(delay):
         f"stf at {TONE / 1e6:.6f} MHz  {abs(stf):.4f} ({20 * math.log10(abs(stf)):+.3f} dB)",
         "h[n]          " + " ".join(f"{v:+.4f}" for v in mapping.response(8)),
     ]
+    radii = [max(abs(noise_transfer_poles(mapping, delay))) for delay in np.linspace(0.52, 0.70, 19)]
+    lines.append(f"ntf poles     radius {max(radii):.3f} at most for a real delay of 0.52 T to 0.70 T")
     return "\n".join(lines)
 
 

@@ -83,3 +83,18 @@ def test_command_line():
     bad = subprocess.run([sys.executable, "-m", "ridbp.coeffs", "--delay", "0.5x"], capture_output=True, text=True)
     assert bad.returncode != 0
     assert "DELAY" in bad.stderr
+
+
+def test_noise_transfer_poles_over_delay():
+    mapping = coeffs.map_loop(DESIGN_DELAY)
+    assert max(abs(coeffs.noise_transfer_poles(mapping, DESIGN_DELAY))) < 1e-3
+    for delay in (0.52, 0.70):
+        radius = max(abs(coeffs.noise_transfer_poles(mapping, delay)))
+        assert 0.2 < radius < 0.71
+
+
+def test_noise_transfer_poles_of_flipped_direct_weight():
+    flipped = copy.copy(coeffs.map_loop(DESIGN_DELAY))
+    flipped.direct = -flipped.direct
+    flipped.k2 = -flipped.k2
+    assert max(abs(coeffs.noise_transfer_poles(flipped, DESIGN_DELAY))) > 1

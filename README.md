@@ -15,18 +15,18 @@ Modulators", sections 3.1.2, 3.2.1 and 3.5).
 ## Block diagram
 
 ```
-                 tune[7:0]   qen[3:0]
-                    |           |
- inp,inn --> gm_in --> V1 <-- gr <-- V2 <-- qenh
-                       |  \        ^  |
-                       |   +-> gf -+  |
-                       |              |
-                       +---> gm_sum <-+ <---------------+ direct path (-p1)
-                       |        |                       |
-                  DAC (k1)      v                       |
-                       ^    StrongARM --> SR latch --> flop --> bit
-                       |        ^ clk rising            ^ clk falling
-                       +--- DAC (k2) into V2 <----------+
+ inp, inn                  tune[7:0] on both nodes       qen[3:0]
+    |                                                        |
+  gm_in -----> V1 -------- gf --------> V2 <--------------- qenh
+               ^ <-------- gr --------- |
+               |                        |
+             DAC k1                   DAC k2 <------------------------+
+               ^                                                      |
+               +------------------------------------------------------+
+                                                                      |
+  V1 + V2 ---> gm_sum ---> StrongARM ---> SR latch ---> flop ---------+--> bit
+                 ^         rising clk                   falling clk   |
+                 +---------- direct path, weight -p1 <----------------+
 ```
 
 | block | cell | file |
@@ -56,7 +56,8 @@ Modulators", sections 3.1.2, 3.2.1 and 3.5).
 `make coeffs DELAY=0.5` prints the reference mapping, and `make coeffs` the design mapping at the
 loop delay of 0.58 T. The modulator bench measures 0.56 T from the sampling edge to the flop output
 at the typical corner, and the DAC drivers add about 0.04 T, so the loop runs near 0.60 T. Weights
-set for 0.58 T keep the noise transfer poles inside radius 0.71 from 0.52 T to 0.70 T.
+set for 0.58 T keep the poles of the noise transfer function within radius 0.49 for any real delay
+from 0.52 T to 0.70 T, as `make coeffs` computes for the ideal loop with its direct path.
 
 | quantity | DELAY = 0.5 | DELAY = 0.58 (design) |
 |---|---|---|
