@@ -13,41 +13,41 @@ C {opin.sym} -300 -300 0 0 {name=p6 lab=prep}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=ibias}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF W=2.1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {reference diode, 10 uA from ibias} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MT1 W=144 L=2 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MT1 W=37.8 L=0.35 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 280 30 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {split tails, 180 uA each} 200 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MT2 W=144 L=2 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {split tails, 160 uA each. Short and narrow, because their drain capacitance at the sources adds a lead that grows as they near triode at ss_cold} 200 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MT2 W=37.8 L=0.35 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 540 30 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=M1 W=100 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=M1 W=50 L=0.35 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 800 30 0 1 {name=l14 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {lvt pair, Vgs about 0.55 V} 720 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M2 W=100 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair, Vgs about 0.65 V. The short gate keeps the gate-source capacitance small, whose current into the sources is the main lag of the cell} 720 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M2 W=50 L=0.35 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1060 30 0 1 {name=l18 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MN1 W=50 L=0.35 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MN1 W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1320 30 0 1 {name=l22 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {NMOS cascode, keeps the input gate-drain capacitance off the output} 1240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 0 0 0 {name=MN2 W=50 L=0.35 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {NMOS cascode, keeps the input gate-drain capacitance off the output. Minimum length for the least lag at its source} 1240 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MN2 W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l25 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1580 30 0 1 {name=l26 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1540 0 0 0 {name=l27 sig_type=std_logic lab=vnc}
@@ -61,16 +61,12 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 260 0 0 {name=RSB L=1.58 model=res_high_
 C {lab_pin.sym} 0 230 0 1 {name=l32 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 0 290 0 1 {name=l33 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 260 0 0 {name=CC model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 260 230 0 1 {name=l35 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 260 290 0 1 {name=l36 sig_type=std_logic lab=sn}
-T {phase lead across the degeneration, cancels the lag of the cascode node at 50 MHz} 200 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 260 0 0 {name=MD W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MD W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 230 0 1 {name=l37 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 540 290 0 1 {name=l38 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 500 260 0 0 {name=l39 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 540 260 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {cascode gate one Vgs above the source midpoint, 10 uA} 460 310 0 0 0.2 0.2 {}
+T {cascode gate one Vgs above the source midpoint. Long, so that the pair keeps 0.13 V above saturation at ss_cold, because the phase moves as the pair nears triode} 460 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 260 0 0 {name=MPD W=1 L=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 290 0 1 {name=l42 sig_type=std_logic lab=vnc}
@@ -80,7 +76,7 @@ C {capa.sym} 1040 260 0 0 {name=CW7 m=1 value=5f footprint=1206 device="wire loa
 C {lab_pin.sym} 1040 230 0 1 {name=l45 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 1040 290 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {wire load estimate} 980 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=MNB W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=MNB W=2.1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 1 {name=l47 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 1320 290 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 260 0 0 {name=l49 sig_type=std_logic lab=ibias}
@@ -139,25 +135,25 @@ C {capa.sym} 0 780 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load e
 C {lab_pin.sym} 0 750 0 1 {name=l85 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 0 810 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {wire load estimate} -60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 780 0 0 {name=MRT W=24 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 780 0 0 {name=MRT W=6.3 L=0.35 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 750 0 1 {name=l87 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 280 810 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 780 0 0 {name=l89 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 780 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {replica half at one sixth of the tail current} 200 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 780 0 0 {name=MRIP W=8.35 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 780 0 0 {name=MRIP W=4.17 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 750 0 1 {name=l91 sig_type=std_logic lab=prd}
 C {lab_pin.sym} 540 810 0 1 {name=l92 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 500 780 0 0 {name=l93 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 540 780 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {holds the replica tail at the drain voltage of the real tails} 460 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1040 0 0 {name=MRIN W=8.35 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1040 0 0 {name=MRIN W=4.17 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1010 0 1 {name=l200 sig_type=std_logic lab=prd}
 C {lab_pin.sym} 540 1070 0 1 {name=l201 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 500 1040 0 0 {name=l202 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 540 1040 0 1 {name=l203 sig_type=std_logic lab=vss}
 T {replica input split between inp and inn, so that its tail follows the input common mode like the real tails and the loads cancel the common-mode current of the tails} 460 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 780 0 0 {name=MRN W=16.7 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 780 0 0 {name=MRN W=3.33 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 750 0 1 {name=l95 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 800 810 0 1 {name=l96 sig_type=std_logic lab=prd}
 C {lab_pin.sym} 760 780 0 0 {name=l97 sig_type=std_logic lab=vnc}
@@ -180,3 +176,14 @@ C {capa.sym} 1820 780 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire loa
 C {lab_pin.sym} 1820 750 0 1 {name=l109 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 1820 810 0 1 {name=l110 sig_type=std_logic lab=vss}
 T {wire load estimate} 1760 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1040 0 0 {name=MCFP W=2.15 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1010 0 1 {name=l300 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1060 1070 0 1 {name=l301 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1020 1040 0 0 {name=l302 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1060 1040 0 1 {name=l303 sig_type=std_logic lab=sn}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1040 0 0 {name=MCFN W=2.15 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1010 0 1 {name=l304 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1320 1070 0 1 {name=l305 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1280 1040 0 0 {name=l306 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1320 1040 0 1 {name=l307 sig_type=std_logic lab=sp}
+T {gate capacitors in accumulation from each input to the opposite source, the phase lead that cancels the lag of the pair. Gate oxide moves with the transistor corner, where a MIM capacitor across the sources moved the other way and left the resonator growing at ff_hot} 980 1130 0 0 0.2 0.2 {}

@@ -10,4 +10,6 @@ The pair runs in weak inversion on a few microamperes, and its undegenerated tra
 
 ## Fix
 
-None in the design, which is not weakened to expose the fault. The shorted resistor stays planted as a listed miss on the pending list. A second fault, a slipped decimal point that draws the qen3 leg of the tail ten times too wide, makes the resonator oscillate at the typical corner (ring decay -39 dB), and the ring row catches it.
+The design was not weakened to expose the fault. A second fault was planted beside it, a slipped decimal point that draws the qen3 leg of the tail ten times too wide. It makes the resonator oscillate at the typical corner (ring decay -39 dB), and the ring row catches it.
+
+When gm_res was later rebuilt for flat damping over the corners, the unenhanced Q rose from 71 to 86 at the typical corner, and with it the margin that qenh has to overcome shrank. The shorted resistor then gives a ring decay of -4.4 dB at tt and -2.7 dB at ss_cold, so the ring row catches both faults.

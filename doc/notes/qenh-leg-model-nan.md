@@ -8,15 +8,14 @@ At ss_cold every bench that holds qenh (the loop-filter benches notch and ring, 
 
 The kit model of nfet_01v8 at exactly W = 0.42 um and L = 20 um returns NaN at the ss corner below about -20 C whenever its drain-source voltage is below a few hundred millivolts, zero included. A single such device with all four terminals held by voltage sources fails in the same way, while W = 0.42 um with L = 10 um, W = 0.5 um or 0.84 um with L = 20 um, and every other geometry in the resonator, bias, dac, gm_sum and strongarm cells evaluate normally at Vds = 0 at all three corners. The least leg of the Q-enhancement code (ML0) had that geometry. The solver starts from zero volts on every node, so the first evaluation was already NaN, whatever the code.
 
-The circuit itself has a valid DC state at ss_cold. With the leg replaced, the operating point converges by dynamic gmin stepping, and every transistor that carries current in gm_in, gm_res, cmfb and qenh is in saturation. The thinnest margins (drain-source voltage above the saturation voltage) at ss_cold are these:
+The circuit itself has a valid DC state at ss_cold. With the leg replaced, the operating point converges by dynamic gmin stepping, and every transistor that carries current in gm_in, gm_res, cmfb and qenh is in saturation, except the source MPD of the cascode gate in gm_res, which runs in triode (resonator-damping-corners.md). The thinnest margins (drain-source voltage above the saturation voltage) at ss_cold are these:
 
 | device | margin |
 |---|---|
 | qenh tails | 74 mV |
+| gm_res replica tail | 75 mV |
 | cmfb tails | 77 mV |
-| gm_res replica tail | 88 mV |
-| gm_res cascode bias source (MPD) | 88 mV |
-| gm_res tails | 89 mV |
+| gm_res tails | 77 mV |
 | gm_in CMFB tails | 102 mV |
 
 ## Fix
