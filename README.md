@@ -80,29 +80,30 @@ transient.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| notch offset from fs/4, % | -0.5 to 0.5 | -0.064 (code 84) | +0.134 (code 35) | +0.015 (code 167) | met |
+| notch offset from fs/4, % | -0.5 to 0.5 | -0.057 (code 81) | -0.020 (code 39) | -0.109 (code 158) | met |
+| loop-filter Q at QEN = 8 (notch bench) | | 549 | 379 | 235 | printed |
 | gm_in IM3 at 100 mV per tone, dBc | -45 at most | -47.3 | -47.3 | -47.3 | met |
-| CMFB phase margin, V1 and V2 loops, deg | 55 at least | 63.5, 78.6 | 68.5, 83.1 | 57.8, 74.0 | met |
-| output common mode from vdd/2, V1 and V2, mV | 50 at most | 1.1, 12.5 | 4.9, 4.3 | 16.4, 31.6 | met |
+| CMFB phase margin, V1 and V2 loops, deg | 55 at least | 64.4, 78.1 | 70.1, 81.8 | 58.6, 73.6 | met |
+| output common mode from vdd/2, V1 and V2, mV | 50 at most | 1.5, 15.9 | 11.1, 0.4 | 17.3, 43.0 | met |
 | comparator resolves 1 mV, +1 and -1 mV, ns | 1.5 at most | 0.48, 0.53 | 0.75, 0.81 | 0.40, 0.43 | met |
 | comparator offset sigma, 30 samples, mV | 8 at most | 2.45 | | | met |
-| ring decay with zero input, dB | 0 at least | 22.4 | 81.9 | -36.7 | pending at ff_hot |
-| tone from its signal-transfer value, dB | 1.5 at most | 0.08 | 0.31 | 0.21 | met |
+| ring decay with zero input, dB | 0 at least | 10.2 | 14.8 | 23.7 | met |
+| tone from its signal-transfer value, dB | 1.5 at most | 0.09 | 0.31 | 0.51 | met |
 | longest run of equal bits | 8 at most | 7 | 7 | 7 | met |
-| power, mW | 7.5 at most | 2.63 | | | met |
-| gm_res compression at 200 mV, % | 0.5 at most (project's own) | 2.38 | 2.64 | 2.31 | pending |
-| input-referred noise (estimate from .noise), nV/rtHz | stretch, no limit | 74.4 | 75.1 | 70.2 | printed |
+| power, mW | 7.5 at most | 2.56 | | | met |
+| gm_res compression at 200 mV, % | 0.5 at most (project's own) | 2.44 | 2.73 | 2.46 | pending |
+| input-referred noise (estimate from .noise), nV/rtHz | stretch, no limit | 75.5 | 75.9 | 70.8 | printed |
 | IM3 stretch, dBc | -55 at most | -47.3 | -47.3 | -47.3 | stretch, missed |
 | SNDR at -6 dBFS (model), dB | 46 at least | | | | pending, no model yet |
 | model against transistors, dB | 1 at most | | | | pending, no model yet |
 
 The modulator bench also prints the loop delay it sees at the flop output: 0.557 T at tt, 0.580 T at
-ss_cold and 0.547 T at ff_hot. The whole of `.ci/run` took about 15 minutes on 8 cores.
+ss_cold and 0.547 T at ff_hot. The V2 common mode at ff_hot, 43 mV from vdd/2, has the least margin
+of the met rows. The whole of `.ci/run` took 10.5 minutes on 8 cores.
 
 signoff/pending lists every row that is not met and every part that is not built yet, each with
-its reason, and CI prints it. The resonator oscillates at ff_hot at the one Q-enhancement code, and
-the gm of the resonator transconductors compresses by more than the project's own 0.5% at full
-swing; both stand there with their best figures.
+its reason, and CI prints it. The gm of the resonator transconductors compresses by more than the
+project's own 0.5% at full swing, and stands there with its best figure.
 
 ## Set-up and use
 
