@@ -231,10 +231,15 @@ def modulator(environment):
 
 
 def edges(times, values, threshold, rising=True):
-    """Times at which a waveform crosses a threshold in one direction."""
+    """Times at which a waveform crosses a threshold: rising, falling, or both for None."""
     above = values > threshold
-    index = np.flatnonzero(above[1:] != above[:-1] if rising is None else
-                           (above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))
+    if rising is None:
+        crossing = above[1:] != above[:-1]
+    elif rising:
+        crossing = above[1:] & ~above[:-1]
+    else:
+        crossing = ~above[1:] & above[:-1]
+    index = np.flatnonzero(crossing)
     share = (threshold - values[index]) / (values[index + 1] - values[index])
     return times[index] + share * (times[index + 1] - times[index])
 

@@ -101,3 +101,11 @@ def test_environment_needs_signoff():
 def test_static_pins():
     lines = bench.static_pins("tune", 0b101, 3).split("\n")
     assert lines == ["rtune0 tune0 vdd 1k", "rtune1 tune1 0 1k", "rtune2 tune2 vdd 1k"]
+
+
+def test_edges_in_each_direction():
+    times = np.arange(6.0)
+    values = np.array([0.0, 2.0, 2.0, 0.0, 0.0, 2.0])
+    assert list(bench.edges(times, values, 1.0, rising=True)) == [0.5, 4.5]
+    assert list(bench.edges(times, values, 1.0, rising=False)) == [2.5]
+    assert list(bench.edges(times, values, 1.0, rising=None)) == [0.5, 2.5, 4.5]
