@@ -99,7 +99,7 @@ transient.
 
 The modulator bench also prints the loop delay it sees at the flop output: 0.557 T at tt, 0.580 T at
 ss_cold and 0.547 T at ff_hot. The V2 common mode at ff_hot, 43 mV from vdd/2, has the least margin
-of the met rows. The whole of `.ci/run` took 10.5 minutes on 8 cores.
+of the met rows. The whole of `.ci/run` took 10 minutes on 8 cores.
 
 signoff/pending lists every row that is not met and every part that is not built yet, each with
 its reason, and CI prints it. The gm of the resonator transconductors compresses by more than the
