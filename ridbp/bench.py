@@ -98,8 +98,22 @@ def reference_current(supply="vdd"):
     ])
 
 
+def code_pins():
+    return " ".join(f"tune{bit}" for bit in range(8)) + " " + " ".join(f"qen{bit}" for bit in range(4))
+
+
+def input_pair(positive, negative):
+    """The IF input through a 100 ohm differential source."""
+    return "\n".join([
+        f"vinp sourcep 0 {positive}",
+        f"vinn sourcen 0 {negative}",
+        "rinp sourcep inp 50",
+        "rinn sourcen inn 50",
+    ])
+
+
 def loop_filter(tune_lines, qen_code, input_lines):
-    """The resonator with its real neighbours and the bit held low."""
+    """The top level's loop filter with the bit held low and a StrongARM as its load."""
     return "\n".join([
         "vdd vdd 0 {vdd}",
         reference_current(),
@@ -108,25 +122,15 @@ def loop_filter(tune_lines, qen_code, input_lines):
         static_pins("qen", qen_code, 4),
         "vbit bit 0 0",
         "vclk clk 0 0",
-        "xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm vdd 0 bias",
-        "xgmin inp inn v1p v1n v1p v1n vcm ib_gmin vdd 0 gm_in",
-        "xres v1p v1n v2p v2n " + " ".join(f"tune{bit}" for bit in range(8)) + " "
-        + " ".join(f"qen{bit}" for bit in range(4)) + " vcm ib_gf ib_gr ib_cmfb ib_qenh vdd 0 resonator",
-        "xdac bit v1p v1n v2n v2p ib_dac vdd 0 dac",
-        "xsum v1p v1n v2p v2n bit yp yn ib_sum vdd 0 gm_sum",
+        f"xloop vdd 0 inp inn iref {code_pins()} bit v1p v1n v2p v2n yp yn loopfilter",
         "xlatch yp yn clk dp dn vdd 0 strongarm",
     ])
 
 
 def quiet_input(ac=False):
-    drive = " ac 0.5" if ac else ""
-    drive_negative = " ac 0.5 180" if ac else ""
-    return "\n".join([
-        f"vinp sourcep 0 dc {INPUT_COMMON_MODE}{drive}",
-        f"vinn sourcen 0 dc {INPUT_COMMON_MODE}{drive_negative}",
-        "rinp sourcep inp 50",
-        "rinn sourcen inn 50",
-    ])
+    if ac:
+        return input_pair(f"dc {INPUT_COMMON_MODE} ac 0.5", f"dc {INPUT_COMMON_MODE} ac 0.5 180")
+    return input_pair(f"dc {INPUT_COMMON_MODE}", f"dc {INPUT_COMMON_MODE}")
 
 
 def sweep(environment, name, codes, start, stop, points):
@@ -204,17 +208,14 @@ def modulator(environment):
     body = "\n".join([
         "vdd vdd 0 pwl(0 0 100n {vdd})",
         reference_current("vdd"),
-        f"vinp sourcep 0 sin({INPUT_COMMON_MODE} {TEST_AMPLITUDE / 2} {coeffs.TONE})",
-        f"vinn sourcen 0 sin({INPUT_COMMON_MODE} {-TEST_AMPLITUDE / 2} {coeffs.TONE})",
-        "rinp sourcep inp 50",
-        "rinn sourcen inn 50",
+        input_pair(f"sin({INPUT_COMMON_MODE} {TEST_AMPLITUDE / 2} {coeffs.TONE})",
+                   f"sin({INPUT_COMMON_MODE} {-TEST_AMPLITUDE / 2} {coeffs.TONE})"),
         f"vclock clocksource 0 pulse(0 {{vdd}} {CLOCK_START} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
         "rclock clocksource clk 50",
         "cclock clk 0 50f",
         static_pins("tune", code, 8),
         static_pins("qen", QEN_CODE, 4),
-        "xdut vdd 0 inp inn clk iref " + " ".join(f"tune{bit}" for bit in range(8)) + " "
-        + " ".join(f"qen{bit}" for bit in range(4)) + " bit ridbp",
+        f"xdut vdd 0 inp inn clk iref {code_pins()} bit ridbp",
         "cbit bit 0 5f",
         ".save v(bit) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)",
         ".control",

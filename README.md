@@ -37,7 +37,7 @@ Modulators", sections 3.1.2, 3.2.1 and 3.5).
 | summing transconductors | gm_sum | design/gm_sum.sch |
 | comparator | strongarm, srlatch, kit dfxtp_1 | design/strongarm.sch, design/srlatch.sch |
 | bias | bias | design/bias.sch |
-| top level | ridbp | design/ridbp.spice |
+| top level | ridbp, with loopfilter (bias, gm_in, resonator, dac, gm_sum) that the loop-filter benches share | design/ridbp.spice |
 
 ## Ports
 
