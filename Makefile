@@ -3,11 +3,14 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 DELAY ?= 0.58
+CYCLES ?= 2248
+JOBS ?= 4
+CROSSED := ss_cold_passives_low,ff_hot_passives_high,ff_cold,ss_hot
 
 LEAVES := gm_in gm_res cmfb qenh capbank dac gm_sum strongarm srlatch bias
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists coeffs tran test clean
+.PHONY: all netlists coeffs tran spectrum crossed test clean
 
 all: netlists
 
@@ -30,6 +33,16 @@ coeffs: build/python.stamp
 
 tran: netlists build/python.stamp
 	signoff sim signoff/ridbp.toml modulator --corner $(CORNER)
+
+# long records and crossed corners run outside CI; their results are recorded in the README
+spectrum: netlists build/python.stamp
+	signoff sim sweeps/spectrum.toml spectrum --corner $(CORNER) -D cycles=$(CYCLES) \
+	  --out build/sweeps/spectrum_$(CORNER)
+
+crossed: netlists build/python.stamp
+	signoff sim sweeps/crossed.toml notch ring cmfb comparator im3 compress --corner $(CROSSED) \
+	  -j $(JOBS) --out build/sweeps/crossed
+	cat build/sweeps/crossed/spec/table.md
 
 test: build/python.stamp
 	$(PYTHON) -m pytest -q tests

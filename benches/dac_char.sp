@@ -18,16 +18,34 @@ xinv q 0 0 vdig vdig d sky130_fd_sc_hd__inv_1
 rq q b 10
 cb b 0 10f
 
+* a second flop gives the complement as the top level does
+xflopb clk q 0 0 vdig vdig qb sky130_fd_sc_hd__dfxtp_1
+rqb qb bb 10
+cbb bb 0 10f
+
 * outputs held at vdd/2, the resonator node level
-xdut b outp1 outn1 outp2 outn2 ibias vdd 0 dac
+xdut b bb outp1 outn1 outp2 outn2 ibias vdd 0 dac
 vmid mid 0 {vdd/2}
 vp1 outp1 mid 0
 vn1 outn1 mid 0
 vp2 outp2 mid 0
 vn2 outn2 mid 0
 
+* a copy with static complementary inputs for the output resistance, since the flops have no
+* defined state in a DC analysis
+vdds vdds 0 {vdd}
+vbgp bgps 0 0.8
+xrbgs bgps bgms 0 sky130_fd_pr__res_high_po_0p35 l=79.5 mult=1
+vbgss bgms 0 0
+fibs vdds ibiass vbgss 1
+xstatic vdds 0 soutp1 soutn1 soutp2 soutn2 ibiass vdds 0 dac
+vsp1 soutp1 mid 0
+vsn1 soutn1 mid 0
+vsp2 soutp2 mid 0
+vsn2 soutn2 mid 0
+
 .control
-save v(vdd) v(b) i(vp1) i(vn1) i(vp2) i(vn2) i(vdd) i(vbgs)
+save v(vdd) v(b) i(vp1) i(vn1) i(vp2) i(vn2) i(vdd) i(vbgs) i(vsp1) i(vsn1)
 tran 2p 41n
 let half = mean(v(vdd))/2
 let i1 = (i(vp1) - i(vn1))/2
@@ -80,11 +98,11 @@ let idd_ua = -idd_avg*1e6 - ibg_avg*1e6
 echo "idd_ua = $&idd_ua"
 
 * output resistance of each side of pair 1, one switch on and one off
-dc vp1 -0.05 0.05 0.1
-let rp1 = 0.1/(i(vp1)[0] - i(vp1)[1])/1e6
+dc vsp1 -0.05 0.05 0.1
+let rp1 = 0.1/(i(vsp1)[0] - i(vsp1)[1])/1e6
 echo "rout_mohm = $&rp1"
-dc vn1 -0.05 0.05 0.1
-let rn1 = 0.1/(i(vn1)[0] - i(vn1)[1])/1e6
+dc vsn1 -0.05 0.05 0.1
+let rn1 = 0.1/(i(vsn1)[0] - i(vsn1)[1])/1e6
 echo "rout_mohm = $&rn1"
 .endc
 .end

@@ -166,26 +166,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=CH model=cap_mim_m3_1 W=15 
 C {lab_pin.sym} 2400 870 0 1 {name=l115 lab=vh}
 C {lab_pin.sym} 2400 930 0 1 {name=l116 lab=vss}
 T {rail decoupling} 2440 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MI1P W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 2780 900 0 0 {name=l118 lab=b}
-C {lab_pin.sym} 2820 930 0 1 {name=l119 lab=bn}
-C {lab_pin.sym} 2820 900 0 1 {name=l120 lab=vdd}
-T {complement of b for dn} 2840 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MI1N W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l121 lab=bn}
-C {lab_pin.sym} -20 1200 0 0 {name=l122 lab=b}
-C {lab_pin.sym} 20 1230 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 20 1200 0 1 {name=l124 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MDDNP W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l125 lab=vh}
-C {lab_pin.sym} 380 1200 0 0 {name=l126 lab=bn}
+C {lab_pin.sym} 380 1200 0 0 {name=l126 lab=bb}
 C {lab_pin.sym} 420 1230 0 1 {name=l127 lab=dn}
 C {lab_pin.sym} 420 1200 0 1 {name=l128 lab=vdd}
 T {pull-up to vh limits the swing} 440 1240 0 0 0.2 0.2 {}
+T {dn and dp are driven alike from the two retiming flops, so both edges of b give the same error charge} 440 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MDDNN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l129 lab=dn}
-C {lab_pin.sym} 780 1200 0 0 {name=l130 lab=bn}
+C {lab_pin.sym} 780 1200 0 0 {name=l130 lab=bb}
 C {lab_pin.sym} 820 1230 0 1 {name=l131 lab=dnx}
 C {lab_pin.sym} 820 1200 0 1 {name=l132 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MDDNG W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -226,6 +216,7 @@ C {lab_pin.sym} 800 1470 0 1 {name=l155 lab=cs2}
 C {lab_pin.sym} 800 1530 0 1 {name=l156 lab=vss}
 T {wire load estimate} 840 1540 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=b}
+C {ipin.sym} -400 -40 0 0 {name=p9 lab=bb}
 C {opin.sym} -400 40 0 0 {name=p2 lab=outp1}
 C {opin.sym} -400 80 0 0 {name=p3 lab=outn1}
 C {opin.sym} -400 120 0 0 {name=p4 lab=outp2}

@@ -2,7 +2,7 @@
 
 * the analog loop up to the comparator input, shared with the loop-filter benches
 .subckt loopfilter vdd vss inp inn iref tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3
-+ bit v1p v1n v2p v2n yp yn
++ bit bitb v1p v1n v2p v2n yp yn
 
 * bias and input transconductor
 xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm vdd vss bias
@@ -14,7 +14,7 @@ xres v1p v1n v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 q
 + vcm ib_gf ib_gr ib_cmfb ib_qenh vdd vss resonator
 
 * k2 is negative, so the DAC's V2 outputs land crossed
-xdac bit v1p v1n v2n v2p ib_dac vdd vss dac
+xdac bit bitb v1p v1n v2n v2p ib_dac vdd vss dac
 xsum v1p v1n v2p v2n bit yp yn ib_sum vdd vss gm_sum
 
 .ends loopfilter
@@ -22,7 +22,7 @@ xsum v1p v1n v2p v2n bit yp yn ib_sum vdd vss gm_sum
 .subckt ridbp vdd vss inp inn clk iref tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 bit
 
 xloop vdd vss inp inn iref tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3
-+ bit v1p v1n v2p v2n yp yn loopfilter
++ bit bitb v1p v1n v2p v2n yp yn loopfilter
 
 * comparator, rising edge
 xclockbuffer clk vss vss vdd vdd clocklatch sky130_fd_sc_hd__clkbuf_4
@@ -33,6 +33,8 @@ xhold decisionn decisionp held heldb vdd vss srlatch
 
 * retiming on the falling edge
 xclockinverter clk vss vss vdd vdd clockflop sky130_fd_sc_hd__clkinv_1
+* a second flop retimes the complement, so that both DAC switch drivers see the same delay
 xflop clockflop held vss vss vdd vdd bit sky130_fd_sc_hd__dfxtp_1
+xflopb clockflop heldb vss vss vdd vdd bitb sky130_fd_sc_hd__dfxtp_1
 
 .ends ridbp

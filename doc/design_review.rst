@@ -100,3 +100,64 @@ Second review
        ss_cold, and their large-signal gm is measured at 200 mV.
      - The compress row of the project's own configuration at every corner. The model's use of
        the measured curve stands on the pending list until the model is built.
+
+Review of the first landing
+---------------------------
+
+The whole modulator on schematics was read as netlists and waveforms at tt, ss_cold and ff_hot.
+Each case below was shown by the run named in it, and is covered by the run or row in its last
+column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L0
+     - The modulator bench's circuit at tt, run for 2248 cycles with a -6 dBFS tone at
+       50.146484375 MHz, gives about 40 dB of SNDR in the 1 MHz band, where the ideal loop gives
+       48.5 dB on the same record. The tone itself is right, so tone_tt passes, and the notch
+       bench's AC trim reads -0.06%.
+     - serious
+     - Each element on V1 and V2 was measured at working swing (the admittance of the DAC
+       outputs, the tuning bank, the gm_sum inputs, the gr and gm_in outputs and the CMFB sense
+       pairs moves by at most 0.5 uS from 10 to 200 mV peak differential). Two causes stand out:
+       the compression of gf and gr (L1) and intersymbol interference in the DAC, whose two
+       switch drivers took b through one and two gate delays, so that a period with an edge
+       carried 1.1% of the DAC current more than one without. The DAC switch drivers now take
+       b and its complement from two retiming flops of the same kind (0.19%).
+     - `make spectrum` at tt, ss_cold and ff_hot, recorded in the README; the compress row.
+   * - L1
+     - gm_res loses 2.44, 2.73 and 2.46% of its gm at 200 mV peak differential (tt, ss_cold,
+       ff_hot), against the project's 0.5%.
+     - serious
+     - More tail current with more degeneration at the same Gm.
+     - The compress row at every corner, which also prints the drop at 100 mV.
+   * - L2
+     - IM3 of gm_in reads -47.3 dBc at all three corners, because tail current and Gm both
+       follow 1/R of res_high_po and the ratio of signal to tail current is the same everywhere.
+     - moderate
+     - More tail current in gm_in at the same Gm.
+     - The im3 row and the im3 stretch row.
+   * - L3
+     - At ff_hot the V2 common mode sits 43 mV from its target against 50 mV, and the V1 CMFB
+       loop has 58.6 degrees of margin against 55.
+     - moderate
+     - Margin to 35 mV and 60 degrees.
+     - The cm_error and cmfb_pm rows at every corner.
+   * - L4
+     - The offset row holds the StrongARM, SR latch and flop alone. gm_sum adds about 5.6 mV at
+       the comparator input, from a 20-sample run outside sign-off, and no row sees the chain.
+     - moderate
+     - A row on gm_sum with the comparator, referred to the comparator input, 30 samples.
+     - The chain_offset row.
+   * - L5
+     - The reference current flows into iref while vdd is still 0 V, because its controlled
+       source does not follow the supply, so bias start-up is not shown from zero.
+     - minor
+     - The reference voltage of the benches follows vdd from zero.
+     - Every modulator row, whose bench starts from zero supply.

@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 from ridbp import coeffs, measure
+from ridbp import inband
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TARGET = coeffs.FS / 4
@@ -22,8 +23,10 @@ COARSE_CODES = (0, 64, 128, 192, 255)
 INPUT_COMMON_MODE = 0.9
 TEST_AMPLITUDE = 0.100
 CLOCK_START = 150e-9
+TUNE_RELEASE = 120e-9
 CYCLES = 620
 RECORD = 512
+BAND = 1e6
 
 
 class BenchError(RuntimeError):
@@ -78,6 +81,24 @@ def static_pins(prefix, code, width, high="vdd"):
     return "\n".join(lines)
 
 
+def tune_sequence(code, release):
+    """Tuning pins that hold every bank switch on until release, then carry the code.
+
+    A bank node behind an off switch floats, and one that is off while the supply rises is
+    carried up with the resonator node and leaks back to 0 V only over milliseconds, which
+    lowers the bank's capacitance and raises the notch by about 1%. The code is therefore
+    written after power-up from all ones, as the receiver's trim does.
+    """
+    lines = []
+    for bit in range(8):
+        if code >> bit & 1:
+            shape = "pwl(0 0 100n {vdd})"
+        else:
+            shape = f"pwl(0 0 100n {{vdd}} {release} {{vdd}} {release + 10e-9} 0)"
+        lines += [f"vtunesource{bit} tunesource{bit} 0 {shape}", f"rtune{bit} tunesource{bit} tune{bit} 1k"]
+    return "\n".join(lines)
+
+
 def code_sources(prefix, code, width):
     return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}"
                      for bit in range(width))
@@ -87,14 +108,16 @@ def code_alters(prefix, code, width, vdd):
     return "\n".join(f"alter v{prefix}{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(width))
 
 
-def reference_current(supply="vdd"):
+def reference_current():
     """IREF as the receiver bias generator gives it: a fixed voltage across res_high_po."""
     # 39.2 um of the 0.35 um resistor gives 20 uA from 0.8 V at the typical corner
+    # the reference follows the supply up from zero and reaches 0.8 V with it, so that bias and
+    # every common-mode loop start together
     return "\n".join([
-        "vbandgap bandgap 0 0.8",
+        "ebandgap bandgap 0 vdd 0 {0.8/vdd}",
         "xrref bandgap refsense 0 sky130_fd_pr__res_high_po_0p35 l=39.2 mult=1",
         "vrefsense refsense 0 0",
-        f"fref {supply} iref vrefsense 1",
+        "fref vdd iref vrefsense 1",
     ])
 
 
@@ -121,8 +144,9 @@ def loop_filter(tune_lines, qen_code, input_lines):
         tune_lines,
         static_pins("qen", qen_code, 4),
         "vbit bit 0 0",
+        "vbitb bitb 0 {vdd}",
         "vclk clk 0 0",
-        f"xloop vdd 0 inp inn iref {code_pins()} bit v1p v1n v2p v2n yp yn loopfilter",
+        f"xloop vdd 0 inp inn iref {code_pins()} bit bitb v1p v1n v2p v2n yp yn loopfilter",
         "xlatch yp yn clk dp dn vdd 0 strongarm",
     ])
 
@@ -201,34 +225,74 @@ def ring(environment):
     print(f"decay_db = {decay:.2f}")
 
 
-def modulator(environment):
-    code, _, _ = trim(environment)
-    vdd = environment.vdd
-    stop = CLOCK_START + CYCLES * PERIOD
-    body = "\n".join([
+def whole_modulator(name, code, cycles, tone, vectors):
+    """The modulator powered up from zero supply, driven at -6 dBFS, with its clock."""
+    stop = CLOCK_START + cycles * PERIOD
+    return "\n".join([
         "vdd vdd 0 pwl(0 0 100n {vdd})",
-        reference_current("vdd"),
-        input_pair(f"sin({INPUT_COMMON_MODE} {TEST_AMPLITUDE / 2} {coeffs.TONE})",
-                   f"sin({INPUT_COMMON_MODE} {-TEST_AMPLITUDE / 2} {coeffs.TONE})"),
+        reference_current(),
+        input_pair(f"sin({INPUT_COMMON_MODE} {TEST_AMPLITUDE / 2} {tone})",
+                   f"sin({INPUT_COMMON_MODE} {-TEST_AMPLITUDE / 2} {tone})"),
         f"vclock clocksource 0 pulse(0 {{vdd}} {CLOCK_START} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
         "rclock clocksource clk 50",
         "cclock clk 0 50f",
-        static_pins("tune", code, 8),
+        tune_sequence(code, TUNE_RELEASE),
         static_pins("qen", QEN_CODE, 4),
         f"xdut vdd 0 inp inn clk iref {code_pins()} bit ridbp",
         "cbit bit 0 5f",
-        ".save v(bit) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)",
+        ".save " + " ".join(vectors),
         ".control",
         f"tran 20p {stop} 0 20p",
-        "wrdata modulator.dat v(bit) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)",
+        f"wrdata {name}.dat " + " ".join(vectors),
         ".endc",
     ])
-    folder = environment.simulate("modulator", body)
+
+
+def modulator(environment):
+    code, _, _ = trim(environment)
+    vdd = environment.vdd
+    vectors = ["v(bit)", "v(clk)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "i(vdd)"]
+    folder = environment.simulate("modulator", whole_modulator("modulator", code, CYCLES, coeffs.TONE, vectors))
     times, (bit, clock, v1p, v1n, v2p, v2n, supply) = read_vectors(folder / "modulator.dat", 7)
     figures = modulator_figures(times, bit, clock, (v1p, v1n), (v2p, v2n), supply, vdd)
     print(f"code = {code}")
     for name, value in figures:
         print(f"{name} = {value:.4f}")
+
+
+def spectrum(environment, cycles, settle, tone):
+    """In-band SNDR of a long record of the modulator, against the ideal loop on the same tone."""
+    if settle < 100 or cycles - settle < 1024:
+        raise BenchError(f"{cycles} cycles leave too short a record after {settle} cycles of settling")
+    code, _, _ = trim(environment)
+    vdd = environment.vdd
+    vectors = ["v(bit)", "v(clk)"]
+    folder = environment.simulate("spectrum", whole_modulator("spectrum", code, cycles, tone, vectors))
+    times, (bit, clock) = read_vectors(folder / "spectrum.dat", 2)
+
+    rising = edges(times, clock, vdd / 2, rising=True)
+    if rising.size < cycles - settle:
+        raise BenchError(f"only {rising.size} clock edges were seen")
+    instants = rising[settle:] - 0.1e-9
+    bits = measure.sample_bits(times, bit, instants, vdd / 2, 0.3 * vdd)
+    np.savetxt(folder / "spectrum_bits.txt", bits, fmt="%d")
+
+    amplitude = abs(coeffs.signal_transfer(tone)) * TEST_AMPLITUDE / coeffs.FULL_SCALE
+    found = inband.band_spectrum(bits, tone, coeffs.FS, TARGET, BAND)
+    ideal_bits = inband.ideal_loop(amplitude, tone, bits.size + settle, coeffs.FS)[settle:]
+    ideal = inband.band_spectrum(ideal_bits, tone, coeffs.FS, TARGET, BAND)
+    print(f"code = {code}")
+    print(f"record_cycles = {bits.size}")
+    print(f"sndr_db = {found.sndr_db:.2f}")
+    print(f"ideal_sndr_db = {ideal.sndr_db:.2f}")
+    print(f"tone_level_db = {measure.level_error_db(found.tone, amplitude):.3f}")
+    for name, result in (("notch_pct", found), ("ideal_notch_pct", ideal)):
+        if math.isfinite(result.notch_hz):
+            print(f"{name} = {100 * (result.notch_hz - TARGET) / TARGET:.4f}")
+        else:
+            print(f"{name}: not resolved, the noise within twice the band has no minimum")
+    print(f"harmonic_dbc = {found.harmonic_dbc:.2f}")
+    print(f"max_run = {measure.longest_run(bits)}")
 
 
 def edges(times, values, threshold, rising=True):
@@ -284,11 +348,17 @@ def modulator_figures(times, bit, clock, node_one, node_two, supply, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ridbp.bench")
-    parser.add_argument("bench", choices=("notch", "ring", "modulator"))
+    parser.add_argument("bench", choices=("notch", "ring", "modulator", "spectrum"))
+    parser.add_argument("--cycles", type=int, default=2248, help="spectrum: clock cycles simulated")
+    parser.add_argument("--settle", type=int, default=200, help="spectrum: cycles left out at the start")
+    parser.add_argument("--tone", type=float, default=50.146484375e6, help="spectrum: input tone, Hz")
     args = parser.parse_args(argv)
     try:
         environment = Environment()
-        {"notch": notch, "ring": ring, "modulator": modulator}[args.bench](environment)
+        if args.bench == "spectrum":
+            spectrum(environment, args.cycles, args.settle, args.tone)
+        else:
+            {"notch": notch, "ring": ring, "modulator": modulator}[args.bench](environment)
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -219,3 +219,46 @@ def decay_db(times, values, kick_start, kick_end, frequency, periods=200, larges
     if kick <= 0:
         raise MeasureError("no kick was seen")
     return 20 * math.log10(kick / max(final, 1e-12))
+
+
+def intersymbol(times, bit, clock, current, period, threshold, start):
+    """Intersymbol interference of a DAC output current driven by a random bit stream.
+
+    Each period runs from a quarter period before a rising edge of the retiming clock. The
+    current over it is fitted as a0 + a1 b[k] + a2 b[k-1] + a3 b[k] b[k-1], and a3 over
+    a1 + a2 is the share of the full current that depends on whether the bit changed, which
+    an NRZ loop does not shape. Returns that share and the full current a1 + a2.
+    """
+    times = _array(times, "times")
+    values = {name: _array(data, name) for name, data in (("bit", bit), ("clock", clock), ("current", current))}
+    if any(data.size != times.size for data in values.values()):
+        raise MeasureError("times and waveforms differ in length")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times must rise")
+    above = values["clock"] > threshold
+    index = np.flatnonzero(above[1:] & ~above[:-1])
+    rising = times[index] + (threshold - values["clock"][index]) / (
+        values["clock"][index + 1] - values["clock"][index]) * (times[index + 1] - times[index])
+    rising = rising[(rising - period / 4 >= start) & (rising + 0.75 * period <= times[-1])]
+    if rising.size < 64:
+        raise MeasureError(f"only {rising.size} periods after {start:.3g} s, 64 needed")
+
+    charges, levels = [], []
+    grid = np.linspace(0, period, 201)
+    for edge in rising:
+        window = edge - period / 4 + grid
+        charges.append(np.trapezoid(np.interp(window, times, values["current"]), window) / period)
+        levels.append(np.interp(edge + period / 2, times, values["bit"]))
+    levels = np.array(levels)
+    if np.any(np.abs(levels - threshold) < 0.3 * threshold):
+        raise MeasureError("the bit has no valid level in some period")
+    bits = np.where(levels > threshold, 1.0, -1.0)
+    if np.all(bits == bits[0]):
+        raise MeasureError("the bit never changes")
+    now, before = bits[1:], bits[:-1]
+    basis = np.column_stack([np.ones(now.size), now, before, now * before])
+    (offset, present, past, product), *_ = np.linalg.lstsq(basis, np.array(charges[1:]), rcond=None)
+    full = present + past
+    if abs(full) <= 0:
+        raise MeasureError("the current does not follow the bit")
+    return float(product / full), float(full)

@@ -33,6 +33,18 @@ def margin(args):
         print(f"pm_deg = {measure.phase_margin(data[:, 0], ratio):.2f}")
 
 
+def intersymbol(args):
+    # wrdata repeats the time column before each of the six vectors
+    data = read_columns(args.file, 12)[:, [0, 1, 3, 5, 7, 9, 11]]
+    times, bit, clock = data[:, 0], data[:, 1], data[:, 2]
+    threshold = args.vdd / 2
+    for positive, negative in ((3, 4), (5, 6)):
+        current = (data[:, positive] - data[:, negative]) / 2
+        share, full = measure.intersymbol(times, bit, clock, current, args.period, threshold, args.start)
+        print(f"isi_pct = {100 * share:.4f}")
+        print(f"dac_ua = {1e6 * abs(full):.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ridbp.post")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -46,6 +58,13 @@ def main(argv=None):
     pm = commands.add_parser("pm", help="phase margin from frequency and complex return ratio")
     pm.add_argument("files", nargs="+")
     pm.set_defaults(run=margin)
+
+    isi = commands.add_parser("isi", help="DAC intersymbol interference from a random bit stream")
+    isi.add_argument("--period", type=float, default=5e-9)
+    isi.add_argument("--start", type=float, default=500e-9, help="time from which periods are used, s")
+    isi.add_argument("--vdd", type=float, required=True)
+    isi.add_argument("file")
+    isi.set_defaults(run=intersymbol)
 
     args = parser.parse_args(argv)
     try:

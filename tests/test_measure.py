@@ -236,3 +236,55 @@ def test_decay_refuses_large_kick_and_short_record():
     times, values = ringing(-20.0, quiet=2)
     with pytest.raises(MeasureError, match="before the kick"):
         decay(times, values)
+
+
+def dac_waveforms(extra_rise, extra_fall, count=300, seed=5):
+    # NRZ current of 20 uA following a random bit, with an extra pulse of charge after each edge
+    period, step, full = 5e-9, 10e-12, 20e-6
+    bits = np.random.default_rng(seed).choice([-1.0, 1.0], count)
+    times = np.arange(0, count * period, step)
+    clock = np.where((times % period) < period / 2, 1.8, 0.0)
+    delayed = np.floor((times - 0.4e-9) / period).clip(0).astype(int)
+    level = bits[delayed]
+    current = full * level
+    for k in range(1, count):
+        edge = k * period + 0.4e-9
+        inside = (times >= edge) & (times < edge + 0.2e-9)
+        if bits[k] > bits[k - 1]:
+            current[inside] += extra_rise / 0.2e-9
+        elif bits[k] < bits[k - 1]:
+            current[inside] += extra_fall / 0.2e-9
+    bit = np.where(level > 0, 1.8, 0.0)
+    return times, bit, clock, current, period
+
+
+@pytest.mark.parametrize("extra, share", [(1e-15, -0.005), (2e-15, -0.010), (-1e-15, 0.005)])
+def test_intersymbol_finds_edge_charge(extra, share):
+    times, bit, clock, current, period = dac_waveforms(extra, extra)
+    found, full = measure.intersymbol(times, bit, clock, current, period, 0.9, 0)
+    assert found == pytest.approx(share, abs=2e-4)
+    assert full == pytest.approx(20e-6, rel=0.01)
+
+
+def test_intersymbol_ignores_charge_that_follows_the_edge_direction():
+    times, bit, clock, current, period = dac_waveforms(1e-15, -1e-15)
+    found, _ = measure.intersymbol(times, bit, clock, current, period, 0.9, 0)
+    assert abs(found) < 2e-4
+
+
+def test_intersymbol_sign_follows_the_current():
+    times, bit, clock, current, period = dac_waveforms(1e-15, 1e-15)
+    found, full = measure.intersymbol(times, bit, clock, -current, period, 0.9, 0)
+    assert found == pytest.approx(-0.005, abs=2e-4)
+    assert full == pytest.approx(-20e-6, rel=0.01)
+
+
+def test_intersymbol_rejects_short_or_constant_records():
+    times, bit, clock, current, period = dac_waveforms(0, 0, count=40)
+    with pytest.raises(measure.MeasureError):
+        measure.intersymbol(times, bit, clock, current, period, 0.9, 0)
+    times, bit, clock, current, period = dac_waveforms(0, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.intersymbol(times, np.zeros(times.size), clock, current, period, 0.9, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.intersymbol(times[:-1], bit, clock, current, period, 0.9, 0)
