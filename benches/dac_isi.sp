@@ -30,7 +30,9 @@ xflopb clockflop s7b 0 0 vdd vdd bitb sky130_fd_sc_hd__dfxtp_1
 * outputs held at vdd/2, the resonator node level; gm_sum loads the bit as in the top level
 xdut bit bitb outp1 outn1 outp2 outn2 ibias vdd 0 dac
 fibsum vdd ibiassum vbgs 1
-xsum mid mid mid mid bit yp yn ibiassum vdd 0 gm_sum
+vsumin sumin 0 {vdd/2}
+rsumin sumin suminput 1k
+xsum suminput suminput suminput suminput bit yp yn ibiassum vdd 0 gm_sum
 vmid mid 0 {vdd/2}
 vp1 outp1 mid 0
 vn1 outn1 mid 0
@@ -39,7 +41,7 @@ vn2 outn2 mid 0
 
 .control
 save v(bit) v(clockflop) i(vp1) i(vn1) i(vp2) i(vn2)
-tran 5p 1500n 0 5p
+tran 10p 1200n 0 20p
 linearize
 wrdata dac_isi.dat v(bit) v(clockflop) i(vp1) i(vn1) i(vp2) i(vn2)
 .endc

@@ -61,7 +61,7 @@ def main(argv=None):
 
     isi = commands.add_parser("isi", help="DAC intersymbol interference from a random bit stream")
     isi.add_argument("--period", type=float, default=5e-9)
-    isi.add_argument("--start", type=float, default=500e-9, help="time from which periods are used, s")
+    isi.add_argument("--start", type=float, default=400e-9, help="time from which periods are used, s")
     isi.add_argument("--vdd", type=float, required=True)
     isi.add_argument("file")
     isi.set_defaults(run=intersymbol)
