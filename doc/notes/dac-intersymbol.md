@@ -2,7 +2,7 @@
 
 ## Failure
 
-The modulator's in-band floor on transistors lay about 10 dB above the ideal loop's (bank-floating-nodes.md gives the larger part of that). A DAC driven by a random bit stream from the kit flop, with its outputs held at vdd/2 (benches/dac_isi.sp), showed that a period in which the bit changed carried 0.98% of the full DAC current more, in the differential output, than a period in which it did not (tt, the DAC as first drawn). A term that follows b[k] b[k-1] is not a linear function of the bit stream, so the loop does not shape it, and it enters at V1 beside the input. An error-feedback model of the ideal loop with such a term at the input lost 2 dB of SNDR at 1.1% over 16384 cycles, and 0.4 dB at 0.3%.
+The modulator's in-band floor on transistors lay about 10 dB above the ideal loop's. A DAC driven by a random bit stream from the kit flop, with its outputs held at vdd/2 (benches/dac_isi.sp), showed that a period in which the bit changed carried 0.98% of the full DAC current more, in the differential output, than a period in which it did not (tt, the DAC as first drawn). A term that follows b[k] b[k-1] is not a linear function of the bit stream, so the loop does not shape it, and it enters at V1 beside the input.
 
 ## Cause
 
