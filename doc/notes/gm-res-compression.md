@@ -11,3 +11,5 @@ At 200 mV peak differential each input device carries a signal current of Gm tim
 ## Fix
 
 None in this cut. The effect moves the resonance with signal level by about half the Gm drop at full scale and a quarter of that at -6 dBFS, and is left for the model to carry as a third-order term of the resonator transconductance.
+
+The second attempt, with 1.6 times the tail current, is recorded in the note Linearity of gm_res.

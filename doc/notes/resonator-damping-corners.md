@@ -67,13 +67,25 @@ The modulator bench at tt gives tone_error_db 0.09, max_run 7, power_mw 2.56 and
 
 The noise rises by about 1% because the tails run at a higher W/L for their headroom. Each gm_res draws 375 uA at tt (396 uA before), and the resonator 0.77 mA at tt (0.81 mA before), 0.69 mA at ss_cold and 0.88 mA at ff_hot.
 
+The cell was later scaled for linearity (note Linearity of gm_res), with 1.6 times the tail current and the devices of the signal path widened with it. Its wider loads lose more, most of all at ff_hot, and with the gate capacitors alone the notch bench gave Q = 461 at ss_cold against 210 at ff_hot (MCFP, MCFN 1.5/2). The lead is now split between MCFP, MCFN at 0.95/2 and CC, a cap_mim_m3_1 of 2.3 x 2.3 um across the sources, whose lead leans further toward ss_cold. The phase of gm_res at 50 MHz is then -0.07, +0.10 and -0.26 degree at tt, ss_cold and ff_hot.
+
+Figures of the scaled cell with QEN = 8, from the notch and ring benches (schematic):
+
+| corner | code | notch error | Q | ring decay |
+|---|---|---|---|---|
+| tt | 101 | +0.057% | 345 | 16.3 dB |
+| ss_cold | 63 | +0.097% | 393 | 14.3 dB |
+| ff_hot | 185 | -0.099% | 327 | 17.0 dB |
+
+Each gm_res of the scaled cell draws 585 uA at tt, 547 uA at ss_cold and 631 uA at ff_hot.
+
 ## Hazards
 
 The phase of gm_res depends on how far the input pair sits from triode. With the cascode gate diode at L = 2 um the pair kept only 31 mV at ss_cold, and the phase there fell by about 0.6 degree against a margin of 0.14 V (0.3 to 0.4 degree at tt and ff_hot). Any change to the cascode or its bias needs the phase checked at ss_cold again.
 
 MPD, which feeds MD, runs in triode at every corner (before, it was at the edge of triode at tt and in triode at ff_hot), so the cascode gate is set by MD against a resistive source from vdd. The three corners include the supply extremes of the specification.
 
-The balance of Q over the corners rests on the size of MCFP and MCFN. One step of 0.1 um in their width moves 1/Q by about 0.001.
+The balance of Q over the corners rests on the size of MCFP and MCFN and on the share of the lead that CC gives. In the scaled cell one step of 0.1 um in the width of MCFP and MCFN moves 1/Q by about 0.0012 at tt, and moving lead from them to CC raises 1/Q at ss_cold against ff_hot.
 
 ## Attempts
 
