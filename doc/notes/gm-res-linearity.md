@@ -2,7 +2,7 @@
 
 ## Failure
 
-The landed gm_res lost 2.44%, 2.73% and 2.46% of its Gm at 200 mV peak differential (compress bench at tt, ss_cold and ff_hot, schematic) against the project's 0.5%. The first attempt is in the note Large-signal compression of gm_res. The review of the first landing traced most of the in-band SNDR lost on transistors to this cubic term, because the shaped quantisation noise on V1 and V2 is mixed into the band.
+The landed gm_res lost 2.44%, 2.73% and 2.46% of its Gm at 200 mV peak differential (compress bench at tt, ss_cold and ff_hot, schematic) against the project's 0.5%. The first attempt is in the note Large-signal compression of gm_res. A cubic term of this size in both resonator couplings costs in-band SNDR, because it mixes the shaped quantisation noise that carries most of the swing on V1 and V2 into the band.
 
 ## Cause
 
@@ -23,7 +23,7 @@ The tails carry 1.6 times the first cut's current at a density that keeps them a
 | tails MT1, MT2 | nfet_01v8 37.8/0.35, nf 18 | nfet_01v8 52.5/0.25, nf 30 | 1.6 times the current, 79 mV from triode at ss_cold |
 | reference MREF, MNB | 2.1/0.35 | 1.75/0.25 | fingers matched to the tails |
 | pair M1, M2 | nfet_01v8_lvt 50/0.35, nf 10 | nfet_01v8_lvt 75/0.35, nf 15 | same current density |
-| degeneration RSA, RSB | res_high_po_1p41, L = 1.58 | L = 2.0 | Gm held near its old value |
+| degeneration RSA, RSB | res_high_po_1p41, L = 1.58 | L = 2.0 | Gm 7% above the first cut, trim codes still mid-bank |
 | cascodes MN1, MN2 | nfet_01v8 10/0.15, nf 2 | nfet_01v8 16.8/0.15, nf 4 | same current density |
 | loads MPFP, MPFN and MPCP, MPCN | 96/1 and 24/1 | 160/1 and 40/1 | same density, 80% replica share kept |
 | load cascodes MCP, MCN | 60/1 | 150/1.5 | output resistance at the larger current |
@@ -51,7 +51,9 @@ Operating point of gm_res at the compress bench's bias, inputs and outputs at vd
 | pair Vgs | 0.650 V | 0.694 V | 0.614 V |
 | phase of gm_res at 50 MHz | -0.068 deg | +0.101 deg | -0.260 deg |
 
-Each gm_res draws 585 uA at tt against 375 uA before, so gf and gr together add 0.42 mA (0.76 mW at 1.8 V). The cmfb tails rose from 20 to 30 uA each to hold the V2 loop's phase margin with the wider gf loads.
+Each gm_res draws 585 uA at tt against 375 uA before, so gf and gr together add 0.42 mA (0.76 mW at 1.8 V). The modulator bench at tt gives power_mw 3.37 against 2.56 before (schematic). The cmfb tails rose from 20 to 30 uA each to hold the V2 loop's phase margin with the wider gf loads.
+
+The noise bench's estimate from .noise rises from 75.5, 75.9 and 70.8 to 99.1, 97.2 and 92.6 nV/rtHz at the input (tt, ss_cold, ff_hot, schematic), because the noise of the tails and loads grows with their current at the same Gm. The tail noise reaches the outputs almost whole, since the source nodes are held at a low impedance by the pair, and the tails cannot run at a larger overdrive for less noise without losing their margin at ss_cold. At -6 dBFS this is about 57 dB of thermal SNR in the 1 MHz band, against about 59.5 dB before.
 
 The drop at 200 mV is still above 0.5% at tt and ff_hot. At ss_cold the tails reach triode on the negative peaks, as the margin table shows, so the tail current cannot rise further at this width without the Gm expanding there.
 

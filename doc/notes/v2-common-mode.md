@@ -29,6 +29,15 @@ Operating point of the loop filter, common mode from vdd/2 (schematic):
 
 A wider MRC was not kept, because the return ratio of the common-mode loops then started at -180 degrees at ss_cold in the cmfb bench, the positive feedback through the common-mode transconductance of gf and gr described in the note Return ratios of the common-mode loops. The trim also moves V1, through gr, whose loads all follow the replica, so the V1 error at ss_cold grows from 11 to about 23 mV, within the 50 mV of the specification.
 
+The modulator bench now gives these common-mode errors (schematic):
+
+| corner | V1, before | V2, before | V1, now | V2, now |
+|---|---|---|---|---|
+| tt | 1.5 mV | 15.9 mV | 15.3 mV | 4.6 mV |
+| ff_hot | 17.3 mV | 43.0 mV | 8.1 mV | 31.5 mV |
+
+The same runs give tone_error_db 0.13 and 0.50, max_run 7 at both corners, and power_mw 3.37 at tt (2.56 before) and 3.97 at ff_hot.
+
 Phase margins of the cmfb bench (schematic):
 
 | loop | tt | ss_cold | ff_hot |
