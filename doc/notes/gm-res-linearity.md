@@ -57,6 +57,12 @@ The noise bench's estimate from .noise rises from 75.5, 75.9 and 70.8 to 99.1, 9
 
 The drop at 200 mV is still above 0.5% at tt and ff_hot. At ss_cold the tails reach triode on the negative peaks, as the margin table shows, so the tail current cannot rise further at this width without the Gm expanding there.
 
+## Hazards
+
+The larger loads lower the unenhanced Q, and with it the reach of the planted qenh faults. With the scaled cell the shorted qenh degeneration gives a ring decay of +1.82 dB at tt and -3.11 dB at ss_cold, and the qen3 leg drawn ten times too wide gives -36.1 dB at tt (ring bench on a patched copy, schematic). The ring row still catches both, the first at ss_cold alone.
+
+The tails run 79 mV from triode at ss_cold, less than the 90 mV swing of the sources at 200 mV. A larger tail current, a narrower tail or a higher pair Vgs at ss_cold turns the compression there into expansion, which a maximum on the drop alone does not accept.
+
 ## Attempts
 
 Drop at 200 mV and phase spread from the parametrised copy of the compress bench (schematic). The spread is the phase of gm_res at 50 MHz at ss_cold and at ff_hot less that at tt. The cascode gate comes from MD, or from a source 1.3 V above the source midpoint where the pair margin was being separated from the rest.
