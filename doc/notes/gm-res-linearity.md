@@ -61,7 +61,7 @@ The drop at 200 mV is still above 0.5% at tt and ff_hot. At ss_cold the tails re
 
 The larger loads lower the unenhanced Q, and with it the reach of the planted qenh faults. With the scaled cell the shorted qenh degeneration gives a ring decay of +1.82 dB at tt and -3.11 dB at ss_cold, and the qen3 leg drawn ten times too wide gives -36.1 dB at tt (ring bench on a patched copy, schematic). The ring row still catches both, the first at ss_cold alone.
 
-The tails run 79 mV from triode at ss_cold, less than the 90 mV swing of the sources at 200 mV. A larger tail current, a narrower tail or a higher pair Vgs at ss_cold turns the compression there into expansion, which a maximum on the drop alone does not accept.
+The tails run 79 mV from triode at ss_cold, less than the 90 mV swing of the sources at 200 mV. A larger tail current, a narrower tail or a higher pair Vgs at ss_cold turns the compression there into expansion, and a negative drop fails the row as a large one does.
 
 ## Attempts
 
