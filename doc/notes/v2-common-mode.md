@@ -34,9 +34,10 @@ The modulator bench now gives these common-mode errors (schematic):
 | corner | V1, before | V2, before | V1, now | V2, now |
 |---|---|---|---|---|
 | tt | 1.5 mV | 15.9 mV | 15.3 mV | 4.6 mV |
+| ss_cold | 11.1 mV | 0.4 mV | 22.8 mV | 9.1 mV |
 | ff_hot | 17.3 mV | 43.0 mV | 8.1 mV | 31.5 mV |
 
-The same runs give tone_error_db 0.13 and 0.50, max_run 7 at both corners, and power_mw 3.37 at tt (2.56 before) and 3.97 at ff_hot.
+The same runs give tone_error_db 0.13, 0.24 and 0.50 and max_run 7 at tt, ss_cold and ff_hot, and power_mw 3.37 at tt (2.56 before).
 
 Phase margins of the cmfb bench (schematic):
 
