@@ -8,13 +8,13 @@ The modulator bench put the common mode of V2 43.0 mV from vdd/2 at ff_hot (15.9
 
 The error is static. An operating point of the loop filter as the notch bench builds it (tuning code of the corner, bit held low, QEN = 8) gave the same figures as the modulator on the landed design, 42.1, 15.0 and -0.6 mV on V2 and 16.7, -1.9 and -11.3 mV on V1 (ff_hot, tt, ss_cold, schematic). The bias block's vcm equals vdd/2, the DAC gives the same result with the bit high or low, and QEN = 0 changes nothing, so neither the DAC nor qenh unbalances the node.
 
-The imbalance is in gf. At ff_hot the loads on the replica's gate line (MPFP, MPFN) gave 2.3% more current than their width ratio to the replica load MRP, and the tails 1.1% less than their ratio to the replica tail. The drain of MRP sat 63 mV above that of the loads, because the replica cascode MRC has its drain on the diode node prep (1.35 V at ff_hot) while the real cascodes drain into the 0.95 V outputs. MRC is then left with 0.2 V across it, near triode, and needs more gate drive than the real cascodes. With the loads giving too much, cmfb turned its own share of the load from 20% down to 16%. A current of 1 uA injected into each side of V2 moved its common mode by 2.9 mV, so the loop's transconductance of 0.35 mS on each side turned an imbalance of about 16 uA into the error.
+The imbalance is in gf. In the scaled cell at ff_hot the loads on the replica's gate line (MPFP, MPFN) gave 2.3% more current than their width ratio to the replica load MRP, and the tails 1.1% less than their ratio to the replica tail. The drain of MRP sat 63 mV above that of the loads, because the replica cascode MRC has its drain on the diode node prep (1.35 V at ff_hot) while the real cascodes drain into the 0.95 V outputs. MRC is then left with 0.2 V across it, near triode, and needs more gate drive than the real cascodes. With the loads giving too much, cmfb turned its own share of the load from 20% down to 16%. A current of 1 uA injected into each side of V2 moved its common mode by 2.9 mV, so the loop's transconductance of 0.35 mS on each side turned an imbalance of about 16 uA into the error.
 
 The phase margin fell because the cmfb share of the gf loads grew from 24 to 40 um with the tail current, which raised the gain of the mirror from the cmfb diode MPY and the capacitance on its gate line.
 
 ## Fix
 
-The replica load MRP is drawn 2.5% wider than the ratio (41 um against 40 um), which cancels the mean of the two errors. The cmfb tails carry 30 uA instead of 20 uA (MTA, MTB with three fingers), and MPX and MPY are 20 um wide, so the mirror ratio to the gf share is 2 as before.
+The replica load MRP is drawn 2.5% wider than the ratio (41 um against 40 um), which cancels the mean of the two errors. The cmfb tails carry 30 uA instead of 20 uA (MTA, MTB with three fingers), and MPX and MPY are 20 um wide, so the mirror ratio to the gf share stays near 2 (1.8 before).
 
 Operating point of the loop filter, common mode from vdd/2 (schematic):
 
