@@ -36,3 +36,21 @@ test: build/python.stamp
 
 clean:
 	rm -rf build
+
+# the resonator drawn in Magic and extracted; Magic waits for input after a script error, hence /dev/null
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: core layout-png
+
+core: netlists build/layout/resonator.gds
+	signoff extract signoff/resonator.toml resonator
+
+build/layout/resonator.gds: layout/resonator.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/resonator.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { grep -i error build/layout/magic.log; exit 1; }
+
+layout-png: build/layout/resonator.gds
+	$(KLAYOUT_PYTHON) layout/png.py build/layout/resonator.gds doc/resonator-layout.png

@@ -144,10 +144,3 @@ C {lab_pin.sym} 1840 750 0 1 {name=l93 sig_type=std_logic lab=d7n}
 C {lab_pin.sym} 1840 810 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1800 780 0 0 {name=l95 sig_type=std_logic lab=tune7}
 C {lab_pin.sym} 1840 780 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {capa.sym} 2100 500 0 0 {name=CWP m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2100 470 0 1 {name=l200 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2100 530 0 1 {name=l201 sig_type=std_logic lab=vss}
-C {capa.sym} 2300 500 0 0 {name=CWN m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2300 470 0 1 {name=l202 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2300 530 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {wire load estimate, a 200 um bank track on each node} 2040 560 0 0 0.2 0.2 {}
