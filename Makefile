@@ -52,5 +52,6 @@ build/layout/resonator.gds: layout/resonator.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/resonator.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { grep -i error build/layout/magic.log; exit 1; }
 
+# doc/resonator-layout.png is rendered by layout/png.py from the drawn GDS
 layout-png: build/layout/resonator.gds
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/resonator.gds doc/resonator-layout.png

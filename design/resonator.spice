@@ -14,9 +14,10 @@ xqenh v2p v2n qen0 qen1 qen2 qen3 ib_qenh vdd vss qenh
 xbank1 v1p v1n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vss capbank
 xbank2 v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vss capbank
 
-* fixed node capacitance, each side to vss so that it also loads the common-mode loops
-xc1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
-xc1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
-xc2p v2p vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
-xc2n v2n vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
+* fixed node capacitance, each side to vss so that it also loads the common-mode loops; 23 um leaves
+* room for the 0.5 pF a side that the drawn layout adds (its wiring and bank plates)
+xc1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 mf=1 m=1
+xc1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 mf=1 m=1
+xc2p v2p vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 mf=1 m=1
+xc2n v2n vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 mf=1 m=1
 .ends

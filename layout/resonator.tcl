@@ -74,7 +74,7 @@ dict set size capbank {
     C     {cap_mim_m3_1 2.06 2.06}
 }
 dict set size resonator {
-    C     {cap_mim_m3_1 28 28}
+    C     {cap_mim_m3_1 23 23}
 }
 
 # columns and rows of the MIM units of each tuning bit, 2^bit units
@@ -256,8 +256,8 @@ proc res {inst model w l x y nets turn} {
     list $cx $cy $bw $bh
 }
 
-# a row item: {NAME UNITS NETS} draws one of UNITS equal parts of a device, {dummy NAME UNITS} a part
-# with every terminal on the body net, {gap UM} leaves room; a resistor with UNITS = turn lies flat
+# a row item: {NAME UNITS NETS} draws one of UNITS equal parts of a device, {dummy NAME UNITS NET} a
+# part with every terminal on NET, {gap UM} leaves room; a resistor with UNITS = turn lies flat
 proc item {cell entry body x y} {
     global size count
     lassign $entry name units nets
@@ -265,9 +265,8 @@ proc item {cell entry body x y} {
         return [list [expr {$x + $units}] 0]
     }
     if {$name eq "dummy"} {
-        set name $units
-        set units $nets
-        set nets [list $body $body $body]
+        lassign $entry - name units tie
+        set nets [list $tie $tie $tie]
     }
     set inst $name[incr count($name)]
     set ::current $inst
@@ -396,7 +395,8 @@ proc lanes {lanex ports channels} {
     }
 }
 
-proc leaf {cell nrow prow ports} {
+# tracks of the nets in order come first, nearest the rows
+proc leaf {cell nrow prow ports {order {}}} {
     global stubs count
     array unset count
     load $cell
@@ -406,13 +406,17 @@ proc leaf {cell nrow prow ports} {
         foreach {body items} $groups {
             lappend nets($side) $body
             foreach entry $items {
-                lassign $entry name units list
-                if {$name ni {gap dummy}} {
+                lassign $entry name units list tie
+                if {$name eq "dummy"} {
+                    lappend nets($side) $tie
+                } elseif {$name ne "gap"} {
                     lappend nets($side) {*}$list
                 }
             }
         }
         set nets($side) [lsort -unique $nets($side)]
+        set nets($side) [concat [lmap net $order {expr {$net in $nets($side) ? $net : [continue]}}] \
+                             [lmap net $nets($side) {expr {$net in $order ? [continue] : $net}}]]
     }
     set lanes [lsort -unique [concat $ports [lmap net $nets(n) {expr {$net in $nets(p) ? $net : [continue]}}]]]
     set x0 [expr {0.6 + 0.7 * [llength $lanes]}]
@@ -444,9 +448,9 @@ proc leaf {cell nrow prow ports} {
 proc cmfb {} {
     leaf cmfb {
         vss {
-            {dummy MA1 1} {MA1 1 {cx inp ca}} {MA2 1 {vpb vcm ca}} {MTA 1 {ca ibias vss}}
+            {dummy MA1 1 vss} {MA1 1 {cx inp ca}} {MA2 1 {vpb vcm ca}} {MTA 1 {ca ibias vss}}
             {MREF 1 {ibias ibias vss}}
-            {MTB 1 {cb ibias vss}} {MB2 1 {vpb vcm cb}} {MB1 1 {cx inn cb}} {dummy MB1 1}
+            {MTB 1 {cb ibias vss}} {MB2 1 {vpb vcm cb}} {MB1 1 {cx inn cb}} {dummy MB1 1 vss}
         }
     } {
         vdd {
@@ -455,20 +459,24 @@ proc cmfb {} {
     } {inp inn vcm vpb ibias vdd vss}
 }
 
+# the gate capacitors sit beside the degeneration resistors, and a vss track runs between the source
+# tracks, since capacitance from sp to sn adds the same lead as the gate capacitors do
 proc gm_res {} {
     leaf gm_res {
         vss {
             {MREF 1 {ibias ibias vss}} {MNB 1 {vpc ibias vss}} {MRT 1 {prs ibias vss}}
             {MT1 3 {sp ibias vss}} {MT2 3 {sn ibias vss}} {MT1 3 {sp ibias vss}}
             {MT2 3 {sn ibias vss}} {MT1 3 {sp ibias vss}} {MT2 3 {sn ibias vss}}
-            {dummy M1 5}
+            {dummy M1 5 vss}
             {M1 5 {dn inp sp}} {M2 5 {dp inn sn}} {M1 5 {dn inp sp}} {M2 5 {dp inn sn}} {M1 5 {dn inp sp}}
             {M2 5 {dp inn sn}} {M1 5 {dn inp sp}} {M2 5 {dp inn sn}} {M1 5 {dn inp sp}} {M2 5 {dp inn sn}}
-            {dummy M2 5}
+            {dummy M2 5 vss}
             {MN1 1 {outn vnc dn}} {MN2 1 {outp vnc dp}}
             {MRIP 1 {prd inp prs}} {MRIN 1 {prd inn prs}} {MRN 1 {prep vnc prd}}
             {MD 1 {vnc vnc sm}} {RSA 1 {sm sp}} {RSB 1 {sn sm}}
         }
+        sp {{MCFN 1 {sp inn sp}}}
+        sn {{MCFP 1 {sn inp sn}}}
     } {
         vdd {
             {MPD 1 {vnc vpc vdd}} {MPB 1 {vpc vpc vdd}} {MRC 1 {prep vpc prt}} {MRP 1 {prt prep vdd}}
@@ -476,9 +484,7 @@ proc gm_res {} {
             {MPCP 1 {ptp vpb vdd}} {MPCN 1 {ptn vpb vdd}}
             {MCP 2 {outp vpc ptp}} {MCN 2 {outn vpc ptn}} {MCN 2 {outn vpc ptn}} {MCP 2 {outp vpc ptp}}
         }
-        sn {{MCFP 1 {sn inp sn}}}
-        sp {{MCFN 1 {sp inn sp}}}
-    } {inp inn outp outn vpb prep ibias vdd vss}
+    } {inp inn outp outn vpb prep ibias vdd vss} {sp vss sn}
 }
 
 proc qenh {} {
@@ -621,10 +627,12 @@ proc fixed {inst x y flip top bottom} {
 }
 
 proc resonator {} {
-    global stubs
+    global stubs size
     set ports {v1p v1n v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 vcm
                ib_gf ib_gr ib_cmfb ib_qenh vdd vss}
-    set nets [concat {v1p v1n v2p v2n vss vdd} [lrange $ports 4 16] {ib_gf ib_gr ib_cmfb ib_qenh vpb_gf prep_gf prep_gr}]
+    # quiet tracks between the node tracks, so that no node runs beside its partner or the other pair
+    set nets {v1p vss v1n vdd v2p tune0 v2n tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 vcm
+              ib_gf ib_gr ib_cmfb ib_qenh vpb_gf prep_gf prep_gr}
     lassign [gm_res] gmw - gmlanes
     lassign [cmfb] cmw - cmlanes
     lassign [qenh] qw - qlanes
@@ -632,29 +640,31 @@ proc resonator {} {
     load resonator
     set stubs {}
 
-    # banks and the V1 capacitors above the channel, the rest flipped below it
+    # the V1 capacitors and the banks above the channel, the rest flipped below it, so that the V1
+    # tracks end at gr
     set x0 2.0
     set yb 0
     set ya [expr {$yb + 1.3 + 0.7 * [llength $nets]}]
     set tune {}
     foreach bit {0 1 2 3 4 5 6 7} {lappend tune tune$bit tune$bit}
-    place capbank xbank1 $x0 $ya 0 $cblanes [list outp v1p outn v1n vss vss {*}$tune]
-    place capbank xbank2 [expr {$x0 + $cbw + 2.0}] $ya 0 $cblanes [list outp v2p outn v2n vss vss {*}$tune]
-    set x [expr {$x0 + 2 * $cbw + 6.0}]
-    fixed xc1p $x $ya 0 v1p vss
-    fixed xc1n [expr {$x + 32.0}] $ya 0 v1n vss
+    lassign [dict get $size resonator C] - w
+    fixed xc1p $x0 $ya 0 v1p vss
+    fixed xc1n [expr {$x0 + $w + 4.0}] $ya 0 v1n vss
+    set x [expr {$x0 + 2 * $w + 10.0}]
+    place capbank xbank1 $x $ya 0 $cblanes [list outp v1p outn v1n vss vss {*}$tune]
+    place capbank xbank2 [expr {$x + $cbw + 2.0}] $ya 0 $cblanes [list outp v2p outn v2n vss vss {*}$tune]
 
-    set x [expr {$x0 + 10.0}]
+    set x [expr {$x0 + 15.0}]
     place gm_res xgf $x $yb 1 $gmlanes {inp v1p inn v1n outp v2p outn v2n vpb vpb_gf prep prep_gf ibias ib_gf vdd vdd vss vss}
     set x [expr {$x + $gmw + 2.0}]
     place gm_res xgr $x $yb 1 $gmlanes {inp v2n inn v2p outp v1p outn v1n vpb prep_gr prep prep_gr ibias ib_gr vdd vdd vss vss}
-    set x [expr {$x + $gmw + 2.0}]
+    set x [expr {$x + $gmw + 10.0}]
     place cmfb xcmfb $x $yb 1 $cmlanes {inp v2p inn v2n vcm vcm vpb vpb_gf ibias ib_cmfb vdd vdd vss vss}
     set x [expr {$x + $cmw + 2.0}]
     place qenh xqenh $x $yb 1 $qlanes {outp v2p outn v2n qen0 qen0 qen1 qen1 qen2 qen2 qen3 qen3 ibias ib_qenh vdd vdd vss vss}
     set x [expr {$x + $qw + 4.0}]
     fixed xc2p $x $yb 1 v2p vss
-    fixed xc2n [expr {$x + 32.0}] $yb 1 v2n vss
+    fixed xc2n [expr {$x + $w + 4.0}] $yb 1 v2n vss
 
     set ys [dict create]
     foreach net $nets k [lsearch -all $nets *] {
