@@ -1,0 +1,72 @@
+# Resonator layout
+
+layout/resonator.tcl draws the resonator of design/resonator.spice in Magic: gf and gr (one gm_res
+cell placed twice), cmfb and qenh on V2, a capbank on each node pair and four fixed MIM capacitors.
+Every device comes from the kit's generators (the sky130:: procedures behind magic::gencell), and
+the script lays the wires as plain boxes and vias. It writes build/layout/ (a .mag for each cell and
+resonator.gds), and signoff judges the GDS.
+
+## Use
+
+    make netlists core    # draw, then extract through signoff into build/extracted/resonator.spice
+    make layout-png       # render doc/resonator-layout.png from the GDS
+
+`signoff run signoff/resonator.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS
+against design/resonator.spice with the leaves' netlists, and the ring row on the extraction.
+
+## Cells
+
+| cell | contents | size, um |
+|---|---|---|
+| gm_res | 27 devices, the input pair in ten interleaved parts with a dummy at each end, the tails in six interleaved parts, the PMOS loads and cascodes each in two common-centroid parts | 122 x 50 |
+| cmfb | 9 devices, both pairs mirrored about the reference with a dummy at each end, the loads in common centroid | 33 x 25 |
+| qenh | 20 devices, the degeneration resistor lying flat beside the loads | 135 x 28 |
+| capbank | 16 switches and 510 MIM units of 2.06 um, bit k in 2^k units, both sides drawn alike | 206 x 78 |
+| resonator | the cells above and four 23 um MIM capacitors | 506 x 147 |
+
+## Drawing
+
+A leaf is two rows of devices: NMOS below, PMOS above, each device in its own guard ring. A strip of
+local interconnect joins the rings of a group and meets the group's body contact. Each device brings
+its source and drain buses (metal2 over the fingers) and its gate bar (metal1) to metal3 stubs, and
+the stubs drop onto metal2 tracks, one a net, in a channel beside the row. Lanes of metal3 at the
+cell's left edge join the two channels and carry the ports to the bottom edge, where they are
+labelled. The script stops with the nets named if two stubs come closer than 0.63 um.
+
+The top cell puts the V1 capacitors and both banks above one channel, and gf, gr, cmfb, qenh and the
+V2 capacitors below it, flipped so that their ports face the channel. Each node track runs between
+quiet tracks (supplies and static codes), never beside its partner or the other node pair. The top
+cell labels its 23 ports on the channel tracks at its left edge.
+
+The sizes of every device stand in one table at the top of the script, one dictionary a cell, in
+the schematics' W (total), L and nf. The rows split a device into equal parts of its fingers.
+
+## Results
+
+| check | result |
+|---|---|
+| DRC, Magic full rules and KLayout deck | no violation (signoff run, drc) |
+| LVS | 151 devices and 23 ports match against the leaves' netlists with their wire-load capacitors taken out (signoff run, lvs). Against the leaves' schematics as they stand, LVS refuses the ideal capacitors CW* of gm_res, cmfb and qenh |
+| ring decay with zero input, QEN = 8 | met at every corner (table below) |
+
+The ring row of signoff/resonator.limits.toml, from the ring bench of signoff/resonator.toml
+(`python3 -m ridbp.core ring`) on the extracted layout:
+
+| corner | code | Q | decay, dB |
+|---|---|---|---|
+| tt | 99 | 155 | 36.13 |
+| ss_cold | 57 | 110.8 | 50.04 |
+| ff_hot | 171 | 144.4 | 38.74 |
+
+The bench trims the code as ridbp.bench does (AC over the codes, resonance nearest 50 MHz), biases the
+resonator from the bias cell and a res_high_po reference, loads V1 with 300 kohm differential (more
+than gm_in's 238 to 258 kohm) and holds V1's common mode with a conductance that sees only the common
+mode, then kicks V2 with 10 fC and follows 200 resonance periods.
+
+## Planted fault
+
+tests/faults/input_dummies_on_drains.patch ties the two end dummies of the gm_res input pair to the
+drains beside them. LVS drops shorted dummies, but their capacitance on the cascode nodes delays gm_res
+and undoes the damping: the ring bench at tt gives Q = -532.9 and a decay of -10.66 dB (extracted
+layout with the fault), so the ring row fails. The Q-enhancement resistor drawn at half length is no
+such fault here: LVS compares the length of a straight resistor and refuses it.
