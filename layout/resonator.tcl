@@ -80,7 +80,7 @@ dict set size resonator {
 # columns and rows of the MIM units of each tuning bit, 2^bit units
 set grid {{1 1} {1 2} {1 4} {1 8} {1 16} {2 16} {4 16} {8 16}}
 
-# geometry in um; 200 internal units to the um
+# geometry in um, 200 internal units to the um
 snap internal
 proc i {v} {expr {round($v * 200.0)}}
 
@@ -125,7 +125,7 @@ proc stub {x y1 y2} {
     rect m3 [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
 }
 
-# instance of a kit generator with its bounding box moved to (x, y); returns the centre and size
+# instance of a kit generator with its bounding box moved to (x, y), giving its centre and size
 proc generate {inst model params x y {turn 0}} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $inst {*}$params
@@ -138,126 +138,133 @@ proc generate {inst model params x y {turn 0}} {
     move e [expr {[i $x] - $x1}]
     move n [expr {[i $y] - $y1}]
     select clear
-    set w [expr {($x2 - $x1) / 200.0}]
-    set h [expr {($y2 - $y1) / 200.0}]
-    list [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}] $w $h
+    set width [expr {($x2 - $x1) / 200.0}]
+    set height [expr {($y2 - $y1) / 200.0}]
+    list [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}] $width $height
 }
 
 # an instance moved right until its first stub clears the last one drawn in the row
-proc clear {inst cx half} {
-    set shift [expr {$::reach + 0.64 - ($cx - $half)}]
+proc clear {inst centre half} {
+    set shift [expr {$::reach + 0.64 - ($centre - $half)}]
     if {$shift > 0} {
         select cell $inst
         move e [i $shift]
         select clear
-        set cx [expr {$cx + $shift}]
+        set centre [expr {$centre + $shift}]
     }
-    set ::reach [expr {$cx + $half}]
-    return $cx
+    set ::reach [expr {$centre + $half}]
+    return $centre
 }
 
-# stubs of the cell being drawn: net, x, y of the terminal, side of its channel
+# terminals of the cell being drawn, each a net, the x and y of its stub's start and its instance
 set stubs {}
-proc terminal {net x y {side near}} {
+proc terminal {net x y} {
     global stubs current
-    lappend stubs [list $net $x $y $side $current]
+    lappend stubs [list $net $x $y $current]
 }
 
-# one transistor: per-finger width to the generator, sources on even strips and drains on odd ones
+# one transistor, sources on the even diffusion strips and drains on the odd ones
 proc mos {inst model w l nf x y nets} {
-    lassign $nets d g s
-    set wf [expr {double($w) / $nf}]
-    lassign [generate $inst $model [list w $wf l $l nf $nf guard 1 topc 1 botc 0] $x $y] cx cy bw bh
+    lassign $nets drain gate source
+    set finger [expr {double($w) / $nf}]
+    lassign [generate $inst $model [list w $finger l $l nf $nf guard 1 topc 1 botc 0] $x $y] cx cy width height
+
+    # strip pitch, strip centre and gate contact row as the generator draws them. Below 0.33 um the
+    # gate contacts alternate top and bottom, and the strips sit centred.
     set interleaved [expr {$l < 0.33 && $nf > 1}]
     if {$l >= 0.33} {
-        set p [expr {$l + 0.29}]
+        set pitch [expr {$l + 0.29}]
     } elseif {$nf == 1} {
-        set p 0.44
+        set pitch 0.44
     } else {
-        set p 0.48
+        set pitch 0.48
     }
-    if {$nf == 1} {
-        set cx [clear $inst $cx [expr {max($p / 2.0, 0.64)}]]
-    } else {
-        set cx [clear $inst $cx [expr {$nf * $p / 2.0 + max(0.0, 0.64 - $p)}]]
-    }
-    set pad [expr {[string match n* $model] ? 0.275 : 0.32}]
-    set yc [expr {$interleaved ? $cy : $cy - ([string match n* $model] ? 0.155 : 0.18)}]
-    set top [expr {$yc + $wf / 2.0 + $pad}]
-    set x0 [expr {$cx - $nf * $p / 2.0}]
-    set xl [expr {$x0 + $nf * $p}]
+    set nmos [string match n* $model]
+    set pad [expr {$nmos ? 0.275 : 0.32}]
+    set yc [expr {$interleaved ? $cy : $cy - ($nmos ? 0.155 : 0.18)}]
 
+    # stubs 0.64 um apart at least
     if {$nf == 1} {
-        set e [expr {max(0.0, 0.64 - $p / 2.0)}]
-        set xs [expr {$x0 - $e}]
-        set xd [expr {$xl + $e}]
-        set xg $cx
-        via1 $x0 $yc [expr {$p < 0.5 ? "y" : "x"}]
-        via1 $xl $yc [expr {$p < 0.5 ? "y" : "x"}]
-        rect m2 $xs [expr {$yc - 0.15}] $x0 [expr {$yc + 0.15}]
-        rect m2 $xl [expr {$yc - 0.15}] $xd [expr {$yc + 0.15}]
-        via2 $xs $yc
-        via2 $xd $yc
-        terminal $s $xs $yc
-        terminal $d $xd $yc
+        set margin [expr {max(0.0, 0.64 - $pitch / 2.0)}]
+        set cx [clear $inst $cx [expr {$pitch / 2.0 + $margin}]]
     } else {
-        set e [expr {max(0.0, 0.64 - $p)}]
-        set xs [expr {$x0 - $e}]
-        set xd [expr {$x0 + $p}]
-        set xg [expr {$xl + $e}]
-        set ys [expr {$yc + $wf / 2.0 - 0.2}]
-        set yd [expr {$yc - $wf / 2.0 + 0.2}]
+        set margin [expr {max(0.0, 0.64 - $pitch)}]
+        set cx [clear $inst $cx [expr {$nf * $pitch / 2.0 + $margin}]]
+    }
+    set top [expr {$yc + $finger / 2.0 + $pad}]
+    set first [expr {$cx - $nf * $pitch / 2.0}]
+    set last [expr {$first + $nf * $pitch}]
+
+    # one finger: source out to the left and drain to the right at mid-height
+    if {$nf == 1} {
+        set xsource [expr {$first - $margin}]
+        set xdrain [expr {$last + $margin}]
+        set xgate $cx
+        via1 $first $yc [expr {$pitch < 0.5 ? "y" : "x"}]
+        via1 $last $yc [expr {$pitch < 0.5 ? "y" : "x"}]
+        rect m2 $xsource [expr {$yc - 0.15}] $first [expr {$yc + 0.15}]
+        rect m2 $last [expr {$yc - 0.15}] $xdrain [expr {$yc + 0.15}]
+        via2 $xsource $yc
+        via2 $xdrain $yc
+        terminal $source $xsource $yc
+        terminal $drain $xdrain $yc
+    } else {
+        # source bus along the top of the fingers, drain bus along the bottom
+        set xsource [expr {$first - $margin}]
+        set xdrain [expr {$first + $pitch}]
+        set xgate [expr {$last + $margin}]
+        set ysource [expr {$yc + $finger / 2.0 - 0.2}]
+        set ydrain [expr {$yc - $finger / 2.0 + 0.2}]
         for {set k 0} {$k <= $nf} {incr k} {
-            via1 [expr {$x0 + $k * $p}] [expr {$k % 2 ? $yd : $ys}]
+            via1 [expr {$first + $k * $pitch}] [expr {$k % 2 ? $ydrain : $ysource}]
         }
-        rect m2 $xs [expr {$ys - 0.15}] $xl [expr {$ys + 0.15}]
-        rect m2 $xd [expr {$yd - 0.15}] [expr {$xl - (($nf % 2) ? 0 : $p)}] [expr {$yd + 0.15}]
-        via2 $xs $ys
-        via2 $xd $yd
-        terminal $s $xs $ys
-        terminal $d $xd $yd
+        rect m2 $xsource [expr {$ysource - 0.15}] $last [expr {$ysource + 0.15}]
+        rect m2 $xdrain [expr {$ydrain - 0.15}] [expr {$last - (($nf % 2) ? 0 : $pitch)}] [expr {$ydrain + 0.15}]
+        via2 $xsource $ysource
+        via2 $xdrain $ydrain
+        terminal $source $xsource $ysource
+        terminal $drain $xdrain $ydrain
     }
 
     # gate bars over the poly contacts, the lower one only where contacts alternate
     set bars [list $top]
     if {$interleaved} {
-        lappend bars [expr {$yc - $wf / 2.0 - $pad}]
+        lappend bars [expr {$yc - $finger / 2.0 - $pad}]
     }
-    foreach yb $bars {
-        rect m1 [expr {min($x0, $xg) - 0.115}] [expr {$yb - 0.115}] [expr {max($xl, $xg) + 0.115}] [expr {$yb + 0.115}]
-        stack $xg $yb
-        terminal $g $xg $yb
+    foreach ybar $bars {
+        rect m1 [expr {min($first, $xgate) - 0.115}] [expr {$ybar - 0.115}] [expr {max($last, $xgate) + 0.115}] [expr {$ybar + 0.115}]
+        stack $xgate $ybar
+        terminal $gate $xgate $ybar
     }
     if {$interleaved} {
-        stub $xg [lindex $bars 1] $top
+        stub $xgate [lindex $bars 1] $top
     }
-    list $cx $cy $bw $bh
+    list $cx $cy $width $height
 }
 
-# poly resistor, upright with the first terminal on top, or turned with it on the left
-proc res {inst model w l x y nets turn} {
-    lassign $nets a b
-    lassign [generate $inst $model [list l $l] $x $y $turn] cx cy bw bh
+# poly resistor, upright with its first terminal on top, or turned with it on the left
+proc res {inst model l x y nets turn} {
+    lassign $nets first second
+    lassign [generate $inst $model [list l $l] $x $y $turn] cx cy width height
     set end [expr {$l / 2.0 + 1.08}]
     set cx [clear $inst $cx [expr {$turn ? $end : 0.33}]]
-    foreach net [list $a $b] side {1 -1} {
+    foreach net [list $first $second] side {1 -1} {
         if {$turn} {
             set xv [expr {$cx - $end * $side}]
             set yv $cy
-            stack $xv $yv
         } else {
             set xv [expr {$cx - 0.33 * $side}]
             set yv [expr {$cy + $end * $side}]
             rect m1 $cx [expr {$yv - 0.13}] $xv [expr {$yv + 0.13}]
-            stack $xv $yv
         }
+        stack $xv $yv
         terminal $net $xv $yv
     }
-    list $cx $cy $bw $bh
+    list $cx $cy $width $height
 }
 
-# a row item: {NAME UNITS NETS} draws one of UNITS equal parts of a device, {dummy NAME UNITS NET} a
-# part with every terminal on NET, {gap UM} leaves room; a resistor with UNITS = turn lies flat
+# a row item {NAME UNITS NETS} draws one of UNITS equal parts of a device, {dummy NAME UNITS NET}
+# draws a part with every terminal on NET, and {gap UM} leaves room. A resistor with UNITS = turn lies flat.
 proc item {cell entry body x y} {
     global size count
     lassign $entry name units nets
@@ -272,11 +279,11 @@ proc item {cell entry body x y} {
     set ::current $inst
     lassign [dict get $size $cell $name] model w l nf
     if {[string match res* $model]} {
-        lassign [res $inst $model $w $l $x $y $nets [expr {$units eq "turn"}]] cx cy bw bh
+        lassign [res $inst $model $l $x $y $nets [expr {$units eq "turn"}]] cx cy width height
     } else {
-        lassign [mos $inst $model [expr {double($w) / $units}] $l [expr {$nf / $units}] $x $y $nets] cx cy bw bh
+        lassign [mos $inst $model [expr {double($w) / $units}] $l [expr {$nf / $units}] $x $y $nets] cx cy width height
     }
-    list [expr {$cx + $bw / 2.0}] $bh
+    list [expr {$cx + $width / 2.0}] $height
 }
 
 # devices side by side, each in its own guard ring (rings that overlap put their contacts too close),
@@ -320,7 +327,7 @@ proc row {cell groups x y} {
 proc check {cell terms} {
     set seen [dict create]
     foreach t $terms {
-        lassign $t net x - - inst
+        lassign $t net x - inst
         dict set seen [list $x $net] $inst
     }
     set keys [lsort -real -index 0 [dict keys $seen]]
@@ -335,8 +342,8 @@ proc check {cell terms} {
 proc crossing {terms ys} {
     foreach a $terms {
         foreach b $terms {
-            lassign $a net x y - inst
-            lassign $b other next yo - neighbour
+            lassign $a net x y inst
+            lassign $b other next yo neighbour
             if {$net eq $other || abs($x - $next) >= 0.63} continue
             set ya [dict get $ys $net]
             set yb [dict get $ys $other]
@@ -536,12 +543,12 @@ proc capbank {} {
             set centre [expr {$start + ($column + $nx / 2.0) * $pitchx}]
             lassign [dict get $size capbank MS$bit] model w l nf
             set ::current MS$bit$side
-            lassign [mos MS$bit$side $model $w $l $nf [expr {$centre - $nf * 0.24 - 1.1}] $yrow [list d$bit$side tune$bit vss]] cx cy bw bh
-            set top [expr {max($top, $cy + $bh / 2.0)}]
+            lassign [mos MS$bit$side $model $w $l $nf [expr {$centre - $nf * 0.24 - 1.1}] $yrow [list d$bit$side tune$bit vss]] cx cy width height
+            set top [expr {max($top, $cy + $height / 2.0)}]
             lappend lefts [list $side $bit $start $column]
             incr column $nx
         }
-        set right [expr {$cx + $bw / 2.0}]
+        set right [expr {$cx + $width / 2.0}]
     }
     rect li [expr {$x0 + 0.1}] [expr {$yrow + 0.18}] [expr {$right - 0.18}] [expr {$yrow + 0.35}]
     set xb [expr {$x0 + 0.35}]
@@ -556,8 +563,8 @@ proc capbank {} {
     check capbank $stubs
     set ys [channel $down $nets $yrow -1 $lanex]
 
-    # MIM groups, tiles of pitchx by pitchy with the bottom plate 0.6 in from the tile's edge; the top
-    # plates join 1 um below the tiles, as other metal3 keeps 1.2 um from a bottom plate (capm.2b)
+    # MIM groups in tiles of pitchx by pitchy, the bottom plate 0.6 um in from the tile's edge. The top
+    # plates join 1 um below the tiles, as other metal3 keeps 1.2 um from a bottom plate (capm.2b).
     set yarr [expr {$top + 2.2}]
     set buses [dict create outp [expr {$yarr + 16 * $pitchy + 0.45}] outn [expr {$yarr + 16 * $pitchy + 1.45}]]
     foreach entry $lefts {
@@ -591,9 +598,8 @@ proc capbank {} {
     list [expr {$x0 + 2.9 + 2 * $sidew}] [dict get $buses outn] $lanex
 }
 
-# one subcell; flipped ones hang below y with their port ends on top. Returns its ports' stub ends.
+# one subcell at (x, y), a flipped one hanging below y with its port ends on top
 proc place {cell inst x y flip lanex pins} {
-    global stubs
     box values 0 0 0 0
     if {$flip} {
         getcell $cell v child 0 0 parent [i $x] [i $y]
@@ -613,7 +619,7 @@ proc fixed {inst x y flip top bottom} {
     global size
     lassign [dict get $size resonator C] - w l
     set side [expr {$flip ? -1 : 1}]
-    lassign [generate $inst cap_mim_m3_1 [list w $w l $l] $x [expr {$flip ? $y - $l - 1.9 : $y + 1.5}]] cx cy bw bh
+    lassign [generate $inst cap_mim_m3_1 [list w $w l $l] $x [expr {$flip ? $y - $l - 1.9 : $y + 1.5}]] cx cy width height
     set edge [expr {$cy - $side * ($l / 2.0 + 0.2)}]
     set yv [expr {$edge - $side * 1.5}]
     rect m4 [expr {$cx - 0.5}] $cy [expr {$cx + 0.5}] $yv
@@ -623,7 +629,7 @@ proc fixed {inst x y flip top bottom} {
     set xb [expr {$cx - $l / 2.0 + 1.0}]
     rect m3 [expr {$xb - 0.5}] [expr {$cy - $side * $l / 4.0}] [expr {$xb + 0.5}] $edge
     terminal $bottom $xb $edge
-    list $cx $cy $bw $bh
+    list $cx $cy $width $height
 }
 
 proc resonator {} {
@@ -633,10 +639,10 @@ proc resonator {} {
     # quiet tracks between the node tracks, so that no node runs beside its partner or the other pair
     set nets {v1p vss v1n vdd v2p tune0 v2n tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 vcm
               ib_gf ib_gr ib_cmfb ib_qenh vpb_gf prep_gf prep_gr}
-    lassign [gm_res] gmw - gmlanes
-    lassign [cmfb] cmw - cmlanes
-    lassign [qenh] qw - qlanes
-    lassign [capbank] cbw - cblanes
+    lassign [gm_res] gmres_width - gmres_lanes
+    lassign [cmfb] cmfb_width - cmfb_lanes
+    lassign [qenh] qenh_width - qenh_lanes
+    lassign [capbank] bank_width - bank_lanes
     load resonator
     set stubs {}
 
@@ -651,18 +657,18 @@ proc resonator {} {
     fixed xc1p $x0 $ya 0 v1p vss
     fixed xc1n [expr {$x0 + $w + 4.0}] $ya 0 v1n vss
     set x [expr {$x0 + 2 * $w + 10.0}]
-    place capbank xbank1 $x $ya 0 $cblanes [list outp v1p outn v1n vss vss {*}$tune]
-    place capbank xbank2 [expr {$x + $cbw + 2.0}] $ya 0 $cblanes [list outp v2p outn v2n vss vss {*}$tune]
+    place capbank xbank1 $x $ya 0 $bank_lanes [list outp v1p outn v1n vss vss {*}$tune]
+    place capbank xbank2 [expr {$x + $bank_width + 2.0}] $ya 0 $bank_lanes [list outp v2p outn v2n vss vss {*}$tune]
 
     set x [expr {$x0 + 15.0}]
-    place gm_res xgf $x $yb 1 $gmlanes {inp v1p inn v1n outp v2p outn v2n vpb vpb_gf prep prep_gf ibias ib_gf vdd vdd vss vss}
-    set x [expr {$x + $gmw + 2.0}]
-    place gm_res xgr $x $yb 1 $gmlanes {inp v2n inn v2p outp v1p outn v1n vpb prep_gr prep prep_gr ibias ib_gr vdd vdd vss vss}
-    set x [expr {$x + $gmw + 10.0}]
-    place cmfb xcmfb $x $yb 1 $cmlanes {inp v2p inn v2n vcm vcm vpb vpb_gf ibias ib_cmfb vdd vdd vss vss}
-    set x [expr {$x + $cmw + 2.0}]
-    place qenh xqenh $x $yb 1 $qlanes {outp v2p outn v2n qen0 qen0 qen1 qen1 qen2 qen2 qen3 qen3 ibias ib_qenh vdd vdd vss vss}
-    set x [expr {$x + $qw + 4.0}]
+    place gm_res xgf $x $yb 1 $gmres_lanes {inp v1p inn v1n outp v2p outn v2n vpb vpb_gf prep prep_gf ibias ib_gf vdd vdd vss vss}
+    set x [expr {$x + $gmres_width + 2.0}]
+    place gm_res xgr $x $yb 1 $gmres_lanes {inp v2n inn v2p outp v1p outn v1n vpb prep_gr prep prep_gr ibias ib_gr vdd vdd vss vss}
+    set x [expr {$x + $gmres_width + 10.0}]
+    place cmfb xcmfb $x $yb 1 $cmfb_lanes {inp v2p inn v2n vcm vcm vpb vpb_gf ibias ib_cmfb vdd vdd vss vss}
+    set x [expr {$x + $cmfb_width + 2.0}]
+    place qenh xqenh $x $yb 1 $qenh_lanes {outp v2p outn v2n qen0 qen0 qen1 qen1 qen2 qen2 qen3 qen3 ibias ib_qenh vdd vdd vss vss}
+    set x [expr {$x + $qenh_width + 4.0}]
     fixed xc2p $x $yb 1 v2p vss
     fixed xc2n [expr {$x + $w + 4.0}] $yb 1 v2n vss
 
