@@ -43,11 +43,16 @@ the schematics' W (total), L and nf. The rows split a device into equal parts of
 
 ## Results
 
+From `signoff run signoff/resonator.toml` on the drawn layout:
+
 | check | result |
 |---|---|
-| DRC, Magic full rules and KLayout deck | no violation (signoff run, drc) |
-| LVS | 151 devices and 23 ports match against the leaves' netlists with their wire-load capacitors taken out (signoff run, lvs). Against the leaves' schematics as they stand, LVS refuses the ideal capacitors CW* of gm_res, cmfb and qenh |
-| ring decay with zero input, QEN = 8 | met at every corner (table below) |
+| DRC, Magic full rules and KLayout deck | no violation |
+| LVS | fails while the leaves' schematics hold ideal wire-load capacitors (17 CW elements in gm_res, cmfb and qenh). Against their netlists with those taken out, 151 devices and 23 ports match |
+| wiring capacitance (pex) | 4297 fF |
+| area | 74460 um2, 506 x 147 um |
+| ring decay with zero input, QEN = 8 | met at every corner, 36.13 to 50.04 dB (table below) |
+| planted fault | caught by the ring row at every corner, -10.66 to -1.66 dB |
 
 The ring row of signoff/resonator.limits.toml, from the ring bench of signoff/resonator.toml
 (`python3 -m ridbp.core ring`) on the extracted layout:
@@ -67,6 +72,6 @@ mode, then kicks V2 with 10 fC and follows 200 resonance periods.
 
 tests/faults/input_dummies_on_drains.patch ties the two end dummies of the gm_res input pair to the
 drains beside them. LVS drops shorted dummies, but their capacitance on the cascode nodes delays gm_res
-and undoes the damping: the ring bench at tt gives Q = -532.9 and a decay of -10.66 dB (extracted
-layout with the fault), so the ring row fails. The Q-enhancement resistor drawn at half length is no
-such fault here: LVS compares the length of a straight resistor and refuses it.
+and undoes the damping. The ring bench at tt then gives Q = -532.9 and a decay of -10.66 dB (extracted
+layout with the fault), so the ring row fails. The Q-enhancement resistor drawn at half length would
+be no such fault, since LVS compares the length of a straight resistor and refuses the layout.
