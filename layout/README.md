@@ -1,6 +1,6 @@
 # Resonator layout
 
-layout/resonator.tcl draws the resonator of design/resonator.spice in Magic: gf and gr (one gm_res
+layout/resonator.tcl draws the resonator of design/resonator.spice in Magic, with gf and gr (one gm_res
 cell placed twice), cmfb and qenh on V2, a capbank on each node pair and four fixed MIM capacitors.
 Every device comes from the kit's generators (the sky130:: procedures behind magic::gencell), and
 the script lays the wires as plain boxes and vias. It writes build/layout/ (a .mag for each cell and
@@ -26,7 +26,7 @@ against design/resonator.spice with the leaves' netlists, and the ring row on th
 
 ## Drawing
 
-A leaf is two rows of devices: NMOS below, PMOS above, each device in its own guard ring. A strip of
+A leaf is two rows of devices, NMOS below and PMOS above, each device in its own guard ring. A strip of
 local interconnect joins the rings of a group and meets the group's body contact. Each device brings
 its source and drain buses (metal2 over the fingers) and its gate bar (metal1) to metal3 stubs, and
 the stubs drop onto metal2 tracks, one a net, in a channel beside the row. Lanes of metal3 at the
