@@ -31,6 +31,6 @@ The ring bench of signoff/resonator.toml on the extracted layout then trims as f
 | ff_hot | 171 | 144.4 | 38.74 |
 
 The capacitor change belongs with the resonator's layout key in signoff/ridbp.toml. On the schematic
-alone the smaller capacitors raise every code: the notch bench of signoff/ridbp.toml at ff_hot finds
-code 0 at or above 100 MHz, the top of its coarse sweep, and stops there, while codes 192 and 255
-resonate at 54.0 and 46.6 MHz.
+alone the smaller capacitors raise every code. The notch bench of signoff/ridbp.toml at ff_hot then
+finds code 0 at or above 100 MHz, the top of its coarse sweep, and stops there, while codes 192 and
+255 resonate at 54.0 and 46.6 MHz.
