@@ -39,8 +39,6 @@ cg1n v1n 0 50f
 cg2p v2p 0 50f
 cg2n v2n 0 50f
 
-.include $ROOT/design/resonator.spice
-
 .control
 noise v(v2p,v2n) vin lin 1 50e6 50e6
 setplot noise1

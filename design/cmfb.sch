@@ -60,7 +60,3 @@ C {lab_pin.sym} 20 290 0 1 {name=l34 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} -20 260 0 0 {name=l35 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 20 260 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {diode on the vcm side, matched to the controlled share of the gf loads} -60 310 0 0 0.2 0.2 {}
-C {capa.sym} 260 260 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 260 230 0 1 {name=l37 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 260 290 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {wire load estimate} 200 310 0 0 0.2 0.2 {}

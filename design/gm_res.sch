@@ -72,10 +72,6 @@ C {lab_pin.sym} 800 230 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 290 0 1 {name=l42 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 760 260 0 0 {name=l43 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 800 260 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {capa.sym} 1040 260 0 0 {name=CW7 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1040 230 0 1 {name=l45 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 1040 290 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {wire load estimate} 980 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=MNB W=1.75 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 1 {name=l47 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 1320 290 0 1 {name=l48 sig_type=std_logic lab=vss}
@@ -119,22 +115,6 @@ C {lab_pin.sym} 1060 490 0 1 {name=l75 sig_type=std_logic lab=ptn}
 C {lab_pin.sym} 1060 550 0 1 {name=l76 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 520 0 0 {name=l77 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 1060 520 0 1 {name=l78 sig_type=std_logic lab=vdd}
-C {capa.sym} 1300 520 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1300 490 0 1 {name=l79 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1300 550 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {wire load estimate} 1240 570 0 0 0.2 0.2 {}
-C {capa.sym} 1560 520 0 0 {name=CW2 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1560 490 0 1 {name=l81 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1560 550 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {wire load estimate} 1500 570 0 0 0.2 0.2 {}
-C {capa.sym} 1820 520 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1820 490 0 1 {name=l83 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1820 550 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {wire load estimate} 1760 570 0 0 0.2 0.2 {}
-C {capa.sym} 0 780 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 750 0 1 {name=l85 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 0 810 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {wire load estimate} -60 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 780 0 0 {name=MRT W=10.5 L=0.25 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 750 0 1 {name=l87 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 280 810 0 1 {name=l88 sig_type=std_logic lab=vss}
@@ -168,14 +148,6 @@ C {lab_pin.sym} 1320 750 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 810 0 1 {name=l104 sig_type=std_logic lab=prt}
 C {lab_pin.sym} 1280 780 0 0 {name=l105 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 1320 780 0 1 {name=l106 sig_type=std_logic lab=vdd}
-C {capa.sym} 1560 780 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1560 750 0 1 {name=l107 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1560 810 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {wire load estimate} 1500 830 0 0 0.2 0.2 {}
-C {capa.sym} 1820 780 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1820 750 0 1 {name=l109 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 1820 810 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {wire load estimate} 1760 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1040 0 0 {name=MCFP W=0.95 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 1 {name=l300 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1060 1070 0 1 {name=l301 sig_type=std_logic lab=sn}

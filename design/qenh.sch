@@ -117,11 +117,3 @@ C {lab_pin.sym} 540 490 0 1 {name=l72 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 540 550 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 520 0 0 {name=l74 sig_type=std_logic lab=vnt}
 C {lab_pin.sym} 540 520 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {capa.sym} 780 520 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 780 490 0 1 {name=l76 sig_type=std_logic lab=qa}
-C {lab_pin.sym} 780 550 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {wire load estimate} 720 570 0 0 0.2 0.2 {}
-C {capa.sym} 1040 520 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1040 490 0 1 {name=l78 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1040 550 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {wire load estimate} 980 570 0 0 0.2 0.2 {}

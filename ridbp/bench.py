@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -51,11 +52,13 @@ class Environment:
         """Run one ngspice deck in the run folder and return the folder."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
+        # the extracted resonator comes in signoff's netlist once the block is drawn
+        drawn = re.search(r"^\.subckt\s+resonator\s", pathlib.Path(self.netlist).read_text(), re.I | re.M)
         parts = [
             f"* {name}",
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {ROOT / 'design' / 'resonator.spice'}",
+            *([] if drawn else [f".include {ROOT / 'design' / 'resonator.spice'}"]),
             f".include {ROOT / 'design' / 'ridbp.spice'}",
             body,
             ".end",
