@@ -126,3 +126,68 @@ def test_compression_of_known_cubic(tmp_path, cubic):
 def test_dead_transconductor_prints_no_drop(tmp_path):
     figures, _ = simulate(tmp_path, "compress", TRANSCONDUCTOR, {"gain": 0, "cubic": 0})
     assert "gm_drop_pct" not in figures
+
+
+CHAIN = ["ideal_kit.spice", "ideal_srlatch.spice", "ideal_strongarm.spice", "ideal_gm_sum.spice"]
+SUMMER = {"sum_gain": 2.2, "sum_offset": 0, "direct": 0.053}
+
+
+def chain(**changes):
+    return {**STRONGARM, **SUMMER, **changes}
+
+
+@pytest.mark.parametrize("sum_offset", [5e-3, -5e-3, 10e-3])
+def test_chain_offset_of_known_summer(tmp_path, sum_offset):
+    figures, _ = simulate(tmp_path, "chain_offset", CHAIN, chain(sum_offset=sum_offset))
+    assert figures["offset_mv"] == pytest.approx([1000 * sum_offset], abs=0.05)
+
+    # both pairs take the input, and the direct path steps by twice its weight
+    assert figures["gain_vv"] == pytest.approx([4.4], rel=1e-3)
+    assert figures["direct_mv"] == pytest.approx([-106], abs=0.1)
+
+
+@pytest.mark.parametrize("sum_gain", [1.1, 4.4])
+def test_chain_offset_is_referred_to_comparator_input(tmp_path, sum_gain):
+    figures, _ = simulate(
+        tmp_path, "chain_offset", CHAIN, chain(sum_gain=sum_gain, sum_offset=5e-3)
+    )
+    assert figures["offset_mv"] == pytest.approx([5], abs=0.05)
+    assert figures["gain_vv"] == pytest.approx([2 * sum_gain], rel=1e-3)
+
+
+@pytest.mark.parametrize("direct", [0, 0.02])
+def test_chain_offset_leaves_direct_path_out(tmp_path, direct):
+    figures, _ = simulate(
+        tmp_path, "chain_offset", CHAIN, chain(direct=direct, sum_offset=5e-3)
+    )
+    assert figures["offset_mv"] == pytest.approx([5], abs=0.05)
+    assert figures["direct_mv"] == pytest.approx([-2000 * direct], abs=0.1)
+
+
+def test_chain_offset_adds_comparator_offset(tmp_path):
+    figures, _ = simulate(
+        tmp_path, "chain_offset", CHAIN, chain(offset=3e-3, hysteresis=2e-3, sum_offset=-5e-3)
+    )
+    assert figures["offset_mv"] == pytest.approx([-2], abs=0.05)
+
+
+@pytest.mark.parametrize(
+    "changes",
+    [{"sum_offset": 0.3}, {"sum_offset": -0.3}, {"sum_offset": 0.2}, {"sum_offset": -0.2}],
+    ids=["above", "below", "above_for_high_bit", "below_for_low_bit"],
+)
+def test_chain_offset_outside_search_prints_none(tmp_path, changes):
+    figures, log = simulate(tmp_path, "chain_offset", CHAIN, chain(**changes))
+    assert "offset_mv" not in figures and "gain_vv" not in figures
+    assert "offset outside the 50 mV search range" in log
+
+
+@pytest.mark.parametrize(
+    "changes",
+    [{"sum_gain": 0}, {"polarity": -1}, {"delay_high": 1, "delay_low": 1}],
+    ids=["dead_summer", "inverted", "never_decides"],
+)
+def test_chain_offset_without_decision_prints_none(tmp_path, changes):
+    figures, log = simulate(tmp_path, "chain_offset", CHAIN, chain(**changes))
+    assert "offset_mv" not in figures
+    assert "offset outside the 50 mV search range" in log
