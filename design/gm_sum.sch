@@ -110,16 +110,16 @@ C {lab_pin.sym} 1580 600 0 0 {name=l70 lab=ibias}
 C {lab_pin.sym} 1620 630 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1620 600 0 1 {name=l72 lab=vss}
 T {I RL = 53 mV} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=RLP W=2 L=25.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=RLP W=4 L=51.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 570 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 2000 630 0 1 {name=l74 lab=outp}
 C {lab_pin.sym} 1980 600 0 0 {name=l75 lab=vss}
-T {load, 0.6 V drop puts the output common mode near 1.2 V} 2040 640 0 0 0.2 0.2 {}
+T {load, 0.6 V drop puts the output common mode near 1.2 V, 4 um wide for matching} 2040 640 0 0 0.2 0.2 {}
 C {capa.sym} 2400 600 0 0 {name=CWOP m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2400 570 0 1 {name=l76 lab=outp}
 C {lab_pin.sym} 2400 630 0 1 {name=l77 lab=vss}
 T {wire load estimate} 2440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 600 0 0 {name=RLN W=2 L=25.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 600 0 0 {name=RLN W=4 L=51.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 570 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 2800 630 0 1 {name=l79 lab=outn}
 C {lab_pin.sym} 2780 600 0 0 {name=l80 lab=vss}
