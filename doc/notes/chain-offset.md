@@ -45,6 +45,6 @@ Each attempt below was checked with benches/sum_char.sp (gain, input capacitance
 | cascode (lvt 20/0.15) on each pair drain | 60.7 | | input capacitance unchanged at tt (55.9 fF), so the Miller part is small and a cascode frees no area |
 | pair 22/0.85 instead of 34/0.5 | 58.0 | | 10% more area for the same capacitance, gain down to 2.12 at ss_cold before the degeneration is retrimmed |
 | tails at twice the area (L = 5.66 um) | 58.5 | 7.33 with the wider loads | mirror ratio moved with the length, 16 uA more supply current |
-| pair body tied to its source in an isolated p-well | 44.4 without the well junction, 58.4 with it and 1.5 times the pair area | 8.10, not examined further | the kit's p-well to deep n-well diode stalled the transient of sum_char.sp (time step too small), and the chain deck ran seven times slower and found no trip point; not pursued |
+| pair body tied to its source in an isolated p-well | 44.4 without the well junction, 58.4 with it and 1.5 times the pair area | 8.10, not examined further | the kit's p-well to deep n-well diode stalled the transient of sum_char.sp (time step too small), and the chain deck ran seven times slower and found no trip point, so it was not pursued |
 
 The input pairs set the remaining spread. Their gate area is held by the 60 fF input capacitance limit, which is mostly gate-source capacitance, so a cascode does not help, and a larger pair needs more input capacitance than the limit allows.
