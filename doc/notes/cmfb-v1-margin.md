@@ -37,3 +37,5 @@ The other cells on V1 deliver a net current into the node that the CMFB of gm_in
 ## Fix
 
 The fixed share is sized at 31 uA, so that the CMFB share at balance sits in the middle of the residue over the corners, and the CMFB share is 60 uA, which keeps the loop's transconductance a third above that of the first cut. V1 now sits -1.3, -14.1 and 14.8 mV from vdd/2 in the same operating point.
+
+In the modulator bench (schematic) V1 sits 0.7 mV from vdd/2 at tt and 18.1 mV at ff_hot, against 1.5 and 17.3 mV with the first cut. ss_cold was not run after the change.
