@@ -10,7 +10,7 @@ CROSSED := ss_cold_passives_low,ff_hot_passives_high,ff_cold,ss_hot
 LEAVES := gm_in gm_res cmfb qenh capbank dac gm_sum strongarm srlatch bias
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists coeffs tran spectrum crossed test clean
+.PHONY: all netlists coeffs tran spectrum crossed mismatch test clean
 
 all: netlists
 
@@ -43,6 +43,9 @@ crossed: netlists build/python.stamp
 	signoff sim sweeps/crossed.toml notch ring cmfb comparator im3 compress --corner $(CROSSED) \
 	  -j $(JOBS) --out build/sweeps/crossed
 	cat build/sweeps/crossed/spec/table.md
+
+mismatch: netlists build/python.stamp
+	signoff sim sweeps/mismatch.toml modulator --corner tt --samples 3 -j 3 --out build/sweeps/mismatch
 
 test: build/python.stamp
 	$(PYTHON) -m pytest -q tests

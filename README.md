@@ -25,14 +25,19 @@ Modulators", sections 3.1.2, 3.2.1 and 3.5).
                +------------------------------------------------------+
                                                                       |
   V1 + V2 ---> gm_sum ---> StrongARM ---> SR latch ---> flop ---------+--> bit
-                 ^         rising clk                   falling clk   |
+                 ^         rising clk           |       falling clk   |
+                 |                              +-----> flop ---------+--> bitb, to the DAC
                  +---------- direct path, weight -p1 <----------------+
 ```
+
+The SR latch's two outputs are retimed in two kit flops of the same kind, and the DAC's two switch
+drivers take b and its complement from them, so that both edges of the bit leave the same charge in
+the resonator.
 
 | block | cell | file |
 |---|---|---|
 | input transconductor | gm_in | design/gm_in.sch |
-| resonator | resonator (gm_res twice, cmfb, qenh, capbank twice, fixed MIM) | design/resonator.spice |
+| resonator | resonator (gm_res twice, cmfb, qenh, capbank twice, fixed MIM), drawn | design/resonator.spice, layout/resonator.tcl |
 | DAC | dac | design/dac.sch |
 | summing transconductors | gm_sum | design/gm_sum.sch |
 | comparator | strongarm, srlatch, kit dfxtp_1 | design/strongarm.sch, design/srlatch.sch |
@@ -47,9 +52,17 @@ Modulators", sections 3.1.2, 3.2.1 and 3.5).
 | inp, inn | input | IF input, common mode 0.9 V, full scale 200 mV peak differential |
 | clk | input | 200 MHz CMOS clock, 50% duty |
 | iref | input | 20 uA reference current into the IP, a fixed voltage across res_high_po in the receiver |
-| tune0 to tune7 | static input | resonator tuning code, chosen at each corner by the trim search |
+| tune0 to tune7 | static input | resonator tuning code, chosen at each corner by the trim search, written after power-up from all ones |
 | qen0 to qen3 | static input | Q-enhancement code, 8 at every corner |
 | bit | output | retimed bitstream, valid after the falling clock edge |
+
+## Start-up
+
+Bias, both common-mode loops and the resonator start from zero supply with the reference current,
+which follows the supply. The tuning code must be written after the supply has settled, starting
+from all ones. A bank capacitor whose switch is off while the supply rises is carried up with its
+node and leaks back to 0 V only over milliseconds, and until then the notch sits about 1% high
+(design note Tuning bank nodes behind off switches).
 
 ## Coefficients
 
