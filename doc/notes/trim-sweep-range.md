@@ -19,3 +19,7 @@ No 30 to 75 MHz window holds both end codes at all three corners with this bank.
 ## Fix
 
 The coarse sweep must cover 20 MHz to 100 MHz (8001 points keep its resolution). With that range the trim search finds its code at all three corners, and the fine sweep around it is unchanged.
+
+## Second failure
+
+With the fixed MIM capacitors cut from 28 to 23 um for the drawn wiring, the schematic (which has no wiring capacitance) put code 0 above 100 MHz at ff_hot (`make spectrum CORNER=ff_hot` on the schematic stopped in the coarse sweep, while code 255 resonated at 49.76 MHz). The coarse sweep now runs from 20 MHz to 200 MHz, which holds every end code at every corner on both the schematic and the extraction.
