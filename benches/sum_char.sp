@@ -1,4 +1,4 @@
-gm_sum characterisation: summing gains, direct path, settling, common mode and offset
+gm_sum characterisation: summing gains, input capacitance, direct path, settling, common mode and offset
 
 * bias feed, a fixed voltage across res_high_po
 vbg bgp 0 0.8
@@ -19,9 +19,10 @@ rq q b 10
 cb b 0 10f
 
 * node pairs at vdd/2, differential drive through 100 ohm per input
+.param swing=0
 vmid mid 0 {vdd/2}
-vd1 d1 0 0
-vd2 d2 0 0
+vd1 d1 0 dc 0 ac 0 sin(0 {swing} 50meg)
+vd2 d2 0 dc 0 ac 0
 e1p a1p mid d1 0 0.5
 e1n a1n mid d1 0 -0.5
 e2p a2p mid d2 0 0.5
@@ -38,17 +39,25 @@ cp outp 0 20f
 cn outn 0 20f
 
 .control
-save v(vdd) v(b) v(outp) v(outn) i(vdd) i(vbgs) i(vi1p)
+save v(vdd) v(b) v(outp) v(outn) v(v1p) v(v1n) i(vdd) i(vbgs) i(vi1p)
 
-* gains around zero input
-dc vd1 -0.01 0.01 0.02
-let gain_v1 = (v(outp)[1] - v(outn)[1] - v(outp)[0] + v(outn)[0])/0.02
+* gains around zero input, small-signal
+* The toggle flop has no settled state at DC and can flip between the points of a DC sweep, which
+* adds the direct step to the gain, so the gains come from one operating point.
+alter @vi1p[acmag] = 0
+alter @vd1[acmag] = 1
+ac lin 1 1k 1k
+let gain_v1 = real(v(outp) - v(outn))
 echo "gain_v1 = $&gain_v1"
 set gain1 = $&gain_v1
-dc vd2 -0.01 0.01 0.02
-let gain_v2 = (v(outp)[1] - v(outn)[1] - v(outp)[0] + v(outn)[0])/0.02
+alter @vd1[acmag] = 0
+alter @vd2[acmag] = 1
+ac lin 1 1k 1k
+let gain_v2 = real(v(outp) - v(outn))
 echo "gain_v2 = $&gain_v2"
 set gain2 = $&gain_v2
+alter @vd2[acmag] = 0
+alter @vi1p[acmag] = 1
 
 * input capacitance of v1p at the notch frequency
 ac lin 1 50meg 50meg
@@ -86,5 +95,27 @@ meas tran idd_avg avg i(vdd) from=20n to=40n
 meas tran ibg_avg avg i(vbgs) from=20n to=40n
 let idd_ua = -idd_avg*1e6 - ibg_avg*1e6
 echo "idd_ua = $&idd_ua"
+
+* input admittance of the V1 pair, current into v1p over the differential voltage, at 10 mV and
+* 200 mV peak differential
+* The fundamental is taken over ten periods after two of settling. The bit toggles at 100 MHz,
+* which has no 50 MHz part over whole periods.
+foreach amplitude 0.01 0.2
+  alterparam swing = $amplitude
+  reset
+  tran 10p 240n 40n
+  linearize v(v1p) v(v1n) i(vi1p)
+  let w = 2*pi*50e6
+  let vd = v(v1p) - v(v1n)
+  let ic = mean(i(vi1p)*cos(w*time))
+  let is = mean(i(vi1p)*sin(w*time))
+  let vc = mean(vd*cos(w*time))
+  let vs = mean(vd*sin(w*time))
+  let susceptance = 1e6*(ic*vs - is*vc)/(vc^2 + vs^2)
+  let conductance = 1e6*(ic*vc + is*vs)/(vc^2 + vs^2)
+  echo "susceptance_us = $&susceptance"
+  echo "conductance_us = $&conductance"
+  destroy
+end
 .endc
 .end
