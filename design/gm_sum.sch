@@ -14,12 +14,12 @@ C {capa.sym} 400 0 0 0 {name=CIB m=1 value=5f footprint=1206 device="ceramic cap
 C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=ibias}
 C {lab_pin.sym} 400 30 0 1 {name=l6 lab=vss}
 T {wire load estimate} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M1P W=34 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M1P W=42 L=1.1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l7 lab=outn}
 C {lab_pin.sym} 780 0 0 0 {name=l8 lab=v1p}
 C {lab_pin.sym} 820 30 0 1 {name=l9 lab=s1p}
 C {lab_pin.sym} 820 0 0 1 {name=l10 lab=vss}
-T {input pair, large area for offset} 840 40 0 0 0.2 0.2 {}
+T {input pair, long for offset area with little drain capacitance} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MT1P W=56.9 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=s1p}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=ibias}
@@ -30,7 +30,7 @@ C {capa.sym} 1600 0 0 0 {name=CWS1P m=1 value=2f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1600 -30 0 1 {name=l15 lab=s1p}
 C {lab_pin.sym} 1600 30 0 1 {name=l16 lab=vss}
 T {wire load estimate} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M1N W=34 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M1N W=42 L=1.1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=v1n}
 C {lab_pin.sym} 2020 30 0 1 {name=l19 lab=s1n}
@@ -44,17 +44,17 @@ C {capa.sym} 2800 0 0 0 {name=CWS1N m=1 value=2f footprint=1206 device="ceramic 
 C {lab_pin.sym} 2800 -30 0 1 {name=l25 lab=s1n}
 C {lab_pin.sym} 2800 30 0 1 {name=l26 lab=vss}
 T {wire load estimate} 2840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RS1 W=1 L=4.15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RS1 W=1 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 270 0 1 {name=l27 lab=s1p}
 C {lab_pin.sym} 0 330 0 1 {name=l28 lab=s1n}
 C {lab_pin.sym} -20 300 0 0 {name=l29 lab=vss}
-T {degeneration sets gs = 2.2 with the loads} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2P W=34 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {degeneration holds gs at ff_hot with the loads} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2P W=42 L=1.1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l30 lab=outn}
 C {lab_pin.sym} 380 300 0 0 {name=l31 lab=v2p}
 C {lab_pin.sym} 420 330 0 1 {name=l32 lab=s2p}
 C {lab_pin.sym} 420 300 0 1 {name=l33 lab=vss}
-T {input pair, large area for offset} 440 340 0 0 0.2 0.2 {}
+T {input pair, long for offset area with little drain capacitance} 440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MT2P W=56.9 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l34 lab=s2p}
 C {lab_pin.sym} 780 300 0 0 {name=l35 lab=ibias}
@@ -65,7 +65,7 @@ C {capa.sym} 1200 300 0 0 {name=CWS2P m=1 value=2f footprint=1206 device="cerami
 C {lab_pin.sym} 1200 270 0 1 {name=l38 lab=s2p}
 C {lab_pin.sym} 1200 330 0 1 {name=l39 lab=vss}
 T {wire load estimate} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=M2N W=34 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=M2N W=42 L=1.1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l40 lab=outp}
 C {lab_pin.sym} 1580 300 0 0 {name=l41 lab=v2n}
 C {lab_pin.sym} 1620 330 0 1 {name=l42 lab=s2n}
@@ -79,7 +79,7 @@ C {capa.sym} 2400 300 0 0 {name=CWS2N m=1 value=2f footprint=1206 device="cerami
 C {lab_pin.sym} 2400 270 0 1 {name=l48 lab=s2n}
 C {lab_pin.sym} 2400 330 0 1 {name=l49 lab=vss}
 T {wire load estimate} 2440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 300 0 0 {name=RS2 W=1 L=4.15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 300 0 0 {name=RS2 W=1 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 270 0 1 {name=l50 lab=s2p}
 C {lab_pin.sym} 2800 330 0 1 {name=l51 lab=s2n}
 C {lab_pin.sym} 2780 300 0 0 {name=l52 lab=vss}
