@@ -36,15 +36,15 @@ The input capacitance is that of v1p with v1n held, as before. The settling is t
 
 The row now gives a sigma of 6.32 mV with a mean of -1.05 mV over its 30 samples at tt (`signoff sim signoff/ridbp.toml chain_offset --corner tt -j 2`, schematic), 1.68 mV under the limit. Over the samples the gain from the shared input runs from 4.47 to 4.59 V/V and the direct step from -101.2 to -98.1 mV. In the DC operating point of the chain circuit at the same seeds, gm_sum's output offset alone has a sigma of 4.86 mV and the rest of each sample 2.61 mV.
 
-The first cut held the input capacitance under 60 fF, a limit the project set itself from the node capacitance and not one of the specification. It is replaced by what the added capacitance does to the resonator, which is small. The differential susceptance of each pair rises by about 17 uS, 3.6% of the node's 471 uS, and is fixed, so the trim absorbs it and the code falls by 10 to 12. It changes by 0.2 to 0.4 uS between 10 mV and 200 mV peak differential, under 0.1% of the node's susceptance, so the notch moves by less than 0.1% with the swing. The notch bench on the schematic (`signoff sim signoff/ridbp.toml notch --corner X --schematic`) gives the following.
+The first cut held the input capacitance under 60 fF, a limit the project set itself from the node capacitance and not one of the specification. It is replaced by what the added capacitance does to the resonator. The differential susceptance of each pair rises by about 17 uS, 3.6% of the node's 471 uS, and is fixed, so the trim absorbs it and the code falls by 10 to 12. It changes by 0.2 to 0.4 uS between 10 mV and 200 mV peak differential, under 0.1% of the node's susceptance, so the notch moves by less than 0.1% with the swing. The notch bench on the schematic (`signoff sim signoff/ridbp.toml notch --corner X --schematic`) gives the following, with the figures before the pair change in parentheses.
 
 | corner | code | error, % | Q |
 |---|---|---|---|
 | tt | 148 (160) | -0.016 (0.047) | 213 (311) |
 | ss_cold | 107 (117) | -0.100 (-0.055) | 256 (349) |
-| ff_hot | none (none) | | |
+| ff_hot | not found (not found) | | 185 to 192 from code 128 to 255 (260 to 340) |
 
-At ff_hot the notch bench stops in its coarse sweep before and after this change, because code 0 resonates above the sweep's 100 MHz with the fixed capacitors sized for the drawn wiring. Its coarse points put the code near 235 (near 250 before), from code 255 at 47.9 MHz (49.5 MHz before). The loss of Q has its own note, Input loss of the summing transconductors.
+At ff_hot the notch bench stops in its coarse sweep before and after this change, because code 0 resonates above the sweep's 100 MHz with the fixed capacitors sized for the drawn wiring. Its coarse points put the code near 235 (near 250 before), from code 255 at 47.9 MHz (49.5 MHz before). The pairs' input conductance lowers the Q at every corner, as the note Input loss of the summing transconductors describes.
 
 The comparator bench at ss_cold still resolves 1 mV in 0.75 ns and 0.81 ns (`signoff sim signoff/ridbp.toml comparator --corner ss_cold`, schematic).
 
