@@ -10,6 +10,8 @@ Each bank bit is a MIM capacitor from the resonator node to a switch node, with 
 
 ## Fix
 
-The tuning code is written after the supply has settled, from all ones, so that every switch is on while the nodes rise and each off node starts from 0 V, as at the operating point. The modulator and spectrum benches apply the code that way (tuning pins follow the supply up, and the bits that are clear in the code fall 20 ns after the supply ramp ends). A bank alone, sequenced so, left its off nodes at -29 mV after 3 us, the charge that the switch channel leaves behind. A weak pull-down on each switch node was considered and rejected: to keep the bank's loss below 1 uS at 50 MHz it would need more than 1 Gohm for each unit, which the kit's resistors cannot give in a sensible area.
+The tuning code is written after the supply has settled, from all ones, so that every switch is on while the nodes rise and each off node starts from 0 V, as at the operating point. The modulator and spectrum benches apply the code that way: the tuning pins follow the supply up, and the bits that are clear in the code fall 400 ns after the supply ramp ends. A bank alone, sequenced so with its nodes already at their common mode, left its off nodes at -29 mV after 3 us, the charge that the switch channel leaves behind. A weak pull-down on each switch node was considered and rejected: to keep the bank's loss below 1 uS at 50 MHz it would need more than 1 Gohm for each unit, which the kit's resistors cannot give in a sensible area.
 
-The datasheet states the start-up order. The trim search and the ring bench start from the operating point and need no sequence.
+A first sequence cleared the bits 20 ns after the supply ramp. The whole modulator at tt (schematic) showed that the bias and the common-mode loops bring V1 and V2 to their common mode only 150 to 300 ns after the ramp, so the off nodes still rose to 0.64 to 0.69 V with them, and the long records made with that sequence kept a notch about 1% high. The bits now clear 400 ns after the ramp.
+
+The start-up order is stated in the README. The trim search and the ring bench start from the operating point and need no sequence.
