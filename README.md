@@ -120,42 +120,65 @@ project's own 0.5% at full swing, and stands there with its best figure.
 
 ## Set-up and use
 
-The project needs the SKY130 kit under PDK_ROOT (/opt/pdk), ngspice, xschem and `signoff`, the
-project's sign-off tool. Python 3 with NumPy runs the mapping, benches and measurements. On a fresh
-machine two commands do all the set-up and work:
+The project needs the SKY130 kit under PDK_ROOT (/opt/pdk), ngspice, xschem, Magic, Netgen, KLayout
+and `signoff`, the project's sign-off tool. Python 3 with NumPy runs the mapping, benches and
+measurements. On a fresh machine two commands do all the set-up and work:
 
     make tran            # netlists, then the whole modulator on transistors at CORNER (default tt)
     make test            # the tests of the mapping and the measurements
 
 `make tran` installs the Python packages it needs, netlists the leaf cells with xschem into
 build/netlists/, and runs the modulator bench through `signoff sim`. `CORNER=ss_cold` or
-`CORNER=ff_hot` selects another corner.
+`CORNER=ff_hot` selects another corner. The modulator bench simulates the drawn resonator once
+`make core` has drawn it, and the schematic before that.
 
 | target | what it does |
 |---|---|
 | netlists | xschem netlists of every leaf cell into build/netlists/ |
 | coeffs | the loop mapping at DELAY (default 0.58) |
 | tran | the modulator bench at CORNER |
+| core | draws the resonator with layout/resonator.tcl into build/layout/ and extracts it through `signoff extract` |
+| layout-png | renders doc/resonator-layout.png from the drawn GDS |
+| spectrum | the whole modulator for CYCLES clock cycles (default 2248) at CORNER, with in-band SNDR against the ideal loop |
+| crossed | the shortest bench of each block at the four crossed corners of sweeps/crossed.toml |
+| mismatch | three modulator runs at tt with fixed mismatch seeds |
 | test | pytest over tests/ |
 
-The targets `core` (drawn and extracted resonator), `model` (the real-number SystemVerilog model
-under Verilator) and `datasheet` are not built yet and stand in signoff/pending.
+The targets `model` (the real-number SystemVerilog model under Verilator) and `datasheet` are not
+built yet and stand in signoff/pending. The sweeps run outside CI, and their results are recorded
+above.
 
 ## Sign-off
 
 `signoff run signoff/ridbp.toml` runs every bench at the typical, slow-cold and fast-hot corners and
 holds each figure to the specification's limits, which signoff/ridbp.limits.toml carries unchanged.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing row stands in signoff/pending with its reason. CI (`.ci/run`) builds the netlists, runs the
-tests and the whole sign-off, and prints the pending list.
+The resonator is a drawn cell there, so every bench that holds it simulates its extraction.
+`signoff run signoff/resonator.toml` judges the drawn resonator alone: DRC in Magic's full rules and
+the kit's KLayout deck, LVS, and its ring row on the extraction, with the limits that
+signoff/resonator.limits.toml carries unchanged. The last line of each run is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending with
+its reason. CI (`.ci/run`) builds the netlists, runs the tests, draws the resonator, runs both
+sign-offs and prints the pending list.
+
+Planted faults, each a patch applied to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| gm_in_degeneration_short | gm_in's degeneration resistor drawn a tenth of its length | im3 row |
+| dac_driver_length | the pull-up of one DAC switch driver drawn ten times too long | dac_isi row |
+| qenh_leg_width | the qen3 leg of the Q-enhancement tail drawn ten times too wide | ring row |
+| qenh_degeneration_shorted | the Q-enhancement degeneration resistor shorted by a label slip | ring row |
+| input_dummies_on_drains | the end dummies of the gm_res input pair tied to the drains beside them, in the layout | ring row of the drawn resonator |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | design/ | xschem leaf cells with symbols, and the SPICE of the resonator and the top level |
+| layout/ | the Magic script that draws the resonator, and the script that renders its picture |
 | benches/ | ngspice decks of the block benches |
-| ridbp/ | the mapping, the command benches (trim search, notch, ring, modulator) and the measurements |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, with project-written inputs in tests/cases/ |
-| doc/ | the design review table and design notes |
+| ridbp/ | the mapping, the command benches (trim search, notch, ring, modulator, spectrum, the drawn resonator's ring) and the measurements |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| sweeps/ | configurations of the runs outside CI: long records, crossed corners and mismatch |
+| tests/ | pytest tests, with project-written inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | the design review table, design notes and the layout picture |
