@@ -148,20 +148,20 @@ C {lab_pin.sym} 1320 750 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 810 0 1 {name=l104 sig_type=std_logic lab=prt}
 C {lab_pin.sym} 1280 780 0 0 {name=l105 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 1320 780 0 1 {name=l106 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1040 0 0 {name=MCFP W=0.95 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1040 0 0 {name=MCFP W=0.55 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 1 {name=l300 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1060 1070 0 1 {name=l301 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1020 1040 0 0 {name=l302 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1060 1040 0 1 {name=l303 sig_type=std_logic lab=sn}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1040 0 0 {name=MCFN W=0.95 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1040 0 0 {name=MCFN W=0.55 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1010 0 1 {name=l304 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1320 1070 0 1 {name=l305 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1280 1040 0 0 {name=l306 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1320 1040 0 1 {name=l307 sig_type=std_logic lab=sp}
-T {gate capacitors in accumulation from each input to the opposite source, the phase lead that cancels the lag of the pair. With CC beside them, the mix sets how the damping moves over the corners} 980 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1040 0 0 {name=CC model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
+T {gate capacitors in accumulation from each input to the opposite source, the phase lead that cancels the lag of the pair. Sized on the extracted layout, whose source wiring adds a lead of its own} 980 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1040 0 0 {name=CC model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1010 0 1 {name=l310 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1560 1070 0 1 {name=l311 sig_type=std_logic lab=sn}
-T {MIM lead across the sources, larger at ss_cold than the gate capacitors' lead, to hold the damping of ss_cold up to that of ff_hot} 1500 1130 0 0 0.2 0.2 {}
+T {MIM lead across the sources, larger at ss_cold than the gate capacitors' lead, to hold the damping of ss_cold up to that of ff_hot. The kit's smallest MIM} 1500 1130 0 0 0.2 0.2 {}
 T {replica load 2.5% over the ratio to the loads. The replica cascode runs with only 0.2 V across it, which lifts the drain of MRP above that of the loads, and the loads then gave V2 45 mV of common-mode error at ff_hot} 1240 880 0 0 0.2 0.2 {}
 T {cascodes at 1.5 um, for the output resistance at the larger current} 200 570 0 0 0.2 0.2 {}

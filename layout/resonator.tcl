@@ -1,44 +1,45 @@
 # device sizes from the schematics: model, W (total), L, nf
 set size [dict create]
 dict set size gm_res {
-    MREF  {nfet_01v8 2.1 0.35 1}
-    MNB   {nfet_01v8 2.1 0.35 1}
-    MRT   {nfet_01v8 6.3 0.35 3}
-    MT1   {nfet_01v8 37.8 0.35 18}
-    MT2   {nfet_01v8 37.8 0.35 18}
-    M1    {nfet_01v8_lvt 50 0.35 10}
-    M2    {nfet_01v8_lvt 50 0.35 10}
-    MN1   {nfet_01v8 10 0.15 2}
-    MN2   {nfet_01v8 10 0.15 2}
-    MRIP  {nfet_01v8_lvt 4.17 0.35 1}
-    MRIN  {nfet_01v8_lvt 4.17 0.35 1}
-    MRN   {nfet_01v8 3.33 0.15 1}
+    MREF  {nfet_01v8 1.75 0.25 1}
+    MNB   {nfet_01v8 1.75 0.25 1}
+    MRT   {nfet_01v8 10.5 0.25 6}
+    MT1   {nfet_01v8 52.5 0.25 30}
+    MT2   {nfet_01v8 52.5 0.25 30}
+    M1    {nfet_01v8_lvt 75 0.35 15}
+    M2    {nfet_01v8_lvt 75 0.35 15}
+    MN1   {nfet_01v8 16.8 0.15 4}
+    MN2   {nfet_01v8 16.8 0.15 4}
+    MRIP  {nfet_01v8_lvt 7.5 0.35 1}
+    MRIN  {nfet_01v8_lvt 7.5 0.35 1}
+    MRN   {nfet_01v8 3.36 0.15 1}
     MD    {nfet_01v8 1 4 1}
-    RSA   {res_high_po_1p41 1.41 1.58}
-    RSB   {res_high_po_1p41 1.41 1.58}
-    MPFP  {pfet_01v8_lvt 96 1 8}
-    MPFN  {pfet_01v8_lvt 96 1 8}
-    MPCP  {pfet_01v8_lvt 24 1 2}
-    MPCN  {pfet_01v8_lvt 24 1 2}
-    MCP   {pfet_01v8_lvt 60 1 12}
-    MCN   {pfet_01v8_lvt 60 1 12}
+    RSA   {res_high_po_1p41 1.41 2.0}
+    RSB   {res_high_po_1p41 1.41 2.0}
+    MPFP  {pfet_01v8_lvt 160 1 16}
+    MPFN  {pfet_01v8_lvt 160 1 16}
+    MPCP  {pfet_01v8_lvt 40 1 4}
+    MPCN  {pfet_01v8_lvt 40 1 4}
+    MCP   {pfet_01v8_lvt 150 1.5 20}
+    MCN   {pfet_01v8_lvt 150 1.5 20}
     MPD   {pfet_01v8_lvt 1 1.6 1}
     MPB   {pfet_01v8_lvt 1 1.6 1}
-    MRC   {pfet_01v8_lvt 10 1 1}
-    MRP   {pfet_01v8_lvt 20 1 1}
-    MCFP  {pfet_01v8 2.15 2 1}
-    MCFN  {pfet_01v8 2.15 2 1}
+    MRC   {pfet_01v8_lvt 30 1.5 4}
+    MRP   {pfet_01v8_lvt 41 1 4}
+    MCFP  {pfet_01v8 0.55 2 1}
+    MCFN  {pfet_01v8 0.55 2 1}
+    CC    {cap_mim_m3_1 2 2}
 }
 dict set size cmfb {
     MREF  {nfet_01v8 4 1 1}
-    MTA   {nfet_01v8 8 1 2}
-    MTB   {nfet_01v8 8 1 2}
+    MTA   {nfet_01v8 12 1 3}
+    MTB   {nfet_01v8 12 1 3}
     MA1   {nfet_01v8_lvt 4 0.5 1}
     MA2   {nfet_01v8_lvt 4 0.5 1}
     MB1   {nfet_01v8_lvt 4 0.5 1}
     MB2   {nfet_01v8_lvt 4 0.5 1}
-    MPX   {pfet_01v8_lvt 13.3 1 2}
-    MPY   {pfet_01v8_lvt 13.3 1 2}
+    MPX   {pfet_01v8_lvt 20 1 2}
+    MPY   {pfet_01v8_lvt 20 1 2}
 }
 dict set size qenh {
     MREF  {nfet_01v8 4 1 1}
@@ -172,12 +173,9 @@ proc mos {inst model w l nf x y nets} {
     # strip pitch, strip centre and gate contact row as the generator draws them. Below 0.33 um the
     # gate contacts alternate top and bottom, and the strips sit centred.
     set interleaved [expr {$l < 0.33 && $nf > 1}]
-    if {$l >= 0.33} {
-        set pitch [expr {$l + 0.29}]
-    } elseif {$nf == 1} {
-        set pitch 0.44
-    } else {
-        set pitch 0.48
+    set pitch [expr {$l + 0.29}]
+    if {$l < 0.33} {
+        set pitch [expr {max($pitch, $nf == 1 ? 0.44 : 0.48)}]
     }
     set nmos [string match n* $model]
     set pad [expr {$nmos ? 0.275 : 0.32}]
@@ -263,6 +261,22 @@ proc res {inst model l x y nets turn} {
     list $cx $cy $width $height
 }
 
+# MIM capacitor standing in a row, both plates brought down beside each other. The top plate leaves
+# through metal4 to a via3 1.5 um below the bottom plate, clear of capm.2b and capm.11.
+proc mim {inst model w l x y nets} {
+    lassign $nets top bottom
+    lassign [generate $inst $model [list w $w l $l] $x [expr {$y + 1.9}]] cx cy width height
+    set cx [clear $inst $cx 0.5]
+    set edge [expr {$cy - $l / 2.0 - 0.2}]
+    set yv [expr {$edge - 1.5}]
+    rect m4 $cx $cy [expr {$cx + 1.0}] $yv
+    via3 [expr {$cx + 0.5}] $yv
+    terminal $top [expr {$cx + 0.5}] $yv
+    rect m3 [expr {$cx - 1.0}] [expr {$cy - $l / 4.0}] $cx $edge
+    terminal $bottom [expr {$cx - 0.5}] $edge
+    list $cx $cy $width [expr {$height + 1.9}]
+}
+
 # a row item {NAME UNITS NETS} draws one of UNITS equal parts of a device, {dummy NAME UNITS NET}
 # draws a part with every terminal on NET, and {gap UM} leaves room. A resistor with UNITS = turn lies flat.
 proc item {cell entry body x y} {
@@ -278,7 +292,9 @@ proc item {cell entry body x y} {
     set inst $name[incr count($name)]
     set ::current $inst
     lassign [dict get $size $cell $name] model w l nf
-    if {[string match res* $model]} {
+    if {[string match cap* $model]} {
+        lassign [mim $inst $model $w $l $x $y $nets] cx cy width height
+    } elseif {[string match res* $model]} {
         lassign [res $inst $model $l $x $y $nets [expr {$units eq "turn"}]] cx cy width height
     } else {
         lassign [mos $inst $model [expr {double($w) / $units}] $l [expr {$nf / $units}] $x $y $nets] cx cy width height
@@ -480,7 +496,7 @@ proc gm_res {} {
             {dummy M2 5 vss}
             {MN1 1 {outn vnc dn}} {MN2 1 {outp vnc dp}}
             {MRIP 1 {prd inp prs}} {MRIN 1 {prd inn prs}} {MRN 1 {prep vnc prd}}
-            {MD 1 {vnc vnc sm}} {RSA 1 {sm sp}} {RSB 1 {sn sm}}
+            {MD 1 {vnc vnc sm}} {RSA 1 {sm sp}} {RSB 1 {sn sm}} {gap 1.5} {CC 1 {sp sn}} {gap 1.5}
         }
         sp {{MCFN 1 {sp inn sp}}}
         sn {{MCFP 1 {sn inp sn}}}
