@@ -29,7 +29,7 @@ The tails carry 1.6 times the first cut's current at a density that keeps them a
 | load cascodes MCP, MCN | 60/1 | 150/1.5 | output resistance at the larger current |
 | replica tail MRT | 6.3/0.35, nf 3 (one sixth) | 10.5/0.25, nf 6 (one fifth) | load ratio in whole fingers |
 | replica MRIP, MRIN, MRN, MRC, MRP | 4.17, 4.17, 3.33, 10/1, 20/1 | 7.5, 7.5, 3.36, 30/1.5, 41/1 | scaled, MRP trimmed (note Common mode of V2) |
-| lead | MCFP, MCFN 2.15/2 | MCFP, MCFN 0.95/2 and CC, cap_mim_m3_1 2.3 x 2.3 um | flat damping |
+| lead | MCFP, MCFN 2.15/2 | MCFP, MCFN 0.95/2 and CC, cap_mim_m3_1 2.3 x 2.3 um, later 0.55/2 and 2 x 2 um on the extracted layout | flat damping |
 
 Figures of the compress bench on the schematic, with the drop at 100 mV now printed beside the drop at 200 mV:
 

@@ -79,6 +79,8 @@ Figures of the scaled cell with QEN = 8, from the notch and ring benches (schema
 
 Each gm_res of the scaled cell draws 585 uA at tt, 547 uA at ss_cold and 631 uA at ff_hot.
 
+On the extracted layout the source wiring adds a lead of about the size of CC, so the lead was set again there (note Resonator damping on the extracted layout). CC is now the kit's smallest MIM, 2 x 2 um, and MCFP, MCFN are 0.55/2. The schematic alone then carries less lead than the drawn cell, and the figures above hold only for the sizes they name.
+
 ## Hazards
 
 The phase of gm_res depends on how far the input pair sits from triode. With the cascode gate diode at L = 2 um the pair kept only 31 mV at ss_cold, and the phase there fell by about 0.6 degree against a margin of 0.14 V (0.3 to 0.4 degree at tt and ff_hot). Any change to the cascode or its bias needs the phase checked at ss_cold again.
