@@ -18,11 +18,11 @@ against design/resonator.spice with the leaves' netlists, and the ring row on th
 
 | cell | contents | size, um |
 |---|---|---|
-| gm_res | 27 devices, the input pair in ten interleaved parts with a dummy at each end, the tails in six interleaved parts, the PMOS loads and cascodes each in two common-centroid parts | 122 x 50 |
-| cmfb | 9 devices, both pairs mirrored about the reference with a dummy at each end, the loads in common centroid | 33 x 25 |
+| gm_res | 28 devices, the input pair in ten interleaved parts with a dummy at each end, the tails in six interleaved parts, the PMOS loads and cascodes each in two common-centroid parts, CC beside the degeneration resistors | 172 x 42 |
+| cmfb | 9 devices, both pairs mirrored about the reference with a dummy at each end, the loads in common centroid | 35 x 28 |
 | qenh | 20 devices, the degeneration resistor lying flat beside the loads | 135 x 28 |
 | capbank | 16 switches and 510 MIM units of 2.06 um, bit k in 2^k units, both sides drawn alike | 206 x 78 |
-| resonator | the cells above and four 23 um MIM capacitors | 506 x 147 |
+| resonator | the cells above and four 23 um MIM capacitors | 608 x 139 |
 
 ## Drawing
 
@@ -32,6 +32,11 @@ its source and drain buses (metal2 over the fingers) and its gate bar (metal1) t
 the stubs drop onto metal2 tracks, one a net, in a channel beside the row. Lanes of metal3 at the
 cell's left edge join the two channels and carry the ports to the bottom edge, where they are
 labelled. The script stops with the nets named if two stubs come closer than 0.63 um.
+
+CC, the MIM capacitor across the sources of gm_res, stands in the NMOS row beside the degeneration
+resistors, raised so that both plates come down to the channel beside each other. Its top plate
+leaves through metal4 to a via3 1.5 um below the bottom plate, and its top plate is on sp in both gf
+and gr, which are one cell.
 
 The top cell puts the V1 capacitors and both banks above one channel, and gf, gr, cmfb, qenh and the
 V2 capacitors below it, flipped so that their ports face the channel. Each node track runs between
@@ -48,30 +53,33 @@ From `signoff run signoff/resonator.toml` on the drawn layout:
 | check | result |
 |---|---|
 | DRC, Magic full rules and KLayout deck | no violation |
-| LVS | fails while the leaves' schematics hold ideal wire-load capacitors (17 CW elements in gm_res, cmfb and qenh). Against their netlists with those taken out, 151 devices and 23 ports match |
-| wiring capacitance (pex) | 4297 fF |
-| area | 74460 um2, 506 x 147 um |
-| ring decay with zero input, QEN = 8 | met at every corner, 36.13 to 50.04 dB (table below) |
-| planted fault | caught by the ring row at every corner, -10.66 to -1.66 dB |
+| LVS | match, 174 devices and 23 ports |
+| wiring capacitance (pex) | 4921 fF |
+| area | 84592 um2, 608 x 139 um |
+| ring decay with zero input, QEN = 8 | met at every corner, 24.96 to 33.94 dB (table below) |
+| planted fault | caught by the ring row at tt and ss_cold, -18.62 and -16.00 dB |
 
 The ring row of signoff/resonator.limits.toml, from the ring bench of signoff/resonator.toml
 (`python3 -m ridbp.core ring`) on the extracted layout:
 
 | corner | code | Q | decay, dB |
 |---|---|---|---|
-| tt | 99 | 155 | 36.13 |
-| ss_cold | 57 | 110.8 | 50.04 |
-| ff_hot | 171 | 144.4 | 38.74 |
+| tt | 114 | 225.1 | 24.96 |
+| ss_cold | 69 | 164.8 | 33.94 |
+| ff_hot | 193 | 210.6 | 26.51 |
 
 The bench trims the code as ridbp.bench does (AC over the codes, resonance nearest 50 MHz), biases the
 resonator from the bias cell and a res_high_po reference, loads V1 with 300 kohm differential (more
 than gm_in's 238 to 258 kohm) and holds V1's common mode with a conductance that sees only the common
-mode, then kicks V2 with 10 fC and follows 200 resonance periods.
+mode, then kicks V2 with 10 fC and follows 200 resonance periods. Its Q is lower than that of the
+loop filter in the notch bench of signoff/ridbp.toml, most of all at ss_cold (note Resonator damping
+on the extracted layout).
 
 ## Planted fault
 
 tests/faults/input_dummies_on_drains.patch ties the two end dummies of the gm_res input pair to the
 drains beside them. LVS drops shorted dummies, but their capacitance on the cascode nodes delays gm_res
-and undoes the damping. The ring bench at tt then gives Q = -532.9 and a decay of -10.66 dB (extracted
-layout with the fault), so the ring row fails. The Q-enhancement resistor drawn at half length would
-be no such fault, since LVS compares the length of a straight resistor and refuses the layout.
+and undoes the damping. The ring bench then gives Q = -302.5 and a decay of -18.62 dB at tt, and Q =
+-354.0 and -16.00 dB at ss_cold (extracted layout with the fault), so the ring row fails. The
+Q-enhancement resistor drawn at half length would be no such fault, since LVS compares the length of a
+straight resistor and refuses the layout.
