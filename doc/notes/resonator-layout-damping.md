@@ -14,13 +14,13 @@ The lead of the source wiring follows the degeneration resistor and the gm of th
 
 The lead is set on the extraction. CC is the kit's smallest MIM, 2 x 2 um (the generator draws nothing smaller, and LVS refused a 1.1 um CC as 4 um2 against 1.21 um2). MCFP and MCFN are 0.55/2. CC stands at the end of the NMOS row beside the degeneration resistors, its top plate on sp in both gf and gr.
 
-Figures of the loop filter at QEN = 8 on the extracted layout. The tt and ss_cold rows are from the notch bench of signoff/ridbp.toml. The ff_hot row is an AC run over 45 to 55 MHz of the notch bench's trim deck at the code that the bench chose there for the previous sizes, since the notch bench was not rerun at ff_hot.
+Figures of the loop filter at QEN = 8 on the extracted layout, from the notch bench of signoff/ridbp.toml:
 
 | corner | code | notch error | Q |
 |---|---|---|---|
 | tt | 103 | -0.008% | 300.7 |
 | ss_cold | 61 | +0.146% | 251.5 |
-| ff_hot | 178 | | 224.3 |
+| ff_hot | 179 | +0.010% | 224.1 |
 
 The ring bench of signoff/resonator.toml (resonator alone, V1 loaded with 300 kohm) gives code 114, Q = 225.1 and a decay of 24.96 dB at tt, code 69, Q = 164.8 and 33.94 dB at ss_cold, and code 193, Q = 210.6 and 26.51 dB at ff_hot.
 
