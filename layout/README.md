@@ -57,7 +57,7 @@ From `signoff run signoff/resonator.toml` on the drawn layout:
 | wiring capacitance (pex) | 4921 fF |
 | area | 84592 um2, 608 x 139 um |
 | ring decay with zero input, QEN = 8 | met at every corner, 24.96 to 33.94 dB (table below) |
-| planted fault | caught by the ring row at tt and ss_cold, -18.62 and -16.00 dB |
+| planted fault | caught by the ring row at every corner, -18.62 to -9.47 dB |
 
 The ring row of signoff/resonator.limits.toml, from the ring bench of signoff/resonator.toml
 (`python3 -m ridbp.core ring`) on the extracted layout:
@@ -79,7 +79,7 @@ on the extracted layout).
 
 tests/faults/input_dummies_on_drains.patch ties the two end dummies of the gm_res input pair to the
 drains beside them. LVS drops shorted dummies, but their capacitance on the cascode nodes delays gm_res
-and undoes the damping. The ring bench then gives Q = -302.5 and a decay of -18.62 dB at tt, and Q =
--354.0 and -16.00 dB at ss_cold (extracted layout with the fault), so the ring row fails. The
-Q-enhancement resistor drawn at half length would be no such fault, since LVS compares the length of a
-straight resistor and refuses the layout.
+and undoes the damping. The ring bench then gives Q = -302.5 and a decay of -18.62 dB at tt, Q = -354.0
+and -16.00 dB at ss_cold, and Q = -599.1 and -9.47 dB at ff_hot (extracted layout with the fault), so
+the ring row fails. The Q-enhancement resistor drawn at half length would be no such fault, since LVS
+compares the length of a straight resistor and refuses the layout.
