@@ -123,13 +123,16 @@ column.
        48.5 dB on the same record. The tone itself is right, so tone_tt passes, and the notch
        bench's AC trim reads -0.06%.
      - serious
-     - Each element on V1 and V2 was measured at working swing (the admittance of the DAC
+     - Each element on V1 and V2 was measured at working swing: the admittance of the DAC
        outputs, the tuning bank, the gm_sum inputs, the gr and gm_in outputs and the CMFB sense
-       pairs moves by at most 0.5 uS from 10 to 200 mV peak differential). Two causes stand out:
-       the compression of gf and gr (L1) and intersymbol interference in the DAC, whose two
-       switch drivers took b through one and two gate delays, so that a period with an edge
-       carried 1.1% of the DAC current more than one without. The DAC switch drivers now take
-       b and its complement from two retiming flops of the same kind (0.19%).
+       pairs moves by at most 0.5 uS from 10 to 200 mV peak differential, against 471 uS of node
+       susceptance. Three causes were found and fixed. The DAC's two switch drivers took b through
+       one and two gate delays, so a period with an edge carried 1% of the DAC current more than
+       one without; both drivers now take b and its complement from two retiming flops. The bank
+       nodes behind off switches rose with the resonator at power-up and held the notch about 1%
+       high in a transient; the tuning code is now written after the nodes settle. gf and gr
+       compressed (L1). The long record at tt still falls short of the aim, and the case stays
+       open on the pending list.
      - `make spectrum` at tt, ss_cold and ff_hot, recorded in the README; the compress row.
    * - L1
      - gm_res loses 2.44, 2.73 and 2.46% of its gm at 200 mV peak differential (tt, ss_cold,
@@ -153,7 +156,8 @@ column.
      - The offset row holds the StrongARM, SR latch and flop alone. gm_sum adds about 5.6 mV at
        the comparator input, from a 20-sample run outside sign-off, and no row sees the chain.
      - moderate
-     - A row on gm_sum with the comparator, referred to the comparator input, 30 samples.
+     - A row on gm_sum with the comparator, referred to the comparator input, 30 samples, and
+       input pairs of 2.7 times the gate area.
      - The chain_offset row.
    * - L5
      - The reference current flows into iref while vdd is still 0 V, because its controlled

@@ -166,8 +166,8 @@ Planted faults, each a patch applied to a copy:
 |---|---|---|
 | gm_in_degeneration_short | gm_in's degeneration resistor drawn a tenth of its length | im3 row |
 | dac_driver_length | the pull-up of one DAC switch driver drawn ten times too long | dac_isi row |
-| qenh_leg_width | the qen3 leg of the Q-enhancement tail drawn ten times too wide | ring row |
-| qenh_degeneration_shorted | the Q-enhancement degeneration resistor shorted by a label slip | ring row |
+| qenh_leg_width | the qen3 leg of the Q-enhancement tail drawn ten times too wide in the schematic | LVS of the drawn resonator |
+| qenh_degeneration_shorted | the Q-enhancement degeneration resistor shorted by a label slip in the schematic | LVS of the drawn resonator |
 | input_dummies_on_drains | the end dummies of the gm_res input pair tied to the drains beside them, in the layout | ring row of the drawn resonator |
 
 ## Layout of the repository
