@@ -182,7 +182,7 @@ def sweep(environment, name, codes, start, stop, points):
 
 def trim(environment):
     """Tuning code whose loop-filter resonance lies nearest fs/4, with its resonance and Q."""
-    coarse = sweep(environment, "trim_coarse", COARSE_CODES, 20e6, 200e6, 18001)
+    coarse = sweep(environment, "trim_coarse", COARSE_CODES, 20e6, 200e6, 4501)
     guess = measure.predict_code({code: found[0] for code, found in coarse.items()}, TARGET)
     codes = sorted({min(255, max(0, guess + step)) for step in range(-2, 3)})
     fine = sweep(environment, "trim_fine", codes, 47e6, 53e6, 3001)
