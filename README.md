@@ -86,37 +86,97 @@ Units are C V_u / T of current into a node, with C = 1.5 pF differential and V_u
 
 ## Results
 
-All figures below come from the schematic netlists (no block is drawn yet), in the run of
-`signoff run signoff/ridbp.toml` that `.ci/run` makes on a clean clone. The input-referred noise is
-an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in
-transient.
+The table below comes from `signoff run signoff/ridbp.toml` on a clean clone of this tree, as
+`.ci/run` runs it. Figures marked extracted hold the drawn resonator's extraction with the other
+blocks as schematics; figures marked schematic hold only schematics. The input-referred noise is
+an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent
+in transient.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| notch offset from fs/4, % | -0.5 to 0.5 | -0.057 (code 81) | -0.020 (code 39) | -0.109 (code 158) | met |
-| loop-filter Q at QEN = 8 (notch bench) | | 549 | 379 | 235 | printed |
-| gm_in IM3 at 100 mV per tone, dBc | -45 at most | -47.3 | -47.3 | -47.3 | met |
-| CMFB phase margin, V1 and V2 loops, deg | 55 at least | 64.4, 78.1 | 70.1, 81.8 | 58.6, 73.6 | met |
-| output common mode from vdd/2, V1 and V2, mV | 50 at most | 1.5, 15.9 | 11.1, 0.4 | 17.3, 43.0 | met |
-| comparator resolves 1 mV, +1 and -1 mV, ns | 1.5 at most | 0.48, 0.53 | 0.75, 0.81 | 0.40, 0.43 | met |
-| comparator offset sigma, 30 samples, mV | 8 at most | 2.45 | | | met |
-| ring decay with zero input, dB | 0 at least | 10.2 | 14.8 | 23.7 | met |
-| tone from its signal-transfer value, dB | 1.5 at most | 0.09 | 0.31 | 0.51 | met |
-| longest run of equal bits | 8 at most | 7 | 7 | 7 | met |
-| power, mW | 7.5 at most | 2.56 | | | met |
-| gm_res compression at 200 mV, % | 0.5 at most (project's own) | 2.44 | 2.73 | 2.46 | pending |
-| input-referred noise (estimate from .noise), nV/rtHz | stretch, no limit | 75.5 | 75.9 | 70.8 | printed |
-| IM3 stretch, dBc | -55 at most | -47.3 | -47.3 | -47.3 | stretch, missed |
-| SNDR at -6 dBFS (model), dB | 46 at least | | | | pending, no model yet |
-| model against transistors, dB | 1 at most | | | | pending, no model yet |
+| row | limit | tt | ss_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|
+| notch offset from fs/4, % | -0.5 to 0.5 | -0.054 (code 89) | -0.121 (code 50) | -0.024 (code 162) | extracted | met |
+| loop-filter Q at QEN = 8 (notch bench) | printed | 166 | 167 | 133 | extracted | below the plan's 200 |
+| gm_in IM3 at 100 mV per tone, dBc | -45 at most, stretch -55 | -73.6 | -69.9 | -66.5 | schematic | met, stretch met |
+| CMFB phase margin, V1 and V2 loops, deg | 55 at least | 75.5, 70.9 | 78.8, 76.1 | 70.2, 63.5 | schematic | met |
+| comparator resolves 1 mV, +1 and -1 mV, ns | 1.5 at most | 0.48, 0.53 | 0.75, 0.81 | 0.40, 0.43 | schematic | met |
+| gm_res compression at 200 mV (100 mV), % | 0.5 at most (project's own) | 0.745 (0.165) | 0.086 (-0.012) | 0.807 (0.186) | schematic | pending |
+| input-referred noise (estimate from .noise), nV/rtHz | stretch, no limit | 103.2 | 100.9 | 98.7 | extracted, tuning code 97 | printed |
 
-The modulator bench also prints the loop delay it sees at the flop output: 0.557 T at tt, 0.580 T at
-ss_cold and 0.547 T at ff_hot. The V2 common mode at ff_hot, 43 mV from vdd/2, has the least margin
-of the met rows. The whole of `.ci/run` took 10 minutes on 8 cores.
+The rows below had not finished in that run when this README was written (the clean-clone run
+shares the machine with three long records). Their latest figures come from the runs named here,
+and the CI log of the landing holds the sign-off's own:
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with
-its reason, and CI prints it. The gm of the resonator transconductors compresses by more than the
-project's own 0.5% at full swing, and stands there with its best figure.
+| row | limit | figure | run |
+|---|---|---|---|
+| ring decay with zero input, dB | 0 at least | 24.96, 33.94, 26.51 at tt, ss_cold, ff_hot | resonator alone, extracted, `signoff run signoff/resonator.toml` |
+| ring with mismatch, 10 samples at tt, dB | 0 at least | not yet run on the extraction | |
+| comparator offset sigma, 30 samples, mV | 8 at most | 2.45 | offset row of the first landing; the comparator is unchanged |
+| gm_sum with the comparator, offset sigma, 30 samples, mV | 8 at most (project's own) | 6.32, mean -1.05 | `signoff sim signoff/ridbp.toml chain_offset --corner tt`, schematic |
+| DAC intersymbol interference, % | -0.5 to 0.5 (project's own) | -0.28, -0.24, -0.32 at tt, ss_cold, ff_hot | `signoff sim` of the dac_isi bench, schematic |
+| tone from its signal-transfer value, dB | 1.5 at most | 0.10 at tt, 0.43 at ff_hot | modulator bench with the scaled gm_in before the resonator was drawn, schematic |
+| longest run of equal bits | 8 at most | 7 at tt and ff_hot | the same runs |
+| output common mode from vdd/2, V1 and V2, mV | 50 at most | 15.3, 4.6 at tt; 22.8, 9.1 at ss_cold; 8.1, 31.5 at ff_hot | modulator bench with the scaled gm_res before the resonator was drawn, schematic |
+| power at tt, mW | 7.5 at most | 3.37 with the scaled gm_res, 2.83 with the scaled gm_in, each alone | the same runs; gm_in adds 0.27 mW to the first, about 3.6 mW together |
+| SNDR at -6 dBFS (model), dB | 46 at least | | pending, no model yet |
+| model against transistors, dB | 1 at most | | pending, no model yet |
+
+The noise bench holds the tuning code at 97, which no longer lands at 50 MHz on the extraction, so
+its estimate is taken off resonance.
+
+`signoff run signoff/resonator.toml` on the drawn resonator alone gives zero DRC errors in Magic's
+full rules and in the kit's KLayout deck, an LVS match (174 devices, 23 ports), 84592 um2
+(608 x 139 um) and 4921 fF of wiring, and a ring decay of 24.96, 33.94 and 26.51 dB at tt, ss_cold
+and ff_hot (extracted, limit 0 dB at least). Its planted layout fault is caught by the ring row at
+every corner.
+
+### Long records
+
+`make spectrum CORNER=... CYCLES=2248` runs the whole modulator on transistors for 2248 cycles
+with a -6 dBFS tone at 50.146484375 MHz and analyses the last 2048 bits: the tone is removed by a
+least-squares fit at its known frequency, the rest is Hann-windowed, and its power in the 1 MHz band
+gives the SNDR. The same analysis of the ideal loop of H(z) = 1/(z^2 + 1) on the same tone and
+length gives 51.48 dB. The notch is the vertex of a parabola fitted to the noise density over
+2 MHz, which a 2048-bit record resolves only to a few tenths of a MHz (the ideal loop reads
+-0.05%). Every run so far, failures included:
+
+| design | corner | netlist | SNDR, dB | against the ideal loop, dB | notch, % | tone, dB |
+|---|---|---|---|---|---|---|
+| the first landing (9ac0576) | tt | schematic | 40.46 | -11.02 | not resolved | -0.13 |
+| DAC driven from two flops, code written 20 ns after the supply ramp (c944ad5) | tt | schematic | 44.19 | -7.29 | +0.02 | -0.11 |
+| gm_res scaled for linearity (09850be) | tt | schematic | 44.33 | -7.15 | +2.23 | -0.12 |
+| wire-load estimates taken out of the drawn leaves, 23 um fixed capacitors (13fa11b) | ss_cold | schematic | 46.17 | -5.31 | +3.09 | +0.27 |
+| the same | ff_hot | schematic | failed: code 0 resonated above the 100 MHz coarse trim sweep | | | |
+| gm_in and gm_sum scaled, code written 400 ns after the supply ramp (e12a2e8) | tt | schematic | 44.30 | -7.18 | -0.10 | -0.15 |
+| the same | ss_cold | schematic | 45.77 | -5.71 | +0.21 | +0.15 |
+| the same | ff_hot | schematic | 44.72 | -6.76 | +0.73 | -0.42 |
+
+The aim is a run at tt within 3 dB of the ideal loop. The latest run stands 7.2 dB short, and
+the case stays on the pending list. No long record has been run on the extraction yet. The DAC's intersymbol interference, the bank nodes
+that float up at power-up and most of the compression of gf and gr were found and fixed (design
+notes Intersymbol interference of the DAC, Tuning bank nodes behind off switches, Linearity of
+gm_res). What is left of the floor is flat over 47 to 52 MHz, and the notch of the latest runs lies within 0.1 to 0.7% of fs/4, so it no longer comes from a shifted resonance.
+
+### Crossed corners
+
+`make crossed` runs the shortest bench of each block at the four crossings of sweeps/crossed.toml.
+Only part of it ran in this work, before it was stopped to free the machine for sign-off:
+
+| crossing | process, supply, temperature, passives | bench | result |
+|---|---|---|---|
+| ss_cold_passives_low | ss, 1.71 V, -40 C, low | notch (extracted) | -0.097% at code 240, Q = -3312 at QEN = 8 |
+| ff_hot_passives_high | ff, 1.71 V, 85 C, high | notch (extracted) | -0.126% at code 17, Q = 90.9 at QEN = 8 |
+
+The bank spans both crossings that the first review (F2) named, with codes 17 and 240 of 0 to 255.
+The resonator's damping does not hold there: at ss_cold with low passives the loop filter is
+slightly undamped at the one QEN code, and at ff_hot with high passives its Q falls to 91. The
+remaining benches at these crossings (ring, cmfb, comparator, im3, compress) and every bench at
+ff_cold and ss_hot were not run, and the crossings stand on the pending list.
+
+### Mismatch
+
+The offset, chain_offset and ring_mismatch rows run with fixed seeds in sign-off (table above).
+`make mismatch` runs the modulator three times at tt with mismatch and holds the tone and run
+length to the tone and runs rows; it was not run in this work.
 
 ## Set-up and use
 
