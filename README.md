@@ -100,6 +100,7 @@ in transient.
 | CMFB phase margin, V1 and V2 loops, deg | 55 at least | 75.5, 70.9 | 78.8, 76.1 | 70.2, 63.5 | schematic | met |
 | comparator resolves 1 mV, +1 and -1 mV, ns | 1.5 at most | 0.48, 0.53 | 0.75, 0.81 | 0.40, 0.43 | schematic | met |
 | gm_res compression at 200 mV (100 mV), % | 0.5 at most (project's own) | 0.745 (0.165) | 0.086 (-0.012) | 0.807 (0.186) | schematic | pending |
+| ring decay with zero input, dB | 0 at least | 33.64 | 33.40 | 42.25 | extracted | met |
 | input-referred noise (estimate from .noise), nV/rtHz | stretch, no limit | 103.2 | 100.9 | 98.7 | extracted, tuning code 97 | printed |
 
 The rows below had not finished in that run when this README was written (the clean-clone run
@@ -108,8 +109,7 @@ and the CI log of the landing holds the sign-off's own:
 
 | row | limit | figure | run |
 |---|---|---|---|
-| ring decay with zero input, dB | 0 at least | 24.96, 33.94, 26.51 at tt, ss_cold, ff_hot | resonator alone, extracted, `signoff run signoff/resonator.toml` |
-| ring with mismatch, 10 samples at tt, dB | 0 at least | not yet run on the extraction | |
+| ring with mismatch, 10 samples at tt, dB | 0 at least | 42.22 and 36.93 for the first two samples | the same clean-clone run, extracted |
 | comparator offset sigma, 30 samples, mV | 8 at most | 2.45 | offset row of the first landing; the comparator is unchanged |
 | gm_sum with the comparator, offset sigma, 30 samples, mV | 8 at most (project's own) | 6.32, mean -1.05 | `signoff sim signoff/ridbp.toml chain_offset --corner tt`, schematic |
 | DAC intersymbol interference, % | -0.5 to 0.5 (project's own) | -0.28, -0.24, -0.32 at tt, ss_cold, ff_hot | `signoff sim` of the dac_isi bench, schematic |
