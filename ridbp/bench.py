@@ -171,6 +171,11 @@ def sweep(environment, name, codes, start, stop, points):
     control.append(".endc")
     body = loop_filter(code_sources("tune", codes[0], 8), QEN_CODE, quiet_input(ac=True)) + "\n" + "\n".join(control)
     folder = environment.simulate(name, body)
+    return resonances(folder, name, codes)
+
+
+def resonances(folder, name, codes):
+    """Resonance and Q at each code, from the complex responses that a sweep wrote."""
     results = {}
     for code in codes:
         data = np.loadtxt(folder / f"{name}_{code}.dat", ndmin=2)
@@ -180,8 +185,8 @@ def sweep(environment, name, codes, start, stop, points):
     return results
 
 
-def trim(environment):
-    """Tuning code whose loop-filter resonance lies nearest fs/4, with its resonance and Q."""
+def trim(environment, sweep=sweep):
+    """Tuning code whose resonance lies nearest fs/4, with its resonance and Q, from the given sweep."""
     coarse = sweep(environment, "trim_coarse", COARSE_CODES, 20e6, 200e6, 4501)
     guess = measure.predict_code({code: found[0] for code, found in coarse.items()}, TARGET)
     codes = sorted({min(255, max(0, guess + step)) for step in range(-2, 3)})

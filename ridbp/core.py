@@ -2,10 +2,9 @@ import argparse
 import subprocess
 import sys
 
-import numpy as np
-
 from ridbp import measure
-from ridbp.bench import (COARSE_CODES, QEN_CODE, ROOT, TARGET, BenchError, Environment, code_alters,
+from ridbp.bench import trim as bench_trim
+from ridbp.bench import (QEN_CODE, ROOT, BenchError, Environment, code_alters, resonances,
                          code_sources, read_vectors, reference_current, static_pins)
 
 # gm_in's differential output resistance is 238 to 258 kohm at tt, ss_cold and ff_hot (its schematic,
@@ -75,23 +74,12 @@ def sweep(environment, name, codes, start, stop, points):
     stimulus = "iacp 0 v1p dc 0 ac 0.5u\niacn 0 v1n dc 0 ac 0.5u 180"
     folder = environment.simulate(name, resonator(code_sources("tune", codes[0], 8), stimulus) + "\n"
                                   + "\n".join(control))
-    results = {}
-    for code in codes:
-        data = np.loadtxt(folder / f"{name}_{code}.dat", ndmin=2)
-        if data.shape[1] != 3:
-            raise BenchError(f"{name}: code {code} gave no complex response")
-        results[code] = measure.resonance(data[:, 0], data[:, 1] + 1j * data[:, 2])
-    return results
+    return resonances(folder, name, codes)
 
 
 def trim(environment):
-    """Tuning code whose resonance lies nearest fs/4, with its resonance and Q."""
-    coarse = sweep(environment, "trim_coarse", COARSE_CODES, 20e6, 100e6, 8001)
-    guess = measure.predict_code({code: found[0] for code, found in coarse.items()}, TARGET)
-    codes = sorted({min(255, max(0, guess + step)) for step in range(-2, 3)})
-    fine = sweep(environment, "trim_fine", codes, 47e6, 53e6, 3001)
-    code = measure.nearest_code({code: found[0] for code, found in fine.items()}, TARGET)
-    return code, fine[code][0], fine[code][1]
+    """Tuning code whose resonance of the resonator alone lies nearest fs/4, with its resonance and Q."""
+    return bench_trim(environment, sweep)
 
 
 def ring(environment):
