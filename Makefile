@@ -41,7 +41,7 @@ spectrum: netlists build/python.stamp
 
 crossed: netlists build/python.stamp
 	signoff sim sweeps/crossed.toml notch ring cmfb comparator im3 compress --corner $(CROSSED) \
-	  -j $(JOBS) --out build/sweeps/crossed
+	  --samples 0 -j $(JOBS) --out build/sweeps/crossed
 	cat build/sweeps/crossed/spec/table.md
 
 mismatch: netlists build/python.stamp

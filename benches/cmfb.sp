@@ -27,19 +27,19 @@ iinj1p 0 sensep dc 0 ac 0
 iinj1n 0 sensen dc 0 ac 0
 
 * The V2 loop closes inside the resonator, so its cells are placed here as in the resonator
-* (tuning code 97, qen code 9) with a zero-volt injection source between cmfb and the gf loads.
+* (tuning code 89, qen code 6) with a zero-volt injection source between cmfb and the gf loads.
 xgf v1p v1n v2p v2n vpbl prep_gf ib2 vdd 0 gm_res
 xgr v2n v2p v1p v1n prep_gr prep_gr ib3 vdd 0 gm_res
 xcmfb v2p v2n vcm vpbc ib4 vdd 0 cmfb
 vinj2 vpbl vpbc dc 0 ac 0
 iinj2 0 vpbl dc 0 ac 0
-xqenh v2p v2n vdd 0 0 vdd ib5 vdd 0 qenh
-xbank1 v1p v1n vdd 0 0 0 0 vdd vdd 0 0 capbank
-xbank2 v2p v2n vdd 0 0 0 0 vdd vdd 0 0 capbank
-xc1p v1p 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
-xc1n v1n 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
-xc2p v2p 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
-xc2n v2n 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mf=1 m=1
+xqenh v2p v2n 0 vdd vdd 0 ib5 vdd 0 qenh
+xbank1 v1p v1n vdd 0 0 vdd vdd 0 vdd 0 0 capbank
+xbank2 v2p v2n vdd 0 0 vdd vdd 0 vdd 0 0 capbank
+xc1p v1p 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 mf=1 m=1
+xc1n v1n 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 mf=1 m=1
+xc2p v2p 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 mf=1 m=1
+xc2n v2n 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 mf=1 m=1
 
 * next stage: DAC output resistance and gm_sum gates
 rd1p v1p 0 1Meg

@@ -28,11 +28,14 @@ xflop clockflop s7 0 0 vdd vdd bit sky130_fd_sc_hd__dfxtp_1
 xflopb clockflop s7b 0 0 vdd vdd bitb sky130_fd_sc_hd__dfxtp_1
 
 * outputs held at vdd/2, the resonator node level; gm_sum loads the bit as in the top level
+* a bare source on the gm_sum gates stops the transient when the bit switches (timestep too small),
+* so they sit behind 1 kohm and 2 pF, about the resonator node's capacitance
 xdut bit bitb outp1 outn1 outp2 outn2 ibias vdd 0 dac
 fibsum vdd ibiassum vbgs 1
-vsumin sumin 0 {vdd/2}
-rsumin sumin suminput 1k
-xsum suminput suminput suminput suminput bit yp yn ibiassum vdd 0 gm_sum
+vsumin sumsource 0 {vdd/2}
+rsumin sumsource sumin 1k
+csumin sumin 0 2p
+xsum sumin sumin sumin sumin bit yp yn ibiassum vdd 0 gm_sum
 vmid mid 0 {vdd/2}
 vp1 outp1 mid 0
 vn1 outn1 mid 0

@@ -12,13 +12,15 @@ import numpy as np
 
 from ridbp import coeffs, measure
 from ridbp import inband
+from ridbp.netlist import NetlistError, merge_parallel
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TARGET = coeffs.FS / 4
 PERIOD = coeffs.T
 
-# one Q-enhancement code for every corner
-QEN_CODE = 8
+# One Q-enhancement code serves every corner. Code 8 left the loop filter undamped at ss, -40 C
+# and 1.71 V with low passives, so the code is 6.
+QEN_CODE = 6
 
 COARSE_CODES = (0, 64, 128, 192, 255)
 INPUT_COMMON_MODE = 0.9
@@ -53,11 +55,18 @@ class Environment:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         # the extracted resonator comes in signoff's netlist once the block is drawn
-        drawn = re.search(r"^\.subckt\s+resonator\s", pathlib.Path(self.netlist).read_text(), re.I | re.M)
+        cells = pathlib.Path(self.netlist)
+        text = cells.read_text()
+        drawn = re.search(r"^\.subckt\s+resonator\s", text, re.I | re.M)
+        if drawn:
+            # the extraction writes every finger and unit capacitor as a device of its own, which
+            # more than doubles the time of a transient; the merged copy is the same circuit
+            cells = self.folder / "cells_merged.spice"
+            cells.write_text(merge_parallel(text))
         parts = [
             f"* {name}",
             f".include {self.header}",
-            f".include {self.netlist}",
+            f".include {cells}",
             *([] if drawn else [f".include {ROOT / 'design' / 'resonator.spice'}"]),
             f".include {ROOT / 'design' / 'ridbp.spice'}",
             body,
@@ -202,6 +211,40 @@ def notch(environment):
     print(f"q = {quality:.1f}")
 
 
+def noise(environment):
+    """Input-referred noise density at 50 MHz of the loop filter at its trimmed code.
+
+    This is an estimate from .noise at the operating point. ngspice has no periodic noise analysis
+    and its devices are silent in transient, so the clocked loop's own noise is not included.
+    """
+    code, frequency, _ = trim(environment)
+    body = "\n".join([
+        # the noise analysis needs one input source, split into the pair by noiseless sources
+        loop_filter(code_sources("tune", code, 8), QEN_CODE, "\n".join([
+            "vin drive 0 dc 0 ac 1",
+            f"vinputcommon inputcommon 0 {INPUT_COMMON_MODE}",
+            "esourcep sourcep inputcommon drive 0 0.5",
+            "esourcen sourcen inputcommon drive 0 -0.5",
+            "rinp sourcep inp 50",
+            "rinn sourcen inn 50",
+        ])),
+        # KLU gives wrong noise figures
+        ".options sparse",
+        ".control",
+        f"noise v(v2p,v2n) vin lin 1 {frequency} {frequency}",
+        "setplot noise1",
+        "let density = 1e9 * inoise_spectrum",
+        "echo \"input_nv = $&density\"",
+        ".endc",
+    ])
+    folder = environment.simulate("noise", body)
+    found = re.search(r"^input_nv = ([-+0-9.eE]+)\s*$", (folder / "noise.log").read_text(), re.M)
+    if not found:
+        raise BenchError("noise: the log holds no input_nv")
+    print(f"code = {code}")
+    print(f"input_nv = {float(found.group(1)):.2f}")
+
+
 def read_vectors(path, count):
     """Time and values of a wrdata file of `count` real vectors."""
     data = np.loadtxt(path, ndmin=2)
@@ -233,8 +276,8 @@ def ring(environment):
     print(f"decay_db = {decay:.2f}")
 
 
-def whole_modulator(name, code, cycles, tone, vectors):
-    """The modulator powered up from zero supply, driven at -6 dBFS, with its clock."""
+def whole_modulator(name, code, cycles, tone, vectors, step):
+    """The modulator powered up from zero supply, driven at -6 dBFS, with its clock, in steps of at most `step`."""
     stop = CLOCK_START + cycles * PERIOD
     return "\n".join([
         "vdd vdd 0 pwl(0 0 100n {vdd})",
@@ -250,7 +293,7 @@ def whole_modulator(name, code, cycles, tone, vectors):
         "cbit bit 0 5f",
         ".save " + " ".join(vectors),
         ".control",
-        f"tran 20p {stop} 0 20p",
+        f"tran 20p {stop} 0 {step}",
         f"wrdata {name}.dat " + " ".join(vectors),
         ".endc",
     ])
@@ -260,7 +303,9 @@ def modulator(environment):
     code, _, _ = trim(environment)
     vdd = environment.vdd
     vectors = ["v(bit)", "v(clk)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "i(vdd)"]
-    folder = environment.simulate("modulator", whole_modulator("modulator", code, CYCLES, coeffs.TONE, vectors))
+    # Steps of up to 50 ps keep the bench within CI's time. Against 20 ps they moved the resonator
+    # nodes by 0.23 mV rms of 42 mV and no bit over the first 90 cycles at tt.
+    folder = environment.simulate("modulator", whole_modulator("modulator", code, CYCLES, coeffs.TONE, vectors, 50e-12))
     times, (bit, clock, v1p, v1n, v2p, v2n, supply) = read_vectors(folder / "modulator.dat", 7)
     figures = modulator_figures(times, bit, clock, (v1p, v1n), (v2p, v2n), supply, vdd)
     print(f"code = {code}")
@@ -275,7 +320,7 @@ def spectrum(environment, cycles, settle, tone):
     code, _, _ = trim(environment)
     vdd = environment.vdd
     vectors = ["v(bit)", "v(clk)"]
-    folder = environment.simulate("spectrum", whole_modulator("spectrum", code, cycles, tone, vectors))
+    folder = environment.simulate("spectrum", whole_modulator("spectrum", code, cycles, tone, vectors, 20e-12))
     times, (bit, clock) = read_vectors(folder / "spectrum.dat", 2)
 
     rising = edges(times, clock, vdd / 2, rising=True)
@@ -356,7 +401,7 @@ def modulator_figures(times, bit, clock, node_one, node_two, supply, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ridbp.bench")
-    parser.add_argument("bench", choices=("notch", "ring", "modulator", "spectrum"))
+    parser.add_argument("bench", choices=("notch", "ring", "noise", "modulator", "spectrum"))
     parser.add_argument("--cycles", type=int, default=2248, help="spectrum: clock cycles simulated")
     parser.add_argument("--settle", type=int, default=200, help="spectrum: cycles left out at the start")
     parser.add_argument("--tone", type=float, default=50.146484375e6, help="spectrum: input tone, Hz")
@@ -366,8 +411,8 @@ def main(argv=None):
         if args.bench == "spectrum":
             spectrum(environment, args.cycles, args.settle, args.tone)
         else:
-            {"notch": notch, "ring": ring, "modulator": modulator}[args.bench](environment)
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+            {"notch": notch, "ring": ring, "noise": noise, "modulator": modulator}[args.bench](environment)
+    except (BenchError, NetlistError, measure.MeasureError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
