@@ -50,28 +50,25 @@ class Environment:
         self.netlist = environ["SIGNOFF_NETLIST"]
         self.vdd = float(environ["SIGNOFF_VDD"])
 
-    def simulate(self, name, body):
-        """Run one ngspice deck in the run folder and return the folder."""
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        # the extracted resonator comes in signoff's netlist once the block is drawn
+    def includes(self):
+        """Files that a deck includes: models, cells and the levels above them."""
         cells = pathlib.Path(self.netlist)
         text = cells.read_text()
+        # the extracted resonator comes in signoff's netlist once the block is drawn
         drawn = re.search(r"^\.subckt\s+resonator\s", text, re.I | re.M)
         if drawn:
             # the extraction writes every finger and unit capacitor as a device of its own, which
             # more than doubles the time of a transient; the merged copy is the same circuit
             cells = self.folder / "cells_merged.spice"
             cells.write_text(merge_parallel(text))
-        parts = [
-            f"* {name}",
-            f".include {self.header}",
-            f".include {cells}",
-            *([] if drawn else [f".include {ROOT / 'design' / 'resonator.spice'}"]),
-            f".include {ROOT / 'design' / 'ridbp.spice'}",
-            body,
-            ".end",
-        ]
+        levels = [] if drawn else [ROOT / "design" / "resonator.spice"]
+        return [self.header, cells, *levels, ROOT / "design" / "ridbp.spice"]
+
+    def simulate(self, name, body):
+        """Run one ngspice deck in the run folder and return the folder."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        parts = [f"* {name}", *(f".include {path}" for path in self.includes()), body, ".end"]
         deck.write_text("\n".join(parts) + "\n")
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         run = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder,

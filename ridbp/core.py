@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 
 from ridbp import measure
@@ -16,27 +15,9 @@ V1_COMMON_MODE_GM = 1e-3
 class Core(Environment):
     """The extracted resonator from signoff, with the bias cell's schematic for its currents."""
 
-    def simulate(self, name, body):
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        parts = [
-            f"* {name}",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {ROOT / 'build' / 'netlists' / 'bias.spice'}",
-            body,
-            ".end",
-        ]
-        deck.write_text("\n".join(parts) + "\n")
-        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-        run = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder,
-                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
-        text = log.read_text(errors="replace") if log.exists() else ""
-        errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-        if run.returncode != 0 or errors or "simulation(s) aborted" in text:
-            detail = "; ".join(errors[:3]) or run.stderr.strip()[-300:] or f"exit {run.returncode}"
-            raise BenchError(f"{name}: ngspice failed: {detail} (see {log})")
-        return self.folder
+    def includes(self):
+        header, cells, *_ = super().includes()
+        return [header, cells, ROOT / "build" / "netlists" / "bias.spice"]
 
 
 def resonator(tune_lines, stimulus):

@@ -158,19 +158,34 @@ gm_res). What is left of the floor is flat over 47 to 52 MHz, and the notch of t
 
 ### Crossed corners
 
-`make crossed` runs the shortest bench of each block at the four crossings of sweeps/crossed.toml.
-Only part of it ran in this work, before it was stopped to free the machine for sign-off:
+`make crossed` runs the shortest bench of each block at the four crossings of sweeps/crossed.toml,
+without mismatch samples. The notch, ring and noise benches hold the extracted resonator, and the
+block benches hold schematics. The table comes from one run of `make crossed JOBS=4` on commit
+d9c7026, with QEN = 6:
 
-| crossing | process, supply, temperature, passives | bench | result |
-|---|---|---|---|
-| ss_cold_passives_low | ss, 1.71 V, -40 C, low | notch (extracted) | -0.097% at code 240, Q = -3312 at QEN = 8 |
-| ff_hot_passives_high | ff, 1.71 V, 85 C, high | notch (extracted) | -0.126% at code 17, Q = 90.9 at QEN = 8 |
+| bench | ss_cold_passives_low | ff_hot_passives_high | ff_cold | ss_hot | limit |
+|---|---|---|---|---|---|
+| process, supply, temperature, passives | ss, 1.71 V, -40 C, low | ff, 1.71 V, 85 C, high | ff, 1.89 V, -40 C, typical | ss, 1.71 V, 85 C, typical | |
+| notch offset, % (code) | -0.105 (240) | +0.170 (17) | +0.121 (106) | +0.114 (75) | -0.5 to 0.5 |
+| loop-filter Q at QEN = 6 | 475.5 | 76.6 | 85.2 | 152.3 | printed |
+| ring decay, dB | 11.84 | 69.99 | 63.66 | 36.64 | 0 at least |
+| CMFB phase margin, V1 and V2, deg | failed, see below | 73.6, 66.5 | 71.8, 65.8 | 66.6, 68.4 | 55 at least |
+| comparator resolve, +1 and -1 mV, ns | 0.75, 0.81 | 0.44, 0.49 | 0.38, 0.41 | 0.61, 0.68 | 1.5 at most |
+| gm_in IM3, dBc | -60.3 | -64.8 | -71.9 | -73.9 | -45 at most |
+| gm_res compression at 200 mV, % | -0.41 | 1.02 | 0.82 | 0.61 | 0.5 at most (project's own) |
 
 The bank spans both crossings that the first review (F2) named, with codes 17 and 240 of 0 to 255.
-The resonator's damping does not hold there: at ss_cold with low passives the loop filter is
-slightly undamped at the one QEN code, and at ff_hot with high passives its Q falls to 91. The
-remaining benches at these crossings (ring, cmfb, comparator, im3, compress) and every bench at
-ff_cold and ss_hot were not run, and the crossings stand on the pending list.
+An earlier run at QEN = 8 left the loop filter undamped at ss_cold_passives_low (Q = -3312, ring
+decay -1.51 dB), and the Q-enhancement code is now 6 (design note Damping at the crossed corners).
+
+At ss_cold_passives_low the cmfb bench's post stopped, because the return ratio of both loops
+starts at -180 degrees. It rises to about -90 degrees near 1 MHz, the shape of one right-half-plane
+pole of the opened loop, which the margin routine does not judge. At the unity crossing the phase
+is -145 degrees for V1 (63 MHz) and -127 degrees for V2 (48 MHz), which would leave 35 and 53
+degrees against the specification's 55. A transient common-mode step of 5 uA into V1 at this
+crossing settled back to its operating point (QEN = 9 and code 97 in an earlier form of the bench).
+This crossing fails and stands on the pending list, as does gm_res compression, which is pending at
+the sign-off corners too. Mismatch samples at the crossings were not run.
 
 ### Mismatch
 

@@ -1,0 +1,31 @@
+# Run time of the extracted modulator
+
+## Failure
+
+In sign-off the modulator bench on the extracted resonator did not finish within its 40 minutes
+at any corner, while the same bench on the schematic took 15 minutes at tt.
+
+## Cause
+
+Magic writes every finger of a transistor and every unit of a MIM bank as a device of its own. The
+resonator's extraction holds 1743 devices (1026 unit capacitors and 712 transistors) where the
+schematic has about 60 calls with m and nf. The transient is pinned to its largest step, so the
+time goes into evaluating the devices at each step.
+
+## Fix
+
+The command benches merge parallel devices of the extraction before they simulate it. Unit
+capacitors of one bank bit become one call with m, as the schematic writes them. Transistor
+fingers of one size, orientation and junction areas become one call with m, and with the kit's
+mult set to the same count so that its mismatch spread is that of their total area. The merged
+resonator holds 462 devices. The notch bench's resonance and Q at tt agree with the unmerged
+extraction within 1e-9.
+
+A first merge also joined fingers drawn the other way round, with their drain and source junctions
+exchanged. That moved the resonance by 0.063% at tt through the off banks, and fingers are now
+merged only in one orientation. A merge of every finger into one device of the summed width with
+nf set was also rejected: it moved the resonance by the same amount and Q from 166 to 160. The
+kit's model computes a threshold shift from the width of the call, which nf does not divide.
+
+The modulator bench also takes steps of up to 50 ps instead of 20 ps. Over its first 90 cycles
+at tt the resonator nodes moved by 0.23 mV rms (of 42 mV rms) and no bit changed. `make spectrum` keeps the 20 ps step.
