@@ -53,7 +53,7 @@ the resonator.
 | clk | input | 200 MHz CMOS clock, 50% duty |
 | iref | input | 20 uA reference current into the IP, a fixed voltage across res_high_po in the receiver |
 | tune0 to tune7 | static input | resonator tuning code, chosen at each corner by the trim search, written after power-up from all ones |
-| qen0 to qen3 | static input | Q-enhancement code, 8 at every corner |
+| qen0 to qen3 | static input | Q-enhancement code, 6 at every corner |
 | bit | output | retimed bitstream, valid after the falling clock edge |
 
 ## Start-up
@@ -190,8 +190,19 @@ the sign-off corners too. Mismatch samples at the crossings were not run.
 ### Mismatch
 
 The offset, chain_offset and ring_mismatch rows run with fixed seeds in sign-off (table above).
-`make mismatch` runs the modulator three times at tt with mismatch and holds the tone and run
-length to the tone and runs rows; it was not run in this work.
+`make mismatch` runs the modulator bench at tt with three fixed mismatch seeds and holds the tone
+and the run length to the limits of the tone and runs rows. One run on commit d9c7026 (extracted
+resonator, QEN = 6) gave:
+
+| run | code | tone from its signal-transfer value, dB | longest run | power, mW | common mode from vdd/2, V1 and V2, mV |
+|---|---|---|---|---|---|
+| no mismatch | 89 | -0.11 | 7 | 3.65 | 10.1, 4.1 |
+| seed 1 | 76 | +0.26 | 7 | 3.31 | 35.0, 23.6 |
+| seed 2 | 96 | +0.02 | 7 | 3.86 | 14.0, 14.7 |
+| seed 3 | 95 | -0.24 | 7 | 3.76 | 22.8, 31.3 |
+
+Every sample holds the tone within 1.5 dB and the runs within 8. The target exits non-zero
+because the bench prints no agreement_db until the model is built.
 
 ## Set-up and use
 
