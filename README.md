@@ -86,48 +86,43 @@ Units are C V_u / T of current into a node, with C = 1.5 pF differential and V_u
 
 ## Results
 
-The table below comes from `signoff run signoff/ridbp.toml` on a clean clone of this tree, as
-`.ci/run` runs it. Figures marked extracted hold the drawn resonator's extraction with the other
-blocks as schematics; figures marked schematic hold only schematics. The input-referred noise is
-an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent
-in transient.
+The tables below come from `signoff run signoff/ridbp.toml` and `signoff run
+signoff/resonator.toml` in `.ci/run` on a clean clone of commit f299bfd. Rows marked extracted
+hold the drawn resonator's extraction with the other blocks as schematics; rows marked schematic
+hold only schematics. The margin is the distance from the worst corner to the limit. The
+input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis
+and its devices are silent in transient.
 
-| row | limit | tt | ss_cold | ff_hot | netlist | status |
+| row | limit | tt | ss_cold | ff_hot | margin | netlist |
 |---|---|---|---|---|---|---|
-| notch offset from fs/4, % | -0.5 to 0.5 | -0.054 (code 89) | -0.121 (code 50) | -0.024 (code 162) | extracted | met |
-| loop-filter Q at QEN = 8 (notch bench) | printed | 166 | 167 | 133 | extracted | below the plan's 200 |
-| gm_in IM3 at 100 mV per tone, dBc | -45 at most, stretch -55 | -73.6 | -69.9 | -66.5 | schematic | met, stretch met |
-| CMFB phase margin, V1 and V2 loops, deg | 55 at least | 75.5, 70.9 | 78.8, 76.1 | 70.2, 63.5 | schematic | met |
-| comparator resolves 1 mV, +1 and -1 mV, ns | 1.5 at most | 0.48, 0.53 | 0.75, 0.81 | 0.40, 0.43 | schematic | met |
-| gm_res compression at 200 mV (100 mV), % | 0.5 at most (project's own) | 0.745 (0.165) | 0.086 (-0.012) | 0.807 (0.186) | schematic | pending |
-| ring decay with zero input, dB | 0 at least | 33.64 | 33.40 | 42.25 | extracted | met |
-| input-referred noise (estimate from .noise), nV/rtHz | stretch, no limit | 103.2 | 100.9 | 98.7 | extracted, tuning code 97 | printed |
+| notch offset from fs/4, % (code) | -0.5 to 0.5 | -0.064 (89) | -0.137 (50) | -0.031 (162) | 0.36 | extracted |
+| loop-filter Q at QEN = 6 (notch bench) | printed | 121.1 | 115.8 | 106.0 | plan's 200 missed | extracted |
+| ring decay with zero input, dB | 0 at least | 45.91 | 48.03 | 52.52 | 45.9 dB | extracted |
+| ring decay, 10 mismatch samples at tt, dB | 0 at least | 17.58 to 69.57 | | | 17.6 dB | extracted |
+| tone from its signal-transfer value, 512-cycle Hann DFT, dB | 1.5 at most | 0.11 | 0.23 | 0.40 | 1.10 dB | extracted |
+| longest run of equal bits | 8 at most | 7 | 7 | 7 | 1 | extracted |
+| output common mode from vdd/2, V1 and V2, mV | 50 at most | 10.1, 4.1 | 17.2, 4.2 | 6.3, 17.3 | 32.7 mV | extracted |
+| power, mW | 7.5 at most | 3.65 | | | 3.85 mW | extracted |
+| input-referred noise at the trimmed code (estimate from .noise), nV/rtHz | stretch, no limit | 109.6 | 101.9 | 112.7 | | extracted |
+| gm_in IM3 at 100 mV per tone, dBc | -45 at most, stretch -55 | -73.2 | -69.7 | -66.4 | 21.4 dB | schematic |
+| CMFB phase margin, V1 and V2 loops, deg | 55 at least | 71.8, 67.4 | 75.7, 73.3 | 60.4, 60.0 | 5.0 deg | schematic |
+| comparator resolves 1 mV, +1 and -1 mV, ns | 1.5 at most | 0.48, 0.53 | 0.75, 0.81 | 0.40, 0.43 | 0.69 ns | schematic |
+| comparator offset sigma, 30 samples at tt, mV | 8 at most | 2.45 | | | 5.55 mV | schematic |
+| gm_sum with the comparator, offset sigma, 30 samples at tt, mV | 8 at most (project's own) | 6.32 | | | 1.68 mV | schematic |
+| DAC intersymbol interference, % | -0.5 to 0.5 (project's own) | -0.28 | -0.24 | -0.32 | 0.18 | schematic |
+| gm_res compression at 200 mV, % | 0.5 at most (project's own) | 0.745 | 0.086 | 0.807 | missed by 0.31 | schematic |
+| SNDR at -6 dBFS, dB | 46 at least (model) | | | | not measured | model not built |
+| model against transistors, dB | 1 at most | | | | not measured | model not built |
 
-The rows below had not finished in that run when this README was written (the clean-clone run
-shares the machine with three long records). Their latest figures come from the runs named here,
-and the CI log of the landing holds the sign-off's own:
-
-| row | limit | figure | run |
-|---|---|---|---|
-| ring with mismatch, 10 samples at tt, dB | 0 at least | 42.22 and 36.93 for the first two samples | the same clean-clone run, extracted |
-| comparator offset sigma, 30 samples, mV | 8 at most | 2.45 | offset row of the first landing; the comparator is unchanged |
-| gm_sum with the comparator, offset sigma, 30 samples, mV | 8 at most (project's own) | 6.32, mean -1.05 | `signoff sim signoff/ridbp.toml chain_offset --corner tt`, schematic |
-| DAC intersymbol interference, % | -0.5 to 0.5 (project's own) | -0.28, -0.24, -0.32 at tt, ss_cold, ff_hot | `signoff sim` of the dac_isi bench, schematic |
-| tone from its signal-transfer value, dB | 1.5 at most | 0.10 at tt, 0.43 at ff_hot | modulator bench with the scaled gm_in before the resonator was drawn, schematic |
-| longest run of equal bits | 8 at most | 7 at tt and ff_hot | the same runs |
-| output common mode from vdd/2, V1 and V2, mV | 50 at most | 15.3, 4.6 at tt; 22.8, 9.1 at ss_cold; 8.1, 31.5 at ff_hot | modulator bench with the scaled gm_res before the resonator was drawn, schematic |
-| power at tt, mW | 7.5 at most | 3.37 with the scaled gm_res, 2.83 with the scaled gm_in, each alone | the same runs; gm_in adds 0.27 mW to the first, about 3.6 mW together |
-| SNDR at -6 dBFS (model), dB | 46 at least | | pending, no model yet |
-| model against transistors, dB | 1 at most | | pending, no model yet |
-
-The noise bench holds the tuning code at 97, which no longer lands at 50 MHz on the extraction, so
-its estimate is taken off resonance.
+The modulator bench measures a loop delay of 0.556, 0.580 and 0.546 T at tt, ss_cold and ff_hot.
+The compression row, the SNDR row and the agreement row stand on the pending list with their
+reasons. The sign-off of signoff/ridbp.toml catches both of its planted faults.
 
 `signoff run signoff/resonator.toml` on the drawn resonator alone gives zero DRC errors in Magic's
 full rules and in the kit's KLayout deck, an LVS match (174 devices, 23 ports), 84592 um2
-(608 x 139 um) and 4921 fF of wiring, and a ring decay of 24.96, 33.94 and 26.51 dB at tt, ss_cold
-and ff_hot (extracted, limit 0 dB at least). Its planted layout fault is caught by the ring row at
-every corner.
+(608 x 139 um) and 4921 fF of wiring, and a ring decay of 37.10, 48.41 and 36.90 dB at tt, ss_cold
+and ff_hot (extracted, limit 0 dB at least), and ends SIGNOFF PASS. Its planted layout fault is
+caught by the ring row at tt and ss_cold.
 
 ### Long records
 
@@ -239,12 +234,18 @@ above.
 `signoff run signoff/ridbp.toml` runs every bench at the typical, slow-cold and fast-hot corners and
 holds each figure to the specification's limits, which signoff/ridbp.limits.toml carries unchanged.
 The resonator is a drawn cell there, so every bench that holds it simulates its extraction.
+The command benches merge the extraction's parallel fingers and unit capacitors into single calls
+before they simulate it, which leaves the circuit as extracted and its AC response unchanged within
+1e-9 (design note Run time of the extracted modulator).
 `signoff run signoff/resonator.toml` judges the drawn resonator alone: DRC in Magic's full rules and
 the kit's KLayout deck, LVS, and its ring row on the extraction, with the limits that
 signoff/resonator.limits.toml carries unchanged. The last line of each run is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending with
-its reason. CI (`.ci/run`) builds the netlists, runs the tests, draws the resonator, runs both
-sign-offs and prints the pending list.
+its reason. CI (`.ci/run`) builds the netlists, runs the tests, draws the resonator, prints the
+pending list and runs both sign-offs at once, printing each log when its run ends.
+On commit f299bfd a whole `.ci/run` on a clean clone took 42 minutes on 8 cores, with one core
+busy with a long record, against the 30 minutes that CI aims at. The three modulator runs on the
+extraction take about 22 minutes each and set the length of the ridbp sign-off.
 
 Planted faults, each a patch applied to a copy:
 

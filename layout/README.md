@@ -56,17 +56,18 @@ From `signoff run signoff/resonator.toml` on the drawn layout:
 | LVS | match, 174 devices and 23 ports |
 | wiring capacitance (pex) | 4921 fF |
 | area | 84592 um2, 608 x 139 um |
-| ring decay with zero input, QEN = 8 | met at every corner, 24.96 to 33.94 dB (table below) |
-| planted fault | caught by the ring row at every corner, -18.62 to -9.47 dB |
+| ring decay with zero input, QEN = 6 | met at every corner, 36.90 to 48.41 dB (table below) |
+| planted fault | caught by the ring row at tt and ss_cold, -6.35 and -0.92 dB |
 
 The ring row of signoff/resonator.limits.toml, from the ring bench of signoff/resonator.toml
-(`python3 -m ridbp.core ring`) on the extracted layout:
+(`python3 -m ridbp.core ring`) on the extracted layout, in the clean run of the faults check of
+`signoff run signoff/resonator.toml --only faults` on commit b7b5526:
 
 | corner | code | Q | decay, dB |
 |---|---|---|---|
-| tt | 114 | 225.1 | 24.96 |
-| ss_cold | 69 | 164.8 | 33.94 |
-| ff_hot | 193 | 210.6 | 26.51 |
+| tt | 114 | 150.4 | 37.10 |
+| ss_cold | 69 | 114.8 | 48.41 |
+| ff_hot | 193 | 151.0 | 36.90 |
 
 The bench trims the code as ridbp.bench does (AC over the codes, resonance nearest 50 MHz), biases the
 resonator from the bias cell and a res_high_po reference, loads V1 with 300 kohm differential (more
@@ -79,7 +80,8 @@ on the extracted layout).
 
 tests/faults/input_dummies_on_drains.patch ties the two end dummies of the gm_res input pair to the
 drains beside them. LVS drops shorted dummies, but their capacitance on the cascode nodes delays gm_res
-and undoes the damping. The ring bench then gives Q = -302.5 and a decay of -18.62 dB at tt, Q = -354.0
-and -16.00 dB at ss_cold, and Q = -599.1 and -9.47 dB at ff_hot (extracted layout with the fault), so
-the ring row fails. The Q-enhancement resistor drawn at half length would be no such fault, since LVS
+and undoes the damping. At QEN = 6 the ring bench then gives Q = -909.2 and a decay of -6.35 dB at tt,
+Q = -5057 and -0.92 dB at ss_cold, and Q = 4629 and +1.10 dB at ff_hot (extracted layout with the
+fault, same run), so the ring row fails at tt and ss_cold. At QEN = 8 it failed at every corner,
+by 9.47 to 18.62 dB. The Q-enhancement resistor drawn at half length would be no such fault, since LVS
 compares the length of a straight resistor and refuses the layout.

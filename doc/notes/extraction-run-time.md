@@ -28,4 +28,5 @@ nf set was also rejected: it moved the resonance by the same amount and Q from 1
 kit's model computes a threshold shift from the width of the call, which nf does not divide.
 
 The modulator bench also takes steps of up to 50 ps instead of 20 ps. Over its first 90 cycles
-at tt the resonator nodes moved by 0.23 mV rms (of 42 mV rms) and no bit changed. `make spectrum` keeps the 20 ps step.
+at tt the resonator nodes moved by 0.23 mV rms (of 42 mV rms) and no bit changed. `make spectrum` keeps the 20 ps step. With both changes the modulator bench took 22 minutes at
+ss_cold and at ff_hot on a fully loaded machine, trim search included.
