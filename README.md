@@ -144,12 +144,17 @@ length gives 51.48 dB. The notch is the vertex of a parabola fitted to the noise
 | gm_in and gm_sum scaled, code written 400 ns after the supply ramp (e12a2e8) | tt | schematic | 44.30 | -7.18 | -0.10 | -0.15 |
 | the same | ss_cold | schematic | 45.77 | -5.71 | +0.21 | +0.15 |
 | the same | ff_hot | schematic | 44.72 | -6.76 | +0.73 | -0.42 |
+| resonator drawn and extracted, QEN = 6 (b7b5526) | tt | extracted | 42.67 | -8.81 | -0.68 | -0.15 |
+| the same | ss_cold, ff_hot | extracted | not finished: stopped after 82 minutes of each core at the end of the work | | | |
 
-The aim is a run at tt within 3 dB of the ideal loop. The latest run stands 7.2 dB short, and
-the case stays on the pending list. No long record has been run on the extraction yet. The DAC's intersymbol interference, the bank nodes
-that float up at power-up and most of the compression of gf and gr were found and fixed (design
-notes Intersymbol interference of the DAC, Tuning bank nodes behind off switches, Linearity of
-gm_res). What is left of the floor is flat over 47 to 52 MHz, and the notch of the latest runs lies within 0.1 to 0.7% of fs/4, so it no longer comes from a shifted resonance.
+The aim is a run at tt within 3 dB of the ideal loop. The best run stands 7.2 dB short and the run
+on the extraction 8.8 dB short, and the case stays on the pending list (design note In-band floor of
+the long record). The extracted run took 147 minutes of one core, and its third harmonic's alias
+reads -52.7 dBc. The DAC's intersymbol interference, the bank nodes that float up at power-up and
+most of the compression of gf and gr were found and fixed (design notes Intersymbol interference of
+the DAC, Tuning bank nodes behind off switches, Linearity of gm_res). What is left of the floor in
+the schematic runs is flat over 47 to 52 MHz, and the notch of the later runs lies within 0.1 to
+0.7% of fs/4, so it no longer comes from a shifted resonance.
 
 ### Crossed corners
 

@@ -26,6 +26,9 @@ Two suspects outside the circuit were then ruled out:
 | the deck of attempt 3 rerun with reltol = 1e-4 instead of ngspice's 1e-3, so that a floor of integration error would fall | 43.88 dB, no better (68 minutes of one core) |
 | a one-bit loop in Python with the sampled loop response of the mapped coefficients (DELAY = 0.58) at the measured loop delay of 0.557 T | 52.26 dB against 52.29 dB at the design delay, so the delay error costs nothing |
 
+The extracted resonator at QEN = 6 (Q = 121 at tt) later gave 42.67 dB in `make spectrum` at tt,
+8.8 dB below the ideal loop.
+
 ## Analysis
 
 The excess noise, referred to the input, is about 380 nV/rtHz over the band, or 0.19% rms of full
