@@ -19,7 +19,8 @@ capacitors of one bank bit become one call with m, as the schematic writes them.
 fingers of one size, orientation and junction areas become one call with m, and with the kit's
 mult set to the same count so that its mismatch spread is that of their total area. The merged
 resonator holds 462 devices. The notch bench's resonance and Q at tt agree with the unmerged
-extraction within 1e-9.
+extraction within 1e-9. The first 600 ns of the modulator bench at tt, in steps of 20 ps, took
+18.1 minutes unmerged and 5.9 minutes merged on the same loaded machine.
 
 A first merge also joined fingers drawn the other way round, with their drain and source junctions
 exchanged. That moved the resonance by 0.063% at tt through the off banks, and fingers are now
