@@ -56,8 +56,8 @@ def merge_parallel(text):
     MOS fingers of one size, orientation and junctions become one call with m set to their count,
     which is exact, and mult set to it too, so that the kit draws one mismatch with the spread of
     their total area. The kit's narrow-width threshold term reads the width of the call, so a
-    finger keeps its own width. Unit MIM capacitors become one call with m set to
-    their count, as the schematic writes a bank. Every other line is kept as it is.
+    finger keeps its own width. Unit MIM capacitors become one call with m set to their count, as
+    the schematic writes a bank. Every other line is kept as it is.
     """
     lines = text.splitlines()
     groups = {}
@@ -77,13 +77,12 @@ def merge_parallel(text):
         groups.setdefault((subcircuit, key), []).append((index, name, nodes, model, parameters))
 
     replaced = {}
-    for group_key, members in groups.items():
+    for members in groups.values():
         if len(members) == 1:
             continue
         index, name, nodes, model, parameters = members[0]
         merged = dict(parameters)
         if "fet" in model.lower():
-            merged = dict(parameters)
             # m makes the copies; mult scales the kit's mismatch to their total area
             merged["m"] = merged["mult"] = str(len(members))
         else:
