@@ -132,7 +132,8 @@ least-squares fit at its known frequency, the rest is Hann-windowed, and its pow
 gives the SNDR. The same analysis of the ideal loop of H(z) = 1/(z^2 + 1) on the same tone and
 length gives 51.48 dB. The notch is the vertex of a parabola fitted to the noise density over
 2 MHz, which a 2048-bit record resolves only to a few tenths of a MHz (the ideal loop reads
--0.05%). Every run so far, failures included:
+-0.05%). The target simulates the drawn resonator's extraction once `make core` has run; the
+runs before b7b5526 held the resonator's schematic. Every run so far, failures included:
 
 | design | corner | netlist | SNDR, dB | against the ideal loop, dB | notch, % | tone, dB |
 |---|---|---|---|---|---|---|
