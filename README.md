@@ -249,8 +249,8 @@ signoff/resonator.limits.toml carries unchanged. The last line of each run is it
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending with
 its reason. CI (`.ci/run`) builds the netlists, runs the tests, draws the resonator, prints the
 pending list and runs both sign-offs at once, printing each log when its run ends.
-On commit f299bfd a whole `.ci/run` on a clean clone took 42 minutes on 8 cores, with one core
-busy with a long record, against the 30 minutes that CI aims at. The three modulator runs on the
+On commit d26ec81 a whole `.ci/run` on a clean clone took 35 minutes on 8 cores, against the 30
+minutes that CI aims at, with the same figures as the run on f299bfd that the tables above give. The three modulator runs on the
 extraction take about 22 minutes each and set the length of the ridbp sign-off.
 
 Planted faults, each a patch applied to a copy:
