@@ -273,8 +273,12 @@ def ring(environment):
     print(f"decay_db = {decay:.2f}")
 
 
-def whole_modulator(name, code, cycles, tone, vectors, step):
-    """The modulator powered up from zero supply, driven at -6 dBFS, with its clock, in steps of at most `step`."""
+def whole_modulator(code, cycles, tone, records, step):
+    """The modulator powered up from zero supply, driven at -6 dBFS, with its clock, in steps of at most `step`.
+
+    records maps the name of each file written to the vectors that it holds.
+    """
+    vectors = [vector for names in records.values() for vector in names]
     stop = CLOCK_START + cycles * PERIOD
     return "\n".join([
         "vdd vdd 0 pwl(0 0 100n {vdd})",
@@ -291,7 +295,7 @@ def whole_modulator(name, code, cycles, tone, vectors, step):
         ".save " + " ".join(vectors),
         ".control",
         f"tran 20p {stop} 0 {step}",
-        f"wrdata {name}.dat " + " ".join(vectors),
+        *(f"wrdata {name}.dat " + " ".join(names) for name, names in records.items()),
         ".endc",
     ])
 
@@ -302,7 +306,7 @@ def modulator(environment):
     vectors = ["v(bit)", "v(clk)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "i(vdd)"]
     # Steps of up to 50 ps keep the bench within CI's time. Against 20 ps they moved the resonator
     # nodes by 0.23 mV rms of 42 mV and no bit over the first 90 cycles at tt.
-    folder = environment.simulate("modulator", whole_modulator("modulator", code, CYCLES, coeffs.TONE, vectors, 50e-12))
+    folder = environment.simulate("modulator", whole_modulator(code, CYCLES, coeffs.TONE, {"modulator": vectors}, 50e-12))
     times, (bit, clock, v1p, v1n, v2p, v2n, supply) = read_vectors(folder / "modulator.dat", 7)
     figures = modulator_figures(times, bit, clock, (v1p, v1n), (v2p, v2n), supply, vdd)
     print(f"code = {code}")
@@ -317,7 +321,9 @@ def spectrum(environment, cycles, settle, tone):
     code, _, _ = trim(environment)
     vdd = environment.vdd
     vectors = ["v(bit)", "v(clk)"]
-    folder = environment.simulate("spectrum", whole_modulator("spectrum", code, cycles, tone, vectors, 20e-12))
+    nodes = ["v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.yp)", "v(xdut.yn)"]
+    deck = whole_modulator(code, cycles, tone, {"spectrum": vectors, "spectrum_nodes": nodes}, 50e-12)
+    folder = environment.simulate("spectrum", deck)
     times, (bit, clock) = read_vectors(folder / "spectrum.dat", 2)
 
     rising = edges(times, clock, vdd / 2, rising=True)
