@@ -15,13 +15,13 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=pbias}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {10 uA for the PMOS reference} 440 40 0 0 0.2 0.2 {}
+T {pmos reference current, 10 uA} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=pcas}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
-T {10 uA for the cascode bias} 840 40 0 0 0.2 0.2 {}
+T {cascode bias current, 10 uA} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP0 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=pbias}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=pcas}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=pcas}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vdd}
-T {weak diode sets the cascode gate and leaves the mirror about 0.5 V} 2040 40 0 0 0.2 0.2 {}
+T {cascode gate. Weak diode, so the mirror keeps about 0.5 V} 2040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MP1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=pbias}
@@ -113,7 +113,7 @@ C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RT W=0.35 L=269 model=res_hi
 C {lab_pin.sym} 1600 570 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1600 630 0 1 {name=l82 lab=vcm}
 C {lab_pin.sym} 1580 600 0 0 {name=l83 lab=vss}
-T {vcm divider, about 270 kohm a side} 1640 640 0 0 0.2 0.2 {}
+T {vcm divider, 270 kohm each} 1640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=RB W=0.35 L=269 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 570 0 1 {name=l84 lab=vcm}
 C {lab_pin.sym} 2000 630 0 1 {name=l85 lab=vss}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1980 600 0 0 {name=l86 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=CT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 570 0 1 {name=l87 lab=vcm}
 C {lab_pin.sym} 2400 630 0 1 {name=l88 lab=vdd}
-T {vcm decoupling, 0.8 pF to each rail} 2440 640 0 0 0.2 0.2 {}
+T {vcm decoupling to each rail} 2440 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 600 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 570 0 1 {name=l89 lab=vcm}
 C {lab_pin.sym} 2800 630 0 1 {name=l90 lab=vss}

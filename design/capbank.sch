@@ -18,7 +18,7 @@ C {iopin.sym} -400 -200 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0P model=cap_mim_m3_1 W=2.06 L=2.06 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=d0p}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=outp}
-T {unit 9 fF, switch time constant near 5 ps} -60 50 0 0 0.2 0.2 {}
+T {9 fF unit, 5 ps RC} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MS0P W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l3 sig_type=std_logic lab=d0p}
 C {lab_pin.sym} 280 30 0 1 {name=l4 sig_type=std_logic lab=vss}

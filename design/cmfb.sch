@@ -16,13 +16,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {reference diode, 10 uA from ibias} -60 50 0 0 0.2 0.2 {}
+T {reference diode, 10 uA} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MTA W=12 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 280 30 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {tails 30 uA each} 200 50 0 0 0.2 0.2 {}
+T {tails, 30 uA each} 200 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MTB W=12 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 540 30 0 1 {name=l10 sig_type=std_logic lab=vss}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=cx}
 C {lab_pin.sym} 800 30 0 1 {name=l14 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {gates only on V2} 720 50 0 0 0.2 0.2 {}
+T {sense gates on V2 only} 720 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MA2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 1060 30 0 1 {name=l18 sig_type=std_logic lab=ca}
@@ -59,4 +59,4 @@ C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 290 0 1 {name=l34 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} -20 260 0 0 {name=l35 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 20 260 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {diode on the vcm side, matched to the controlled share of the gf loads} -60 310 0 0 0.2 0.2 {}
+T {vcm-side diode, matched to the vpb share of the gf loads} -60 310 0 0 0.2 0.2 {}

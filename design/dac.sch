@@ -8,7 +8,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RN W=0.35 L=26 model=res_high_po 
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=nbias}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {I R of about 0.26 V, constant over corners because ibias goes as 1/R} 40 40 0 0 0.2 0.2 {}
+T {I R near 0.26 V at every corner, since ibias goes as 1/R} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNRC W=3.99 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l4 lab=nbias}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=ibias}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l30 lab=tp}
 C {lab_pin.sym} -20 300 0 0 {name=l31 lab=nbias}
 C {lab_pin.sym} 20 330 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l33 lab=vss}
-T {1.2% narrow, trims the common-mode current} 40 340 0 0 0.2 0.2 {}
+T {1.2% narrow to trim the common-mode current} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MTPC W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l34 lab=pm}
 C {lab_pin.sym} 380 300 0 0 {name=l35 lab=ibias}
@@ -61,7 +61,7 @@ C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=RP W=0.35 L=62 model=res_high
 C {lab_pin.sym} 800 270 0 1 {name=l38 lab=pbias}
 C {lab_pin.sym} 800 330 0 1 {name=l39 lab=pm}
 C {lab_pin.sym} 780 300 0 0 {name=l40 lab=vss}
-T {I R of about 0.3 V} 840 340 0 0 0.2 0.2 {}
+T {I R near 0.3 V} 840 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MPRC W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l41 lab=pr}
 C {lab_pin.sym} 1180 300 0 0 {name=l42 lab=pm}
@@ -151,13 +151,13 @@ C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=RH W=0.35 L=43 model=res_hig
 C {lab_pin.sym} 1200 870 0 1 {name=l105 lab=vh}
 C {lab_pin.sym} 1200 930 0 1 {name=l106 lab=hd}
 C {lab_pin.sym} 1180 900 0 0 {name=l107 lab=vss}
-T {vh near 1.38 V keeps the on switch saturated, its source near 0.4 V} 1240 940 0 0 0.2 0.2 {}
+T {vh near 1.38 V keeps the on switch saturated with its source near 0.4 V} 1240 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=MH W=0.42 L=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l108 lab=hd}
 C {lab_pin.sym} 1580 900 0 0 {name=l109 lab=hd}
 C {lab_pin.sym} 1620 930 0 1 {name=l110 lab=stack}
 C {lab_pin.sym} 1620 900 0 1 {name=l111 lab=vss}
-T {switch replica at twice the current density} 1640 940 0 0 0.2 0.2 {}
+T {switch replica, double current density} 1640 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=RL W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 870 0 1 {name=l112 lab=stack}
 C {lab_pin.sym} 2000 930 0 1 {name=l113 lab=vss}
@@ -171,8 +171,8 @@ C {lab_pin.sym} 420 1170 0 1 {name=l125 lab=vh}
 C {lab_pin.sym} 380 1200 0 0 {name=l126 lab=bb}
 C {lab_pin.sym} 420 1230 0 1 {name=l127 lab=dn}
 C {lab_pin.sym} 420 1200 0 1 {name=l128 lab=vdd}
-T {pull-up to vh limits the swing} 440 1240 0 0 0.2 0.2 {}
-T {dn and dp are driven alike from the two retiming flops, so both edges of b give the same error charge} 440 1280 0 0 0.2 0.2 {}
+T {pull-up to vh, limited swing} 440 1240 0 0 0.2 0.2 {}
+T {dn and dp driven alike, so both edges of b give the same error charge} 440 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MDDNN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l129 lab=dn}
 C {lab_pin.sym} 780 1200 0 0 {name=l130 lab=bb}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l133 lab=dnx}
 C {lab_pin.sym} 1180 1200 0 0 {name=l134 lab=dp}
 C {lab_pin.sym} 1220 1230 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1220 1200 0 1 {name=l136 lab=vss}
-T {pull-down waits for the other side to rise, so the switches make before they break} 1240 1240 0 0 0.2 0.2 {}
+T {pull-down, make before break} 1240 1240 0 0 0.2 0.2 {}
 C {capa.sym} 1600 1200 0 0 {name=CWDN m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 1170 0 1 {name=l137 lab=dn}
 C {lab_pin.sym} 1600 1230 0 1 {name=l138 lab=vss}

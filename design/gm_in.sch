@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {reference diode, 10 uA from ibias} -60 50 0 0 0.2 0.2 {}
+T {reference diode, 10 uA} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MT1 W=40 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 280 30 0 1 {name=l6 sig_type=std_logic lab=vss}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 30 0 1 {name=l14 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {lvt pair, Vgs about 0.6 V leaves the tail 0.25 V} 720 50 0 0 0.2 0.2 {}
+T {lvt pair for tail headroom} 720 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M2 W=80 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1060 30 0 1 {name=l18 sig_type=std_logic lab=sn}
@@ -46,7 +46,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1300 0 0 0 {name=RS L=5.25 model=res_high_
 C {lab_pin.sym} 1300 -30 0 1 {name=l21 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1300 30 0 1 {name=l22 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {degeneration, no DC current} 1240 50 0 0 0.2 0.2 {}
+T {degeneration, no dc current} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MNB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l24 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 1580 30 0 1 {name=l25 sig_type=std_logic lab=vss}
@@ -57,13 +57,13 @@ C {lab_pin.sym} 1840 -30 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 30 0 1 {name=l29 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 1800 0 0 0 {name=l30 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 1840 0 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {sets the cascode gate about 0.3 V below the load drain} 1760 50 0 0 0.2 0.2 {}
+T {cascode gate, 0.3 V below load drain} 1760 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MPP W=24 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 290 0 1 {name=l33 sig_type=std_logic lab=ptp}
 C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 20 260 0 1 {name=l35 sig_type=std_logic lab=vdd}
-T {CMFB share of the load, 60 uA} -60 310 0 0 0.2 0.2 {}
+T {cmfb load share, 60 uA} -60 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 260 0 0 {name=MCP W=20 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 230 0 1 {name=l36 sig_type=std_logic lab=ptp}
 C {lab_pin.sym} 280 290 0 1 {name=l37 sig_type=std_logic lab=outp}
@@ -100,8 +100,8 @@ C {lab_pin.sym} 20 490 0 1 {name=l56 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 20 550 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 520 0 0 {name=l58 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 520 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {CMFB tails, 30 uA each} -60 570 0 0 0.2 0.2 {}
-T {the sense gates have their own pins, tied to outp and outn one level up, so that a bench can open the common-mode loop there} 440 600 0 0 0.2 0.2 {}
+T {cmfb tails, 30 uA each} -60 570 0 0 0.2 0.2 {}
+T {sense gates on their own pins, so a bench can open the common-mode loop. Tie them to outp and outn one level up} 440 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MTB W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 490 0 1 {name=l60 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 280 550 0 1 {name=l61 sig_type=std_logic lab=vss}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 1840 490 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 550 0 1 {name=l85 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1800 520 0 0 {name=l86 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1840 520 0 1 {name=l87 sig_type=std_logic lab=vdd}
-T {diode on the vcm side, so a rising output common mode lowers the load current} 1760 570 0 0 0.2 0.2 {}
+T {diode on the vcm side} 1760 570 0 0 0.2 0.2 {}
 C {capa.sym} 0 780 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 0 750 0 1 {name=l88 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 0 810 0 1 {name=l89 sig_type=std_logic lab=vss}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 800 810 0 1 {name=l98 sig_type=std_logic lab=ptp}
 C {lab_pin.sym} 800 750 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 780 0 0 {name=l100 sig_type=std_logic lab=vpf}
 C {lab_pin.sym} 800 780 0 1 {name=l101 sig_type=std_logic lab=vdd}
-T {fixed share of the load, 31 uA, so the CMFB mirror stays at 2 and its pole stays high} 720 830 0 0 0.2 0.2 {}
+T {fixed load share, 31 uA, so the cmfb mirror ratio stays 2 and its pole stays high} 720 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 780 0 0 {name=MPFN W=12.5 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 810 0 1 {name=l102 sig_type=std_logic lab=ptn}
 C {lab_pin.sym} 1060 750 0 1 {name=l103 sig_type=std_logic lab=vdd}

@@ -18,13 +18,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {reference diode, 10 uA from ibias} -60 50 0 0 0.2 0.2 {}
+T {reference diode, 10 uA} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MT1 W=52.5 L=0.25 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 280 30 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {split tails, 30 to 1. Wide enough to stay out of triode at ss_cold under the 90 mV source swing, where they would expand the gm, and no wider, because their drain capacitance adds a lead that grows at ss_cold} 200 50 0 0 0.2 0.2 {}
+T {split tails, 30 to 1. Wide enough to stay out of triode at ss_cold under the 90 mV source swing, or the gm expands. No wider, as drain capacitance adds a lead that grows at ss_cold} 200 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MT2 W=52.5 L=0.25 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 540 30 0 1 {name=l10 sig_type=std_logic lab=vss}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 800 30 0 1 {name=l14 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {lvt pair, Vgs about 0.64 V. The short gate keeps the gate-source capacitance small, whose current into the sources is the main lag of the cell} 720 50 0 0 0.2 0.2 {}
+T {lvt pair, Vgs about 0.64 V. Short gate, as gate-source current into the sources is the main lag of the cell} 720 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M2 W=75 L=0.35 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1060 30 0 1 {name=l18 sig_type=std_logic lab=sn}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l21 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1320 30 0 1 {name=l22 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {NMOS cascode, keeps the input gate-drain capacitance off the output. Minimum length for the least lag at its source} 1240 50 0 0 0.2 0.2 {}
+T {minimum-length cascode, least lag} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MN2 W=16.8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l25 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1580 30 0 1 {name=l26 sig_type=std_logic lab=dp}
@@ -56,7 +56,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1820 0 0 0 {name=RSA L=2.0 model=res_high_
 C {lab_pin.sym} 1820 -30 0 1 {name=l29 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1820 30 0 1 {name=l30 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 1800 0 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {degeneration, no DC current} 1760 50 0 0 0.2 0.2 {}
+T {degeneration, no dc current} 1760 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 260 0 0 {name=RSB L=2.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 230 0 1 {name=l32 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 0 290 0 1 {name=l33 sig_type=std_logic lab=sn}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 540 230 0 1 {name=l37 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 540 290 0 1 {name=l38 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 500 260 0 0 {name=l39 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 540 260 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {cascode gate one Vgs above the source midpoint. Long, so that the pair keeps 0.13 V above saturation at ss_cold, because the phase moves as the pair nears triode} 460 310 0 0 0.2 0.2 {}
+T {cascode gate one Vgs above the source midpoint. Long, so the pair keeps 0.13 V above saturation at ss_cold, as its phase moves near triode} 460 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 260 0 0 {name=MPD W=1 L=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 290 0 1 {name=l42 sig_type=std_logic lab=vnc}
@@ -82,13 +82,13 @@ C {lab_pin.sym} 1580 230 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 290 0 1 {name=l52 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 1540 260 0 0 {name=l53 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 1580 260 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {sets the cascode gate about 0.3 V below the load drain} 1500 310 0 0 0.2 0.2 {}
+T {cascode gate, 0.3 V below load drain} 1500 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 260 0 0 {name=MPFP W=160 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 230 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 290 0 1 {name=l56 sig_type=std_logic lab=ptp}
 C {lab_pin.sym} 1800 260 0 0 {name=l57 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 1840 260 0 1 {name=l58 sig_type=std_logic lab=vdd}
-T {fixed share of the load from the replica} 1760 310 0 0 0.2 0.2 {}
+T {fixed load share from replica} 1760 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPCP W=40 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 550 0 1 {name=l60 sig_type=std_logic lab=ptp}
@@ -120,19 +120,19 @@ C {lab_pin.sym} 280 750 0 1 {name=l87 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 280 810 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 780 0 0 {name=l89 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 780 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {replica half at one fifth of the tail current} 200 830 0 0 0.2 0.2 {}
+T {replica half at one fifth} 200 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 780 0 0 {name=MRIP W=7.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 750 0 1 {name=l91 sig_type=std_logic lab=prd}
 C {lab_pin.sym} 540 810 0 1 {name=l92 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 500 780 0 0 {name=l93 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 540 780 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {holds the replica tail at the drain voltage of the real tails} 460 830 0 0 0.2 0.2 {}
+T {replica tail at tail drain} 460 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1040 0 0 {name=MRIN W=7.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1010 0 1 {name=l200 sig_type=std_logic lab=prd}
 C {lab_pin.sym} 540 1070 0 1 {name=l201 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 500 1040 0 0 {name=l202 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 540 1040 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {replica input split between inp and inn, so that its tail follows the input common mode like the real tails and the loads cancel the common-mode current of the tails} 460 1090 0 0 0.2 0.2 {}
+T {replica input split across inp and inn, so its tail follows the input common mode and the loads cancel the tails' common-mode current} 460 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 780 0 0 {name=MRN W=3.36 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 750 0 1 {name=l95 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 800 810 0 1 {name=l96 sig_type=std_logic lab=prd}
@@ -158,10 +158,10 @@ C {lab_pin.sym} 1320 1010 0 1 {name=l304 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1320 1070 0 1 {name=l305 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1280 1040 0 0 {name=l306 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1320 1040 0 1 {name=l307 sig_type=std_logic lab=sp}
-T {gate capacitors in accumulation from each input to the opposite source, the phase lead that cancels the lag of the pair. Sized on the extracted layout, whose source wiring adds a lead of its own} 980 1130 0 0 0.2 0.2 {}
+T {accumulation gate capacitors from each input to the opposite source, a lead against the pair's lag. Sized on the extracted layout, whose source wiring adds lead of its own} 980 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1040 0 0 {name=CC model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1010 0 1 {name=l310 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1560 1070 0 1 {name=l311 sig_type=std_logic lab=sn}
-T {MIM lead across the sources, larger at ss_cold than the gate capacitors' lead, to hold the damping of ss_cold up to that of ff_hot. The kit's smallest MIM} 1500 1130 0 0 0.2 0.2 {}
-T {replica load 2.5% over the ratio to the loads. The replica cascode runs with only 0.2 V across it, which lifts the drain of MRP above that of the loads, and the loads then gave V2 45 mV of common-mode error at ff_hot} 1240 880 0 0 0.2 0.2 {}
-T {cascodes at 1.5 um, for the output resistance at the larger current} 200 570 0 0 0.2 0.2 {}
+T {MIM lead across the sources, larger at ss_cold than the gate capacitors', to lift ss_cold damping to that of ff_hot. The kit's smallest MIM} 1500 1130 0 0 0.2 0.2 {}
+T {replica load 2.5% over ratio. Its cascode has only 0.2 V across it, lifting the MRP drain above the loads', which at exact ratio costs V2 45 mV of common-mode error at ff_hot} 1240 880 0 0 0.2 0.2 {}
+T {long cascodes, high-current ro} 200 570 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l7 lab=outn}
 C {lab_pin.sym} 780 0 0 0 {name=l8 lab=v1p}
 C {lab_pin.sym} 820 30 0 1 {name=l9 lab=s1p}
 C {lab_pin.sym} 820 0 0 1 {name=l10 lab=vss}
-T {input pair, long for offset area with little drain capacitance} 840 40 0 0 0.2 0.2 {}
+T {input pair, long for offset} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MT1P W=56.9 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=s1p}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=ibias}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 420 270 0 1 {name=l30 lab=outn}
 C {lab_pin.sym} 380 300 0 0 {name=l31 lab=v2p}
 C {lab_pin.sym} 420 330 0 1 {name=l32 lab=s2p}
 C {lab_pin.sym} 420 300 0 1 {name=l33 lab=vss}
-T {input pair, long for offset area with little drain capacitance} 440 340 0 0 0.2 0.2 {}
+T {input pair, long for offset} 440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MT2P W=56.9 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l34 lab=s2p}
 C {lab_pin.sym} 780 300 0 0 {name=l35 lab=ibias}
@@ -109,12 +109,12 @@ C {lab_pin.sym} 1620 570 0 1 {name=l69 lab=sd}
 C {lab_pin.sym} 1580 600 0 0 {name=l70 lab=ibias}
 C {lab_pin.sym} 1620 630 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1620 600 0 1 {name=l72 lab=vss}
-T {I RL = 53 mV} 1640 640 0 0 0.2 0.2 {}
+T {I RL of 53 mV} 1640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=RLP W=4 L=51.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 570 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 2000 630 0 1 {name=l74 lab=outp}
 C {lab_pin.sym} 1980 600 0 0 {name=l75 lab=vss}
-T {load, 0.6 V drop puts the output common mode near 1.2 V, 4 um wide for matching} 2040 640 0 0 0.2 0.2 {}
+T {wide load for matching, output near 1.2 V} 2040 640 0 0 0.2 0.2 {}
 C {capa.sym} 2400 600 0 0 {name=CWOP m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2400 570 0 1 {name=l76 lab=outp}
 C {lab_pin.sym} 2400 630 0 1 {name=l77 lab=vss}

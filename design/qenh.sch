@@ -18,19 +18,19 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {reference diode, 10 uA from ibias} -60 50 0 0 0.2 0.2 {}
+T {reference diode, 10 uA} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=ML0 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=leg0}
 C {lab_pin.sym} 280 30 0 1 {name=l6 sig_type=std_logic lab=leg0m}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {binary legs, 0.05 uA a step} 200 50 0 0 0.2 0.2 {}
+T {binary legs, 0.05 uA step} 200 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -200 0 0 {name=ML0B W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -230 0 1 {name=l200 sig_type=std_logic lab=leg0m}
 C {lab_pin.sym} 280 -170 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 -200 0 0 {name=l202 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 -200 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {least leg as two 10 um devices in series, because the kit model of a single 0.42 by 20 um nfet_01v8 returns NaN below about -20 C at the ss corner} 200 -150 0 0 0.2 0.2 {}
+T {least leg as two 10 um devices in series. The kit model of one 0.42 by 20 um nfet_01v8 returns NaN below about -20 C at ss} 200 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MS0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 540 30 0 1 {name=l10 sig_type=std_logic lab=leg0}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1060 230 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 290 0 1 {name=l50 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1020 260 0 0 {name=l51 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1060 260 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {sources matched to the tails, so no common-mode current} 980 310 0 0 0.2 0.2 {}
+T {tail-matched sources, no cm current} 980 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 260 0 0 {name=MPQ2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 290 0 1 {name=l54 sig_type=std_logic lab=outn}
@@ -106,7 +106,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 520 0 0 {name=RQ L=50 model=res_high_po_
 C {lab_pin.sym} 0 490 0 1 {name=l65 sig_type=std_logic lab=qa}
 C {lab_pin.sym} 0 550 0 1 {name=l66 sig_type=std_logic lab=qb}
 C {lab_pin.sym} -20 520 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {degeneration so that the negative conductance tracks the resonator gm} -60 570 0 0 0.2 0.2 {}
+T {degeneration, tracks resonator gm} -60 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MQT1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 490 0 1 {name=l68 sig_type=std_logic lab=qa}
 C {lab_pin.sym} 280 550 0 1 {name=l69 sig_type=std_logic lab=vss}

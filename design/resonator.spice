@@ -4,7 +4,7 @@
 xgf v1p v1n v2p v2n vpb_gf prep_gf ib_gf vdd vss gm_res
 xgr v2n v2p v1p v1n prep_gr prep_gr ib_gr vdd vss gm_res
 
-* common mode of V2
+* V2 common mode
 xcmfb v2p v2n vcm vpb_gf ib_cmfb vdd vss cmfb
 
 * Q enhancement on V2
@@ -14,8 +14,8 @@ xqenh v2p v2n qen0 qen1 qen2 qen3 ib_qenh vdd vss qenh
 xbank1 v1p v1n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vss capbank
 xbank2 v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vss capbank
 
-* fixed node capacitance, each side to vss so that it also loads the common-mode loops; 23 um leaves
-* room for the 0.5 pF a side that the drawn layout adds (its wiring and bank plates)
+* fixed node capacitance to vss, so it also loads the common-mode loops. 23 um leaves room for the
+* 0.5 pF a side that the drawn layout adds in wiring and bank plates
 xc1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 mf=1 m=1
 xc1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 mf=1 m=1
 xc2p v2p vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 mf=1 m=1

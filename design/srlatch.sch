@@ -15,7 +15,7 @@ C {lab_pin.sym} -180 370 0 1 {name=l_M9_1 lab=vdd}
 C {lab_pin.sym} -220 400 0 0 {name=l_M9_2 lab=s}
 C {lab_pin.sym} -180 430 0 1 {name=l_M9_3 lab=sbuf}
 C {lab_pin.sym} -180 400 0 1 {name=l_M9_4 lab=vdd}
-T {two inverters on each input, so the load on the StrongARM outputs is the same whatever the stored bit} -140 390 0 0 0.2 0.2 {}
+T {two inverters per input, so the StrongARM sees the same load for either stored bit} -140 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 600 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 570 0 1 {name=l_M10_1 lab=sbuf}
 C {lab_pin.sym} -220 600 0 0 {name=l_M10_2 lab=s}

@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l_M1_1 lab=dn}
 C {lab_pin.sym} -20 200 0 0 {name=l_M1_2 lab=inp}
 C {lab_pin.sym} 20 230 0 1 {name=l_M1_3 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l_M1_4 lab=vss}
-T {input pair, 6 um2 each, about 2.2 mV of the offset sigma} 60 190 0 0 0.2 0.2 {}
+T {input pair, 2.2 mV sigma} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M2 W=12 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l_M2_1 lab=dp}
 C {lab_pin.sym} 380 200 0 0 {name=l_M2_2 lab=inn}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_M3_1 lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l_M3_2 lab=outp}
 C {lab_pin.sym} 20 30 0 1 {name=l_M3_3 lab=dn}
 C {lab_pin.sym} 20 0 0 1 {name=l_M3_4 lab=vss}
-T {L=0.35 keeps the share of this pair near 1.2 mV of offset sigma} 60 -10 0 0 0.2 0.2 {}
+T {latch pair, 1.2 mV sigma} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4 W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l_M4_1 lab=outp}
 C {lab_pin.sym} 380 0 0 0 {name=l_M4_2 lab=outn}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l_M5_1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l_M5_2 lab=outp}
 C {lab_pin.sym} 20 -170 0 1 {name=l_M5_3 lab=outn}
 C {lab_pin.sym} 20 -200 0 1 {name=l_M5_4 lab=vdd}
-T {pmos pair, its mismatch reaches the input at about 0.5%} 60 -210 0 0 0.2 0.2 {}
+T {pmos pair, 0.5% input-referred} 60 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M6 W=2 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l_M6_1 lab=vdd}
 C {lab_pin.sym} 380 -200 0 0 {name=l_M6_2 lab=outn}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 820 -230 0 1 {name=l_M7_1 lab=vdd}
 C {lab_pin.sym} 780 -200 0 0 {name=l_M7_2 lab=clk}
 C {lab_pin.sym} 820 -170 0 1 {name=l_M7_3 lab=outn}
 C {lab_pin.sym} 820 -200 0 1 {name=l_M7_4 lab=vdd}
-T {output reset to vdd while clk is low} 860 -210 0 0 0.2 0.2 {}
+T {output reset, clk low} 860 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l_M8_1 lab=vdd}
 C {lab_pin.sym} 980 -200 0 0 {name=l_M8_2 lab=clk}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l_M9_1 lab=vdd}
 C {lab_pin.sym} 780 200 0 0 {name=l_M9_2 lab=clk}
 C {lab_pin.sym} 820 230 0 1 {name=l_M9_3 lab=dn}
 C {lab_pin.sym} 820 200 0 1 {name=l_M9_4 lab=vdd}
-T {drain reset, clears the last decision} 860 190 0 0 0.2 0.2 {}
+T {drain reset} 860 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=M10 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l_M10_1 lab=vdd}
 C {lab_pin.sym} 980 200 0 0 {name=l_M10_2 lab=clk}
