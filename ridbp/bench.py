@@ -10,8 +10,8 @@ import sys
 
 import numpy as np
 
-from ridbp import coeffs, measure
-from ridbp import inband
+from ridbp import coeffs, inband, measure
+from ridbp.model import ModelError
 from ridbp.netlist import NetlistError, merge_parallel
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -30,6 +30,12 @@ TUNE_RELEASE = 500e-9
 CYCLES = 620
 RECORD = 512
 BAND = 1e6
+
+# five coherent tones across the band for the model's SNDR, as bins of fs/4 in a record of
+# MODEL_CYCLES; none sits at fs/4 itself, where the alias of its third harmonic would fall on it
+MODEL_CYCLES = 65536
+MODEL_SETTLE = 512
+MODEL_BINS = (-147, -81, -17, 49, 115)
 
 
 class BenchError(RuntimeError):
@@ -208,13 +214,12 @@ def notch(environment):
     print(f"q = {quality:.1f}")
 
 
-def noise(environment):
-    """Input-referred noise density at 50 MHz of the loop filter at its trimmed code.
+def noise_density(environment, code, frequency):
+    """Input-referred noise density of the loop filter at a code and frequency, in nV/rtHz.
 
     This is an estimate from .noise at the operating point. ngspice has no periodic noise analysis
     and its devices are silent in transient, so the clocked loop's own noise is not included.
     """
-    code, frequency, _ = trim(environment)
     body = "\n".join([
         # the noise analysis needs one input source, split into the pair by noiseless sources
         loop_filter(code_sources("tune", code, 8), QEN_CODE, "\n".join([
@@ -238,8 +243,13 @@ def noise(environment):
     found = re.search(r"^input_nv = ([-+0-9.eE]+)\s*$", (folder / "noise.log").read_text(), re.M)
     if not found:
         raise BenchError("noise: the log holds no input_nv")
+    return float(found.group(1))
+
+
+def noise(environment):
+    code, frequency, _ = trim(environment)
     print(f"code = {code}")
-    print(f"input_nv = {float(found.group(1)):.2f}")
+    print(f"input_nv = {noise_density(environment, code, frequency):.2f}")
 
 
 def read_vectors(path, count):
@@ -301,7 +311,9 @@ def whole_modulator(code, cycles, tone, records, step):
 
 
 def modulator(environment):
-    code, _, _ = trim(environment)
+    from ridbp import characterise, model
+
+    code, frequency, quality = trim(environment)
     vdd = environment.vdd
     vectors = ["v(bit)", "v(clk)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "i(vdd)"]
     # Steps of up to 50 ps keep the bench within CI's time. Against 20 ps they moved the resonator
@@ -313,41 +325,98 @@ def modulator(environment):
     for name, value in figures:
         print(f"{name} = {value:.4f}")
 
+    # the model on the same stimulus, with parameters from this bench's own block runs
+    values = characterise.parameters(environment, code, frequency, quality)
+    model.write_parameters(folder / "model_parameters.txt", values)
+    phase = 2 * math.pi * coeffs.TONE * CLOCK_START
+    bits, *_ = model.run(values, folder / "model", coeffs.TONE, TEST_AMPLITUDE, CYCLES, phase=phase)
+    cycle = round(coeffs.TONE / coeffs.FS * RECORD)
+    transistors = dict(figures)["tone_amplitude"]
+    modelled = measure.hann_tone(bits[-RECORD:], cycle)
+    difference = measure.level_error_db(modelled, transistors)
+    print(f"model_tone_amplitude = {modelled:.5f}")
+    print(f"agreement_signed_db = {difference:.3f}")
+    print(f"agreement_db = {abs(difference):.3f}")
 
-def spectrum(environment, cycles, settle, tone):
-    """In-band SNDR of a long record of the modulator, against the ideal loop on the same tone."""
+
+def model_bench(environment):
+    """The model at this corner: SNDR of five tones at -6 dBFS, and the notch at that swing."""
+    from ridbp import characterise, model
+
+    code, frequency, quality = trim(environment)
+    values = characterise.parameters(environment, code, frequency, quality)
+    model.write_parameters(environment.folder / "model_parameters.txt", values)
+    print(f"code = {code}")
+    spectra = []
+    for index, offset in enumerate(MODEL_BINS):
+        tone = (MODEL_CYCLES // 4 + offset) * coeffs.FS / MODEL_CYCLES
+        bits, *_ = model.run(values, environment.folder / f"model_{index}", tone, TEST_AMPLITUDE,
+                             MODEL_CYCLES + MODEL_SETTLE, seed=index + 1)
+        found = inband.hann_sndr(bits[MODEL_SETTLE:], tone, coeffs.FS, TARGET, BAND)
+        spectra.append(found)
+        print(f"tone_mhz = {tone / 1e6:.6f}")
+        print(f"sndr_db = {found.sndr_db:.2f}")
+    notch = inband.least_noise(spectra, TARGET, BAND)
+    if not math.isfinite(notch):
+        raise BenchError("the model's noise within twice the band has no minimum")
+    print(f"notch_swing_pct = {100 * (notch - TARGET) / TARGET:.4f}")
+
+
+def spectrum(environment, cycles, settle, tone, record=None):
+    """In-band SNDR of a long record of the modulator, against the model and the ideal loop on the same tone.
+
+    record names the bits of an earlier transistor run of this bench at the same corner, whose
+    transient is then not repeated.
+    """
+    from ridbp import characterise, model
+
     if settle < 100 or cycles - settle < 1024:
         raise BenchError(f"{cycles} cycles leave too short a record after {settle} cycles of settling")
-    code, _, _ = trim(environment)
+    code, frequency, quality = trim(environment)
     vdd = environment.vdd
-    vectors = ["v(bit)", "v(clk)"]
-    nodes = ["v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.yp)", "v(xdut.yn)"]
-    deck = whole_modulator(code, cycles, tone, {"spectrum": vectors, "spectrum_nodes": nodes}, 50e-12)
-    folder = environment.simulate("spectrum", deck)
-    times, (bit, clock) = read_vectors(folder / "spectrum.dat", 2)
+    if record is None:
+        vectors = ["v(bit)", "v(clk)"]
+        nodes = ["v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.yp)", "v(xdut.yn)"]
+        deck = whole_modulator(code, cycles, tone, {"spectrum": vectors, "spectrum_nodes": nodes}, 50e-12)
+        folder = environment.simulate("spectrum", deck)
+        times, (bit, clock) = read_vectors(folder / "spectrum.dat", 2)
 
-    rising = edges(times, clock, vdd / 2, rising=True)
-    if rising.size < cycles - settle:
-        raise BenchError(f"only {rising.size} clock edges were seen")
-    instants = rising[settle:] - 0.1e-9
-    bits = measure.sample_bits(times, bit, instants, vdd / 2, 0.3 * vdd)
-    np.savetxt(folder / "spectrum_bits.txt", bits, fmt="%d")
+        rising = edges(times, clock, vdd / 2, rising=True)
+        if rising.size < cycles - settle:
+            raise BenchError(f"only {rising.size} clock edges were seen")
+        instants = rising[settle:] - 0.1e-9
+        bits = measure.sample_bits(times, bit, instants, vdd / 2, 0.3 * vdd)
+        np.savetxt(folder / "spectrum_bits.txt", bits, fmt="%d")
+    else:
+        bits = np.loadtxt(record, ndmin=1)
+        if bits.size != cycles - settle or not np.all(np.isin(bits, (-1, 1))):
+            raise BenchError(f"{record} holds no {cycles - settle} bits of +1 and -1")
 
+    # the model and the ideal loop on the same tone, phase and record
+    values = characterise.parameters(environment, code, frequency, quality)
+    model.write_parameters(environment.folder / "model_parameters.txt", values)
+    phase = 2 * math.pi * tone * CLOCK_START
+    model_bits, *_ = model.run(values, environment.folder / "model", tone, TEST_AMPLITUDE, cycles, phase=phase)
     amplitude = abs(coeffs.signal_transfer(tone)) * TEST_AMPLITUDE / coeffs.FULL_SCALE
-    found = inband.band_spectrum(bits, tone, coeffs.FS, TARGET, BAND)
     ideal_bits = inband.ideal_loop(amplitude, tone, bits.size + settle, coeffs.FS)[settle:]
-    ideal = inband.band_spectrum(ideal_bits, tone, coeffs.FS, TARGET, BAND)
+
     print(f"code = {code}")
     print(f"record_cycles = {bits.size}")
-    print(f"sndr_db = {found.sndr_db:.2f}")
-    print(f"ideal_sndr_db = {ideal.sndr_db:.2f}")
-    print(f"tone_level_db = {measure.level_error_db(found.tone, amplitude):.3f}")
-    for name, result in (("notch_pct", found), ("ideal_notch_pct", ideal)):
+    results = [("", inband.band_spectrum(bits, tone, coeffs.FS, TARGET, BAND)),
+               ("model_", inband.band_spectrum(model_bits[settle:], tone, coeffs.FS, TARGET, BAND)),
+               ("ideal_", inband.band_spectrum(ideal_bits, tone, coeffs.FS, TARGET, BAND))]
+    for prefix, result in results:
+        print(f"{prefix}sndr_db = {result.sndr_db:.2f}")
+    print(f"model_difference_db = {results[1][1].sndr_db - results[0][1].sndr_db:.2f}")
+    print(f"tone_level_db = {measure.level_error_db(results[0][1].tone, amplitude):.3f}")
+    print(f"model_tone_level_db = {measure.level_error_db(results[1][1].tone, amplitude):.3f}")
+    for prefix, result in results:
         if math.isfinite(result.notch_hz):
-            print(f"{name} = {100 * (result.notch_hz - TARGET) / TARGET:.4f}")
+            print(f"{prefix}notch_pct = {100 * (result.notch_hz - TARGET) / TARGET:.4f}")
         else:
-            print(f"{name}: not resolved, the noise within twice the band has no minimum")
-    print(f"harmonic_dbc = {found.harmonic_dbc:.2f}")
+            print(f"{prefix}notch_pct: not resolved, the noise within twice the band has no minimum")
+    print(f"harmonic_dbc = {results[0][1].harmonic_dbc:.2f}")
+    print(f"model_harmonic_dbc = {results[1][1].harmonic_dbc:.2f}")
     print(f"max_run = {measure.longest_run(bits)}")
 
 
@@ -392,6 +461,7 @@ def modulator_figures(times, bit, clock, node_one, node_two, supply, vdd):
     delay = np.mean(toggles - previous) / PERIOD
 
     return [
+        ("tone_amplitude", amplitude),
         ("tone_error_db", abs(error)),
         ("tone_signed_db", error),
         ("max_run", measure.longest_run(bits)),
@@ -404,18 +474,20 @@ def modulator_figures(times, bit, clock, node_one, node_two, supply, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ridbp.bench")
-    parser.add_argument("bench", choices=("notch", "ring", "noise", "modulator", "spectrum"))
+    parser.add_argument("bench", choices=("notch", "ring", "noise", "modulator", "model", "spectrum"))
     parser.add_argument("--cycles", type=int, default=2248, help="spectrum: clock cycles simulated")
     parser.add_argument("--settle", type=int, default=200, help="spectrum: cycles left out at the start")
     parser.add_argument("--tone", type=float, default=50.146484375e6, help="spectrum: input tone, Hz")
+    parser.add_argument("--record", help="spectrum: bits of an earlier transistor run, in place of a new one")
     args = parser.parse_args(argv)
     try:
         environment = Environment()
         if args.bench == "spectrum":
-            spectrum(environment, args.cycles, args.settle, args.tone)
+            spectrum(environment, args.cycles, args.settle, args.tone, args.record)
         else:
-            {"notch": notch, "ring": ring, "noise": noise, "modulator": modulator}[args.bench](environment)
-    except (BenchError, NetlistError, measure.MeasureError, OSError, ValueError) as error:
+            {"notch": notch, "ring": ring, "noise": noise, "modulator": modulator,
+             "model": model_bench}[args.bench](environment)
+    except (BenchError, ModelError, NetlistError, measure.MeasureError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -76,3 +76,66 @@ def band_spectrum(bits, tone, sample_rate, centre, band):
     alias = min(alias, sample_rate - alias)
     harmonic, _ = tone_fit(bits - bits.mean(), alias, sample_rate)
     return Spectrum(sndr, amplitude, float(notch), 20 * math.log10(max(harmonic, 1e-12) / amplitude))
+
+
+@dataclass
+class HannSpectrum:
+    sndr_db: float
+    frequencies: np.ndarray
+    density: np.ndarray
+    noise: np.ndarray
+
+
+def hann_sndr(bits, tone, sample_rate, centre, band, guard=3):
+    """SNDR of a coherent tone in a band, from a Hann-windowed DFT of the whole record.
+
+    The tone's power is summed over its bin and `guard` bins each side, the main lobe of the
+    window, and the noise over every other bin of the band. noise marks the bins counted as noise.
+    """
+    bits = _array(bits, "bits", 256)
+    count = bits.size
+    resolution = sample_rate / count
+    if not centre - band / 2 < tone < centre + band / 2:
+        raise MeasureError(f"the tone at {tone:.6g} Hz lies outside the band")
+    if band < 8 * resolution:
+        raise MeasureError(f"a band of {band:.3g} Hz holds fewer than 8 bins of {resolution:.3g} Hz")
+    tone_bin = tone / resolution
+    if abs(tone_bin - round(tone_bin)) > 1e-6:
+        raise MeasureError(f"the tone at {tone:.9g} Hz is not coherent with {count} samples")
+
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    density = np.abs(np.fft.rfft((bits - bits.mean()) * window)) ** 2
+    frequencies = np.arange(density.size) * resolution
+    bins = np.arange(density.size)
+    around = np.abs(bins - round(tone_bin)) <= guard
+    inside = np.abs(frequencies - centre) <= band / 2
+    noise = inside & ~around
+    if np.sum(density[noise]) <= 0:
+        raise MeasureError("no noise in the band")
+    sndr = 10 * math.log10(np.sum(density[around]) / np.sum(density[noise]))
+    return HannSpectrum(sndr, frequencies, density, ~around)
+
+
+def least_noise(spectra, centre, band):
+    """Frequency of least noise within twice the band, from one or more spectra of one length.
+
+    The noise densities (tone bins left out) are averaged and a parabola fitted over twice the
+    band; its vertex is the notch.
+    """
+    if not spectra:
+        raise MeasureError("no spectra")
+    frequencies = spectra[0].frequencies
+    if any(item.frequencies.shape != frequencies.shape for item in spectra):
+        raise MeasureError("the spectra differ in length")
+    wide = np.abs(frequencies - centre) <= band
+    total = np.zeros(frequencies.size)
+    counts = np.zeros(frequencies.size)
+    for item in spectra:
+        total += np.where(item.noise, item.density, 0.0)
+        counts += item.noise
+    keep = wide & (counts > 0)
+    offset = (frequencies[keep] - centre) / band
+    curve = np.polyfit(offset, total[keep] / counts[keep], 2)
+    if curve[0] <= 0:
+        return math.nan
+    return float(centre - band * curve[1] / (2 * curve[0]))

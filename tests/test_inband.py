@@ -83,3 +83,66 @@ def test_tone_outside_the_band_fails():
 def test_band_narrower_than_the_resolution_fails():
     with pytest.raises(MeasureError):
         inband.band_spectrum(sine(0.5, TONE)[:512], TONE, RATE, CENTRE, BAND)
+
+
+LONG = 65536
+RESOLUTION = RATE / LONG
+COHERENT = CENTRE + 49 * RESOLUTION
+
+
+def long_sine(amplitude, frequency, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * frequency / RATE * np.arange(LONG) + phase)
+
+
+def test_hann_sndr_of_a_known_interferer():
+    values = long_sine(0.5, COHERENT) + long_sine(0.005, CENTRE - 0.3e6, 1.0)
+    assert inband.hann_sndr(values, COHERENT, RATE, CENTRE, BAND).sndr_db == pytest.approx(40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("offset, counted", [(0.45e6, True), (-0.45e6, True), (0.55e6, False), (-0.55e6, False)])
+def test_hann_sndr_band_edges(offset, counted):
+    # a band twice as wide would count the interferers at 0.55 MHz, one half as wide would miss 0.45 MHz
+    values = long_sine(0.5, COHERENT) + long_sine(0.005, CENTRE + offset, 0.7) + long_sine(5e-5, CENTRE + 0.1e6)
+    found = inband.hann_sndr(values, COHERENT, RATE, CENTRE, BAND).sndr_db
+    if counted:
+        assert found == pytest.approx(40.0, abs=0.1)
+    else:
+        assert found == pytest.approx(80.0, abs=0.5)
+
+
+def test_hann_sndr_leaves_out_only_the_tone():
+    # an interferer six bins from the tone has its main lobe outside the tone's and is counted
+    values = long_sine(0.5, COHERENT) + long_sine(0.005, COHERENT + 6 * RESOLUTION, 0.2)
+    assert inband.hann_sndr(values, COHERENT, RATE, CENTRE, BAND).sndr_db == pytest.approx(40.0, abs=0.5)
+
+
+@pytest.mark.parametrize("tone", [CENTRE + 49.5 * RESOLUTION, CENTRE + 0.6e6])
+def test_hann_sndr_refuses_a_tone_it_cannot_measure(tone):
+    with pytest.raises(MeasureError):
+        inband.hann_sndr(long_sine(0.5, tone), tone, RATE, CENTRE, BAND)
+
+
+def test_hann_sndr_refuses_garbled_bits():
+    values = long_sine(0.5, COHERENT)
+    values[10] = np.nan
+    with pytest.raises(MeasureError):
+        inband.hann_sndr(values, COHERENT, RATE, CENTRE, BAND)
+
+
+@pytest.mark.parametrize("shift", [0.2e6, -0.2e6])
+def test_least_noise_follows_the_notch_of_several_spectra(shift):
+    theta = 2 * np.pi * (CENTRE + shift) / RATE
+    spectra = []
+    for seed, offset in enumerate((-81, 49)):
+        white = np.random.default_rng(seed).standard_normal(LONG)
+        shaped = white.copy()
+        shaped[1:] -= 2 * np.cos(theta) * white[:-1]
+        shaped[2:] += white[:-2]
+        tone = CENTRE + offset * RESOLUTION
+        spectra.append(inband.hann_sndr(long_sine(1.0, tone) + 0.01 * shaped, tone, RATE, CENTRE, BAND))
+    assert inband.least_noise(spectra, CENTRE, BAND) == pytest.approx(CENTRE + shift, abs=0.03e6)
+
+
+def test_least_noise_needs_spectra():
+    with pytest.raises(MeasureError):
+        inband.least_noise([], CENTRE, BAND)
