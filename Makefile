@@ -10,7 +10,7 @@ CROSSED := ss_cold_passives_low,ff_hot_passives_high,ff_cold,ss_hot
 LEAVES := gm_in gm_res cmfb qenh capbank dac gm_sum strongarm srlatch bias
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists coeffs tran spectrum crossed mismatch test clean
+.PHONY: all netlists coeffs tran model spectrum crossed mismatch test clean
 
 all: netlists
 
@@ -25,7 +25,7 @@ build/netlists/%.spice: design/%.sch
 
 build/python.stamp:
 	@mkdir -p build
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
 	@touch $@
 
 coeffs: build/python.stamp
@@ -33,6 +33,17 @@ coeffs: build/python.stamp
 
 tran: netlists build/python.stamp
 	signoff sim signoff/ridbp.toml modulator --corner $(CORNER)
+
+MODEL_SOURCES := model/ridbp_model.sv model/ridbp_bench.sv
+
+model: build/model/ridbp_model
+
+# the binary is moved into place, so that a run in flight keeps the one it started with
+build/model/ridbp_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary -O3 -Wall -CFLAGS -O3 -j $(JOBS) --top-module ridbp_bench \
+	  --Mdir build/model/obj -o ridbp_model $(MODEL_SOURCES) > build/model/verilator.log
+	mv build/model/obj/ridbp_model $@
 
 # long records and crossed corners run outside CI; their results are recorded in the README
 spectrum: netlists build/python.stamp
@@ -71,3 +82,11 @@ build/layout/resonator.gds: layout/resonator.tcl
 # doc/resonator-layout.png is rendered by layout/png.py from the drawn GDS
 layout-png: build/layout/resonator.gds
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/resonator.gds doc/resonator-layout.png
+
+# the commit that is checked out now names the runs, since the sign-off report records none
+RUN ?= $(shell git describe --always --dirty)
+
+.PHONY: datasheet
+
+datasheet: build/model/ridbp_model build/python.stamp
+	$(PYTHON) -m ridbp.datasheet --run $(RUN)
