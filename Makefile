@@ -4,6 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 DELAY ?= 0.58
 CYCLES ?= 2248
+SPECTRUM_CORNERS ?= tt,ss_cold,ff_hot
+RECORDS ?=
 JOBS ?= 4
 CROSSED := ss_cold_passives_low,ff_hot_passives_high,ff_cold,ss_hot
 
@@ -46,9 +48,9 @@ build/model/ridbp_model: $(MODEL_SOURCES)
 	mv build/model/obj/ridbp_model $@
 
 # long records and crossed corners run outside CI; their results are recorded in the README
-spectrum: netlists build/python.stamp
-	signoff sim sweeps/spectrum.toml spectrum --corner $(CORNER) -D cycles=$(CYCLES) \
-	  --out build/sweeps/spectrum_$(CORNER)
+spectrum: netlists model build/python.stamp
+	signoff sim sweeps/spectrum.toml spectrum --corner $(SPECTRUM_CORNERS) -j 3 -D cycles=$(CYCLES) \
+	  -D records=$(RECORDS) --out build/sweeps/spectrum
 
 crossed: netlists build/python.stamp
 	signoff sim sweeps/crossed.toml notch ring cmfb comparator im3 compress --corner $(CROSSED) \
@@ -58,7 +60,7 @@ crossed: netlists build/python.stamp
 mismatch: netlists build/python.stamp
 	signoff sim sweeps/mismatch.toml modulator --corner tt --samples 3 -j 3 --out build/sweeps/mismatch
 
-test: build/python.stamp
+test: build/python.stamp model
 	$(PYTHON) -m pytest -q tests
 
 clean:

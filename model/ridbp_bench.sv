@@ -4,7 +4,7 @@ module ridbp_bench;
 
   string names[$] = '{
     "fs", "substeps", "forward_rate", "return_rate", "loss1", "loss2", "input_rate", "qenh_rate", "qenh_limit",
-    "in_c3", "in_c5", "res_c3", "res_c5", "curve_limit", "dac1", "dac2", "dac_delay",
+    "in_c3", "in_c5", "res_c3", "res_c5", "res_p3", "res_p5", "curve_limit", "dac1", "dac2", "dac_delay",
     "dac_tau", "bit_delay", "sum1", "sum2", "sum_tau", "direct", "offset", "hysteresis",
     "resolve_1mv", "regeneration_tau", "latch_window", "noise_density"
   };
@@ -146,6 +146,8 @@ module ridbp_bench;
     require("in_c5", magnitude(values["in_c5"]) * limit ** 4 < 1.0, "below 1 / curve_limit^4 in magnitude");
     require("res_c3", magnitude(values["res_c3"]) * limit ** 2 < 1.0, "below 1 / curve_limit^2 in magnitude");
     require("res_c5", magnitude(values["res_c5"]) * limit ** 4 < 1.0, "below 1 / curve_limit^4 in magnitude");
+    require("res_p3", magnitude(values["res_p3"]) * limit ** 2 < 1.0, "below 1 / curve_limit^2 in magnitude");
+    require("res_p5", magnitude(values["res_p5"]) * limit ** 4 < 1.0, "below 1 / curve_limit^4 in magnitude");
   endtask
 
   task automatic set_parameters();
@@ -162,6 +164,8 @@ module ridbp_bench;
     model.in_c5 = values["in_c5"];
     model.res_c3 = values["res_c3"];
     model.res_c5 = values["res_c5"];
+    model.res_p3 = values["res_p3"];
+    model.res_p5 = values["res_p5"];
     model.curve_limit = values["curve_limit"];
     model.dac1 = values["dac1"];
     model.dac2 = values["dac2"];

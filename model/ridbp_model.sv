@@ -6,7 +6,7 @@ module ridbp_model;
   real fs;
   int  substeps;
   real forward_rate, return_rate, loss1, loss2, input_rate, qenh_rate, qenh_limit;
-  real in_c3, in_c5, res_c3, res_c5, curve_limit;
+  real in_c3, in_c5, res_c3, res_c5, res_p3, res_p5, curve_limit;
   real dac1, dac2, dac_delay, dac_tau, bit_delay;
   real sum1, sum2, sum_tau, direct, offset, hysteresis;
   real resolve_1mv, regeneration_tau, latch_window, noise_density;
@@ -102,6 +102,14 @@ module ridbp_model;
     return v < 0.0 ? -level : level;
   endfunction
 
+  // amplitude-dependent phase of gm_res, as a share of its input's slope over the resonance rate
+  function automatic real quadrature(real v);
+    real square;
+    square = v * v;
+    if (square > curve_limit * curve_limit) square = curve_limit * curve_limit;
+    return (res_p3 * square + res_p5 * square * square) / (PI * fs / 2.0);
+  endfunction
+
   function automatic real dac_level(real t);
     if (dac_tau == 0.0) return dac_to;
     return dac_to + (dac_from - dac_to) * $exp((dac_since - t) / dac_tau);
@@ -118,10 +126,17 @@ module ridbp_model;
   // term of dx2 is its compression at large swing
   function automatic void derivatives(input real x1, input real x2, input real x3, input real drive,
                                       input real u, output real dx1, output real dx2, output real dx3);
-    dx1 = input_rate * curve(drive, in_c3, in_c5) - return_rate * curve(x2, res_c3, res_c5)
-        - loss1 * x1 + dac1 * u;
-    dx2 = forward_rate * curve(x1, res_c3, res_c5) - loss2 * x2 + dac2 * u
-        + qenh_rate * (qenh_limit * $tanh(x2 / qenh_limit) - x2);
+    real free1, free2, turn1, turn2;
+
+    // the phase terms of gf and gr take the slope of their inputs, so the two slopes are solved together
+    free1 = input_rate * curve(drive, in_c3, in_c5) - return_rate * curve(x2, res_c3, res_c5)
+          - loss1 * x1 + dac1 * u;
+    free2 = forward_rate * curve(x1, res_c3, res_c5) - loss2 * x2 + dac2 * u
+          + qenh_rate * (qenh_limit * $tanh(x2 / qenh_limit) - x2);
+    turn1 = forward_rate * quadrature(x1);
+    turn2 = return_rate * quadrature(x2);
+    dx1 = (free1 - turn2 * free2) / (1.0 + turn1 * turn2);
+    dx2 = free2 + turn1 * dx1;
     dx3 = sum_tau > 0.0 ? (sum1 * x1 + sum2 * x2 + direct * u - x3) / sum_tau : 0.0;
   endfunction
 

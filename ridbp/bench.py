@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -55,6 +56,7 @@ class Environment:
         self.header = environ["SIGNOFF_HEADER"]
         self.netlist = environ["SIGNOFF_NETLIST"]
         self.vdd = float(environ["SIGNOFF_VDD"])
+        self.corner = environ.get("SIGNOFF_CORNER", "")
 
     def includes(self):
         """Files that a deck includes: models, cells and the levels above them."""
@@ -316,9 +318,16 @@ def modulator(environment):
     code, frequency, quality = trim(environment)
     vdd = environment.vdd
     vectors = ["v(bit)", "v(clk)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "i(vdd)"]
+
+    # The block runs of the model go alongside the transient, each ngspice run on one thread.
     # Steps of up to 50 ps keep the bench within CI's time. Against 20 ps they moved the resonator
     # nodes by 0.23 mV rms of 42 mV and no bit over the first 90 cycles at tt.
-    folder = environment.simulate("modulator", whole_modulator(code, CYCLES, coeffs.TONE, {"modulator": vectors}, 50e-12))
+    deck = whole_modulator(code, CYCLES, coeffs.TONE, {"modulator": vectors}, 50e-12)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transient = pool.submit(environment.simulate, "modulator", deck)
+        characterised = pool.submit(characterise.parameters, environment, code, frequency, quality)
+        folder = transient.result()
+        values = characterised.result()
     times, (bit, clock, v1p, v1n, v2p, v2n, supply) = read_vectors(folder / "modulator.dat", 7)
     figures = modulator_figures(times, bit, clock, (v1p, v1n), (v2p, v2n), supply, vdd)
     print(f"code = {code}")
@@ -326,7 +335,6 @@ def modulator(environment):
         print(f"{name} = {value:.4f}")
 
     # the model on the same stimulus, with parameters from this bench's own block runs
-    values = characterise.parameters(environment, code, frequency, quality)
     model.write_parameters(folder / "model_parameters.txt", values)
     phase = 2 * math.pi * coeffs.TONE * CLOCK_START
     bits, *_ = model.run(values, folder / "model", coeffs.TONE, TEST_AMPLITUDE, CYCLES, phase=phase)
@@ -362,11 +370,11 @@ def model_bench(environment):
     print(f"notch_swing_pct = {100 * (notch - TARGET) / TARGET:.4f}")
 
 
-def spectrum(environment, cycles, settle, tone, record=None):
+def spectrum(environment, cycles, settle, tone, records=None):
     """In-band SNDR of a long record of the modulator, against the model and the ideal loop on the same tone.
 
-    record names the bits of an earlier transistor run of this bench at the same corner, whose
-    transient is then not repeated.
+    records names the folder of an earlier run of this bench, whose transistor bits at this corner
+    are judged again in place of a new transient.
     """
     from ridbp import characterise, model
 
@@ -378,7 +386,11 @@ def spectrum(environment, cycles, settle, tone, record=None):
         vectors = ["v(bit)", "v(clk)"]
         nodes = ["v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.yp)", "v(xdut.yn)"]
         deck = whole_modulator(code, cycles, tone, {"spectrum": vectors, "spectrum_nodes": nodes}, 50e-12)
-        folder = environment.simulate("spectrum", deck)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            transient = pool.submit(environment.simulate, "spectrum", deck)
+            characterised = pool.submit(characterise.parameters, environment, code, frequency, quality)
+            folder = transient.result()
+            values = characterised.result()
         times, (bit, clock) = read_vectors(folder / "spectrum.dat", 2)
 
         rising = edges(times, clock, vdd / 2, rising=True)
@@ -388,12 +400,14 @@ def spectrum(environment, cycles, settle, tone, record=None):
         bits = measure.sample_bits(times, bit, instants, vdd / 2, 0.3 * vdd)
         np.savetxt(folder / "spectrum_bits.txt", bits, fmt="%d")
     else:
+        record = pathlib.Path(records) / environment.corner / "spectrum_bits.txt"
         bits = np.loadtxt(record, ndmin=1)
         if bits.size != cycles - settle or not np.all(np.isin(bits, (-1, 1))):
             raise BenchError(f"{record} holds no {cycles - settle} bits of +1 and -1")
+        np.savetxt(environment.folder / "spectrum_bits.txt", bits, fmt="%d")
+        values = characterise.parameters(environment, code, frequency, quality)
 
     # the model and the ideal loop on the same tone, phase and record
-    values = characterise.parameters(environment, code, frequency, quality)
     model.write_parameters(environment.folder / "model_parameters.txt", values)
     phase = 2 * math.pi * tone * CLOCK_START
     model_bits, *_ = model.run(values, environment.folder / "model", tone, TEST_AMPLITUDE, cycles, phase=phase)
@@ -478,12 +492,13 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=2248, help="spectrum: clock cycles simulated")
     parser.add_argument("--settle", type=int, default=200, help="spectrum: cycles left out at the start")
     parser.add_argument("--tone", type=float, default=50.146484375e6, help="spectrum: input tone, Hz")
-    parser.add_argument("--record", help="spectrum: bits of an earlier transistor run, in place of a new one")
+    parser.add_argument("--records", default="",
+                        help="spectrum: folder of an earlier run whose transistor bits are judged again")
     args = parser.parse_args(argv)
     try:
         environment = Environment()
         if args.bench == "spectrum":
-            spectrum(environment, args.cycles, args.settle, args.tone, args.record)
+            spectrum(environment, args.cycles, args.settle, args.tone, args.records or None)
         else:
             {"notch": notch, "ring": ring, "noise": noise, "modulator": modulator,
              "model": model_bench}[args.bench](environment)

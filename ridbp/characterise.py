@@ -104,6 +104,21 @@ def fit_curve(amplitudes, gains):
     return float(third / scale), float(fifth / scale), float(scale)
 
 
+def fit_phase(amplitudes, phases):
+    """p3 and p5 of the phase term (p3 v^2 + p5 v^4) dv/dt / w0 from the describing function's phase.
+
+    The term turns the fundamental at peak A by p3 A^2 / 4 + p5 A^4 / 8 radians at the resonance,
+    over a constant phase that the measured Q already holds.
+    """
+    amplitudes = _array(amplitudes, "amplitudes", 3)
+    phases = _array(phases, "phases", 3)
+    if amplitudes.size != phases.size:
+        raise MeasureError("amplitudes and phases differ in length")
+    basis = np.column_stack([np.ones(amplitudes.size), amplitudes ** 2 / 4, amplitudes ** 4 / 8])
+    (_, third, fifth), *_ = np.linalg.lstsq(basis, phases, rcond=None)
+    return float(third), float(fifth)
+
+
 def tanh_gain(amplitude, limit):
     """Describing function of limit * tanh(v / limit) at peak amplitude, relative to its slope at zero."""
     angle = np.linspace(0, 2 * np.pi, 512, endpoint=False)
@@ -290,7 +305,7 @@ def curve_runs(environment):
     control.append(".endc")
     folder = environment.simulate("curves", cells + "\n" + "\n".join(control))
 
-    gains = {"input": [], "resonator": [], "qenh": []}
+    gains = {"input": [], "resonator": [], "resonator_phase": [], "qenh": []}
     for index in range(len(AMPLITUDES)):
         data = np.loadtxt(folder / f"curve_{index}.dat", ndmin=2)
         if data.shape[1] != 12:
@@ -298,7 +313,9 @@ def curve_runs(environment):
         times = data[:, 0]
         inputs, outputs, nodes, currents, enhanced, enhancing = (data[:, 2 * k + 1] for k in range(6))
         gains["input"].append(abs(fundamental(times, outputs, 50e6) / fundamental(times, inputs, 50e6)))
-        gains["resonator"].append(abs(fundamental(times, currents, 50e6) / fundamental(times, nodes, 50e6)))
+        transfer = fundamental(times, currents, 50e6) / fundamental(times, nodes, 50e6)
+        gains["resonator"].append(abs(transfer))
+        gains["resonator_phase"].append(float(np.angle(transfer)))
         # ngspice counts a source's current from its positive pin through it, so the pair's
         # negative conductance, which drives current out of the node that rises, reads positive
         gains["qenh"].append((fundamental(times, enhancing, 50e6) / fundamental(times, enhanced, 50e6)).real)
@@ -466,6 +483,7 @@ def parameters(environment, code, frequency, quality):
     gains = curve_runs(environment)
     in_c3, in_c5, _ = fit_curve(AMPLITUDES, gains["input"])
     res_c3, res_c5, resonator_gm = fit_curve(AMPLITUDES, gains["resonator"])
+    res_p3, res_p5 = fit_phase(AMPLITUDES, gains["resonator_phase"])
     qenh_gm, qenh_limit = fit_limit(AMPLITUDES, gains["qenh"])
     # the pair's conductance as a rate at V2, by its ratio to gf, whose rate the AC fit gives
     qenh_rate = rates["forward_rate"] * qenh_gm / resonator_gm
@@ -475,7 +493,8 @@ def parameters(environment, code, frequency, quality):
 
     return {
         "fs": coeffs.FS, "substeps": 64, **rates, "qenh_rate": qenh_rate, "qenh_limit": qenh_limit,
-        "in_c3": in_c3, "in_c5": in_c5, "res_c3": res_c3, "res_c5": res_c5, "curve_limit": CURVE_LIMIT,
+        "in_c3": in_c3, "in_c5": in_c5, "res_c3": res_c3, "res_c5": res_c5,
+        "res_p3": res_p3, "res_p5": res_p5, "curve_limit": CURVE_LIMIT,
         "dac1": dac1, "dac2": dac2, "dac_delay": dac_delay, "dac_tau": dac_tau, "bit_delay": bit_delay,
         "sum1": sum1, "sum2": sum2, "sum_tau": lag, "direct": direct,
         **decision, "noise_density": density,

@@ -12,7 +12,7 @@ BINARY = Path(__file__).resolve().parent.parent / "build" / "model" / "ridbp_mod
 
 PARAMETERS = (
     "fs", "substeps", "forward_rate", "return_rate", "loss1", "loss2", "input_rate", "qenh_rate", "qenh_limit",
-    "in_c3", "in_c5", "res_c3", "res_c5", "curve_limit", "dac1", "dac2", "dac_delay",
+    "in_c3", "in_c5", "res_c3", "res_c5", "res_p3", "res_p5", "curve_limit", "dac1", "dac2", "dac_delay",
     "dac_tau", "bit_delay", "sum1", "sum2", "sum_tau", "direct", "offset", "hysteresis",
     "resolve_1mv", "regeneration_tau", "latch_window", "noise_density",
 )
@@ -33,7 +33,7 @@ def ideal_parameters(delay=0.58):
         "forward_rate": resonance, "return_rate": resonance, "loss1": 0.0, "loss2": 0.0,
         "input_rate": coeffs.INPUT_UNITS * unit / (coeffs.FULL_SCALE * period),
         "qenh_rate": 0.0, "qenh_limit": 1.0,
-        "in_c3": 0.0, "in_c5": 0.0, "res_c3": 0.0, "res_c5": 0.0, "curve_limit": 1.0,
+        "in_c3": 0.0, "in_c5": 0.0, "res_c3": 0.0, "res_c5": 0.0, "res_p3": 0.0, "res_p5": 0.0, "curve_limit": 1.0,
         "dac1": mapping.k1 * unit / period, "dac2": mapping.k2 * unit / period,
         "dac_delay": 0.0, "dac_tau": 0.0, "bit_delay": delay * period,
         "sum1": coeffs.COMPARATOR_UNIT / unit, "sum2": coeffs.COMPARATOR_UNIT / unit, "sum_tau": 0.0,

@@ -155,3 +155,15 @@ def test_echo_must_hold_every_name(tmp_path):
     assert characterise.read_echo(log, ("one", "two")) == {"one": [1.5, 2.5], "two": [-2e-3]}
     with pytest.raises(MeasureError):
         characterise.read_echo(log, ("three",))
+
+
+@pytest.mark.parametrize("third, fifth", [(-0.2, -0.6), (0.05, 0.3)])
+def test_phase_terms_from_describing_function(third, fifth):
+    phases = -0.003 + third * np.array(characterise.AMPLITUDES) ** 2 / 4 \
+        + fifth * np.array(characterise.AMPLITUDES) ** 4 / 8
+    assert characterise.fit_phase(characterise.AMPLITUDES, phases) == pytest.approx((third, fifth), rel=1e-6)
+
+
+def test_phase_terms_refuse_a_short_sweep():
+    with pytest.raises(MeasureError):
+        characterise.fit_phase([0.1, 0.2], [0.0, 0.001])

@@ -231,6 +231,49 @@ def test_qenh_compression_follows_its_tanh(tmp_path, opened):
     assert np.max(np.abs(flipped - expected)) > 0.05 * scale
 
 
+def integrate_with_phase(values, amplitude, cycles, sign=1.0):
+    """V2 at each rising edge of the opened loop with the phase terms of gf and gr, by a plain RK4."""
+    step = 1 / values["fs"] / 256
+    omega = 2 * np.pi * CENTRE
+    reference = np.pi * values["fs"] / 2
+
+    def turn(v):
+        return sign * values["res_p3"] * v * v / reference
+
+    def slope(t, state):
+        one, two = state
+        free1 = values["input_rate"] * amplitude * np.sin(omega * t) - values["return_rate"] * two \
+            - values["loss1"] * one
+        free2 = values["forward_rate"] * one - values["loss2"] * two
+        turn1, turn2 = values["forward_rate"] * turn(one), values["return_rate"] * turn(two)
+        first = (free1 - turn2 * free2) / (1 + turn1 * turn2)
+        return np.array([first, free2 + turn1 * first])
+
+    state, found = np.zeros(2), []
+    for k in range(cycles):
+        found.append(state[1])
+        for j in range(256):
+            t = (k * 256 + j) * step
+            a = slope(t, state)
+            b = slope(t + step / 2, state + step / 2 * a)
+            c = slope(t + step / 2, state + step / 2 * b)
+            d = slope(t + step, state + step * c)
+            state = state + step / 6 * (a + 2 * b + 2 * c + d)
+    return np.array(found)
+
+
+@pytest.mark.parametrize("third", [-0.5, 0.5])
+def test_phase_terms_follow_their_equations(tmp_path, opened, third):
+    # heavy losses hold V1 near 0.3 V peak
+    opened.update(loss1=3e7, loss2=3e7, res_p3=third, curve_limit=1.0)
+    v2 = model.run(opened, tmp_path, CENTRE, 0.2, 40)[2]
+    expected = integrate_with_phase(opened, 0.2, 40)
+    flipped = integrate_with_phase(opened, 0.2, 40, sign=-1.0)
+    scale = np.max(np.abs(expected))
+    assert np.max(np.abs(v2 - expected)) < 0.005 * scale
+    assert np.max(np.abs(flipped - expected)) > 0.02 * scale
+
+
 @pytest.mark.parametrize("lag", [0.2e-9, 0.5e-9])
 def test_summer_output_lags_its_sum(tmp_path, opened, lag):
     # a first-order lag of tau turns the sum at the resonance by atan(omega tau) and scales it by cos of that

@@ -84,6 +84,55 @@ from 0.52 T to 0.70 T, as `make coeffs` computes for the ideal loop with its dir
 
 Units are C V_u / T of current into a node, with C = 1.5 pF differential and V_u = 120 mV.
 
+## Model
+
+model/ holds a real-number SystemVerilog model of the loop, built by Verilator (`make model`). Its
+state is the two resonator nodes and the comparator input, in differential volts, integrated by
+fourth-order Runge-Kutta at 64 sub-steps a clock period:
+
+    dV1/dt = input_rate Fin(vin) - return_rate Fres(V2) - loss1 V1 + dac1 u(t)
+    dV2/dt = forward_rate Fres(V1) - loss2 V2 + qenh_rate (L tanh(V2 / L) - V2) + dac2 u(t)
+    sum_tau dy/dt = sum1 V1 + sum2 V2 + direct u(t) - y
+
+F(v) = v (1 + c3 v^2 + c5 v^4) is the large-signal curve of a transconductor, continued straight
+beyond 0.3 V. The comparator decides at each rising edge against its offset and hysteresis, holds its
+last decision when its regeneration does not finish before the falling edge, and the retimed bit
+moves after bit_delay. The DAC follows it after dac_delay and settles with dac_tau, and u(t) also
+drives the direct path. Input-referred noise is added to vin as a seeded Gaussian sequence. Each
+switching instant splits its sub-step, so the loop delay is exact rather than rounded to T/64.
+
+Every parameter comes from block simulations at the corner that the bench runs, through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST (ridbp/characterise.py). Benches share no results, so the
+model, modulator and spectrum benches each run their own.
+
+| parameters | block simulation |
+|---|---|
+| forward_rate, return_rate, input_rate | AC of the loop filter from the input to V1 and V2 at the trimmed code, 94 to 106% of the resonance, fitted as complex rates whose magnitudes are taken |
+| loss1, loss2 | the resonance and signed Q that the trim measures at that code, shared equally by the nodes, because a loss cannot be told from a phase of gf near the resonance |
+| in_c3, in_c5 | gm_in in the im3 bench's circuit, one tone at 50 MHz, describing function at 10 to 300 mV peak differential |
+| res_c3, res_c5 | gm_res in the compress bench's circuit, the same sweep over the node swing |
+| qenh_rate, qenh_limit | the Q-enhancement pair at its code, the same sweep, fitted as g L tanh(v / L) and scaled to a rate by its ratio to gf |
+| dac1, dac2, direct | operating points of the loop filter with the bit held low and high |
+| sum1, sum2, sum_tau | AC from V1 and V2 to the comparator input in the same run |
+| bit_delay, dac_delay, dac_tau | the comparator, retiming flops, gm_sum and DAC as in the top level, with the bit toggling each cycle |
+| offset, hysteresis, resolve_1mv, regeneration_tau, latch_window | the comparator and flop with inputs of 1 mV and 0.1 mV, and a threshold ramp up and down |
+| noise_density | the noise bench's .noise at the trimmed code, an estimate |
+
+The curves of gm_in, gm_res and the Q-enhancement pair come from the leaves' schematics, since the
+extraction holds the resonator as one cell. The model with ideal parameters gives the ideal loop
+exactly (its comparator input follows y[n] + y[n-2] = STF input + b[n-2] within 1e-6 of a unit),
+and tests/test_model.py holds it to that and to known answers of each term.
+
+The model bench trims, characterises and runs the model for 65536 cycles at -6 dBFS on five
+coherent tones at 49.55, 49.75, 49.95, 50.15 and 50.35 MHz, none at fs/4 itself, where the alias of
+its third harmonic would fall on the tone. It prints each tone's SNDR in the 1 MHz band from a Hann
+DFT with the tone's main lobe left out, and the frequency of least in-band noise over the five
+spectra as notch_swing_pct. The modulator bench runs the model on its own stimulus and record and
+prints agreement_db, the difference of the tone amplitudes.
+
+ridbp has no synthesised logic. The retiming flops and clock buffers are kit cells inside the
+analog top level, so there is no logic bench, OpenROAD flow or logic fault.
+
 ## Results
 
 The tables below come from `signoff run signoff/ridbp.toml` and `signoff run
@@ -207,12 +256,13 @@ because the bench prints no agreement_db until the model is built.
 
 ## Set-up and use
 
-The project needs the SKY130 kit under PDK_ROOT (/opt/pdk), ngspice, xschem, Magic, Netgen, KLayout
-and `signoff`, the project's sign-off tool. Python 3 with NumPy runs the mapping, benches and
-measurements. On a fresh machine two commands do all the set-up and work:
+The project needs the SKY130 kit under PDK_ROOT (/opt/pdk), ngspice, xschem, Magic, Netgen, KLayout,
+Verilator 5 with a C++ compiler, and `signoff`, the project's sign-off tool. Python 3 with NumPy runs
+the mapping, benches and measurements, and matplotlib draws the datasheet's curves. On a fresh
+machine two commands do all the set-up and work:
 
     make tran            # netlists, then the whole modulator on transistors at CORNER (default tt)
-    make test            # the tests of the mapping and the measurements
+    make test            # the model, then the tests of the mapping, the model and the measurements
 
 `make tran` installs the Python packages it needs, netlists the leaf cells with xschem into
 build/netlists/, and runs the modulator bench through `signoff sim`. `CORNER=ss_cold` or
@@ -226,14 +276,14 @@ build/netlists/, and runs the modulator bench through `signoff sim`. `CORNER=ss_
 | tran | the modulator bench at CORNER |
 | core | draws the resonator with layout/resonator.tcl into build/layout/ and extracts it through `signoff extract` |
 | layout-png | renders doc/resonator-layout.png from the drawn GDS |
-| spectrum | the whole modulator for CYCLES clock cycles (default 2248) at CORNER, with in-band SNDR against the ideal loop |
+| model | builds the real-number model with Verilator into build/model/ |
+| datasheet | doc/datasheet.md and its curves, from the last sign-off runs and the model |
+| spectrum | the whole modulator for CYCLES clock cycles (default 2248) at SPECTRUM_CORNERS (default all three), with in-band SNDR against the model and the ideal loop; RECORDS=folder judges the bits of an earlier run again |
 | crossed | the shortest bench of each block at the four crossed corners of sweeps/crossed.toml |
 | mismatch | three modulator runs at tt with fixed mismatch seeds |
 | test | pytest over tests/ |
 
-The targets `model` (the real-number SystemVerilog model under Verilator) and `datasheet` are not
-built yet and stand in signoff/pending. The sweeps run outside CI, and their results are recorded
-above.
+The sweeps run outside CI, and their results are recorded above.
 
 ## Sign-off
 
