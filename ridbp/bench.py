@@ -382,7 +382,7 @@ def spectrum(environment, cycles, settle, tone, records=None):
         raise BenchError(f"{cycles} cycles leave too short a record after {settle} cycles of settling")
     code, frequency, quality = trim(environment)
     vdd = environment.vdd
-    if record is None:
+    if records is None:
         vectors = ["v(bit)", "v(clk)"]
         nodes = ["v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.yp)", "v(xdut.yn)"]
         deck = whole_modulator(code, cycles, tone, {"spectrum": vectors, "spectrum_nodes": nodes}, 50e-12)
