@@ -29,12 +29,51 @@ Two suspects outside the circuit were then ruled out:
 The extracted resonator at QEN = 6 (Q = 121 at tt) later gave 42.67 dB in `make spectrum` at tt,
 8.8 dB below the ideal loop.
 
+## Against the model
+
+The real-number model takes each block's figures from its own simulation at the corner. `make
+spectrum RECORDS=...` judged the transistor records of commit a178670 (extraction, steps of up to
+50 ps) again against the model on the same tone, level, phase and record, with the parameters of
+commit 1967a30's block runs:
+
+| corner | transistors, dB | model, dB | model above transistors, dB |
+|---|---|---|---|
+| tt | 45.06 | 47.91 | 2.85 |
+| ss_cold | 40.90 | 47.47 | 6.57 |
+| ff_hot | 47.21 | 46.35 | -0.86 |
+
+One 2048-bit record is a loose measure. Twenty runs of the model at 20 input phases, without its
+noise, gave 49.7 +- 2.0, 49.3 +- 2.3 and 49.1 +- 2.0 dB at tt, ss_cold and ff_hot, so the
+transistors lie 2.3, 3.7 and 0.9 standard deviations below the model.
+
+Three mechanisms were added to the model from block simulations to close the gap:
+
+| attempt | mechanism | source | effect on the model |
+|---|---|---|---|
+| 4 | compression of the Q-enhancement pair, g L tanh(v / L), which lowers its negative conductance at swing | the pair at its code, describing function at 10 to 300 mV | L = 0.145 V at tt; the five-tone SNDR moved by less than 1 dB |
+| 5 | the lag of gm_sum's output, a first-order pole of 0.41 ns at tt | AC from V1 and V2 to the comparator input | part of the model from its first run |
+| 6 | the phase of gm_res against swing, which moves the damping with the signal | the same describing function, its phase | -0.17 to -0.30 degree at 10 to 200 mV at ss_cold; no change beyond the spread of the record |
+
+Three checks then looked for the mechanism on the transistor records themselves:
+
+| check | result |
+|---|---|
+| the comparator's decision at each edge against the sign of its input | no disagreement in 2046 cycles at ss_cold once the input is read 0.2 ns after the bench clock's edge, the clock buffer's delay; a model sampling that much later gave the same SNDR |
+| the model's node equations evaluated on the transistors' V1, V2, bit and input, in-band residual over the signal | -52, -54 and -54 dB at node V1 and -60, -51 and -55 dB at V2 (tt, ss_cold, ff_hot), so the nodes follow the model to within the floor seen at ff_hot |
+| the record split in halves | no settling trend; the excess noise lies within 0.5 MHz of fs/4, 3 to 4 dB in a 2 MHz band and 6 to 11 dB in the 1 MHz band |
+
+The rise of the retimed bit lags its fall by 78, 122 and 63 ps at tt, ss_cold and ff_hot, but the
+DAC takes the bit and its complement from two flops, and the dac_isi row holds what is left at 0.3%,
+whose in-band ceiling is above 60 dB.
+
 ## Analysis
 
 The excess noise, referred to the input, is about 380 nV/rtHz over the band, or 0.19% rms of full
 scale in 1 MHz. ngspice's devices are silent in transient, so it is not device noise. The Q of the
 loop filter (166 at QEN = 8) lifts the floor of the noise transfer function's zeros and raises the
 ideal loop's in-band noise by about 1.1 dB, which leaves about 6 dB unexplained. The mechanism is
-not isolated. The real-number model, with each block's figures from its own
-bench, is the means to find it, because a mechanism that the model lacks shows as a difference
-between the model's and the transistors' long records.
+not isolated. The node residuals bound any error current into the resonator to about -51 dB of the
+signal, and the comparator decides as its input says, so what is left lies in how the loop's own
+quantisation noise is shaped near fs/4, that is in the depth of the notch at working swing. The
+model places that notch from the measured resonance, Q and curves, and does not reproduce the
+excess at ss_cold.
