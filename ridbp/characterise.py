@@ -322,6 +322,21 @@ def curve_runs(environment):
     return gains
 
 
+def comparator_chain(start):
+    """The bench clock, comparator and both retiming flops as in the top level, from yp and yn to bit and bitb."""
+    return "\n".join([
+        f"vclock clocksource 0 pulse(0 {{vdd}} {start} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
+        "rclock clocksource clk 50",
+        "cclock clk 0 50f",
+        "xclockbuffer clk 0 0 vdd vdd clocklatch sky130_fd_sc_hd__clkbuf_4",
+        "xlatch yp yn clocklatch decisionp decisionn vdd 0 strongarm",
+        "xhold decisionn decisionp held heldb vdd 0 srlatch",
+        "xclockinverter clk 0 0 vdd vdd clockflop sky130_fd_sc_hd__clkinv_1",
+        "xflop clockflop held 0 0 vdd vdd bit sky130_fd_sc_hd__dfxtp_1",
+        "xflopb clockflop heldb 0 0 vdd vdd bitb sky130_fd_sc_hd__dfxtp_1",
+    ])
+
+
 def timing_run(environment):
     """Clock to retimed bit, and the DAC's delay and settling, with the bit toggling each cycle."""
     cycles = 8
@@ -338,17 +353,7 @@ def timing_run(environment):
         "vdd vdd 0 {vdd}",
         bench.reference_current(),
         "xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm vdd 0 bias",
-        f"vclock clocksource 0 pulse(0 {{vdd}} {start} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
-        "rclock clocksource clk 50",
-        "cclock clk 0 50f",
-
-        # comparator and retiming as in the top level
-        "xclockbuffer clk 0 0 vdd vdd clocklatch sky130_fd_sc_hd__clkbuf_4",
-        "xlatch yp yn clocklatch decisionp decisionn vdd 0 strongarm",
-        "xhold decisionn decisionp held heldb vdd 0 srlatch",
-        "xclockinverter clk 0 0 vdd vdd clockflop sky130_fd_sc_hd__clkinv_1",
-        "xflop clockflop held 0 0 vdd vdd bit sky130_fd_sc_hd__dfxtp_1",
-        "xflopb clockflop heldb 0 0 vdd vdd bitb sky130_fd_sc_hd__dfxtp_1",
+        comparator_chain(start),
 
         # gm_sum driven from V1, DAC outputs held at the node level
         "vmid mid 0 {vdd/2}",
@@ -410,14 +415,7 @@ def comparator_run(environment):
         points.append(f"{edge + PERIOD - 0.05e-9:.6g} {level:.6g}")
     body = "\n".join([
         "vdd vdd 0 {vdd}",
-        f"vclock clocksource 0 pulse(0 {{vdd}} {start} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
-        "rclock clocksource clk 50",
-        "cclock clk 0 50f",
-        "xclockbuffer clk 0 0 vdd vdd clocklatch sky130_fd_sc_hd__clkbuf_4",
-        "xlatch yp yn clocklatch decisionp decisionn vdd 0 strongarm",
-        "xhold decisionn decisionp held heldb vdd 0 srlatch",
-        "xclockinverter clk 0 0 vdd vdd clockflop sky130_fd_sc_hd__clkinv_1",
-        "xflop clockflop held 0 0 vdd vdd bit sky130_fd_sc_hd__dfxtp_1",
+        comparator_chain(start),
 
         # input at 1.2 V common mode through the summer's load resistance
         f"vdrive drive 0 pwl({' '.join(points)})",

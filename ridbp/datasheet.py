@@ -304,7 +304,7 @@ def run_label(report, given):
         return str(report["commit"]), "as the sign-off report records"
     if not given:
         raise DatasheetError("the sign-off report records no commit, and no --run label was given")
-    return given, "the commit that was checked out when this datasheet was built"
+    return given, "the commit given to make datasheet as RUN, by default the one checked out when it was built"
 
 
 # tables
@@ -739,9 +739,9 @@ CHANGES = [
     "it leaves, so nothing but the retiming stands between the comparator and the DAC.",
     "",
     "The common mode drops from 2.4 V to about 0.9 V. The resonator nodes sit at vdd/2 and the input common "
-    "mode is 0.9 V. At ss_cold (1.71 V, -40 C) a pair's gate-source voltage and its tail need at most 0.9 V, "
-    "which split tails with the degeneration resistor between the sources allow, and the cascoded PMOS loads "
-    "keep at least 0.45 V above the nodes.",
+    "mode is 0.9 V. At ss_cold (1.71 V, -40 C) a pair's gate-source voltage and its tail must fit under the "
+    "common mode, which split tails with the degeneration resistor between the sources allow, and the "
+    "cascoded PMOS loads take the rest of the supply above the nodes.",
     "",
 ]
 
@@ -902,6 +902,13 @@ def with_others(words):
     return f"{words} with the other blocks as schematics" if words.startswith("extracted") else words
 
 
+def idle_sndr(level):
+    """SNDR of the ideal loop of H(z) at a low input level, on the tone and record of the level sweep."""
+    drive = amplitude(level) / coeffs.FULL_SCALE * abs(coeffs.signal_transfer(SPECTRUM_TONE))
+    bits = inband.ideal_loop(drive, SPECTRUM_TONE, RECORD, coeffs.FS)
+    return inband.hann_sndr(bits, SPECTRUM_TONE, coeffs.FS, TARGET, BAND).sndr_db
+
+
 def curves_section(label, records, record_source, notch_source):
     run = f"sign-off run on commit {label}"
     if "tt" in records:
@@ -925,11 +932,25 @@ def curves_section(label, records, record_source, notch_source):
                   "loop of H(z) on the same tone and record, as the spectrum bench printed them:", "",
                   *table(["corner", "bits", "SNDR, dB", "model, dB", "ideal loop, dB", "notch, %", "model notch, %"],
                          rows), ""]
+        gaps = {corner: figures["model_sndr_db"] - figures["sndr_db"]
+                for corner, (_, figures) in records.items() if "model_sndr_db" in figures}
+        if gaps:
+            spread = ", ".join(f"{gap:+.2f} dB at {corner}" for corner, gap in gaps.items())
+            low = [corner for corner, (_, figures) in records.items() if figures["sndr_db"] < 46]
+            sentence = (f"The model reads {spread} against the transistors on these records. The sndr row judges "
+                        "the model, as the specification asks, and this difference is how far that row can be trusted.")
+            if low:
+                sentence += (f" The transistor record lies below the specification's 46 dB at {spoken(low)}, where "
+                             "the row reads high.")
+            lines += [sentence + " The runs that made these records are named in the README, section Long records.",
+                      ""]
 
     return lines + [
         "![SNDR against level](sndr-level.png)", "",
         f"SNDR against input level at each corner, model ({RECORD} cycles, one tone, {run}). Circles mark the peak "
-        "and the cross the specification's 46 dB at -6 dBFS.", "",
+        "and the cross the specification's 46 dB at -6 dBFS. Below about -40 dBFS the one-bit loop falls into idle "
+        "patterns whose tones lie in the band, and the ideal loop of H(z) does the same: it gives "
+        f"{idle_sndr(-45):.1f} dB at -45 dBFS on the same tone and record.", "",
         "![NTF and STF](ntf-stf.png)", "",
         f"NTF and STF computed from the coefficient mapping at the design delay of {DELAY:.2f} T, with the NTF that "
         "the same weights give at real delays of 0.52 T and 0.70 T, and the 1 MHz band marked.", "",

@@ -194,6 +194,21 @@ def test_open_loop_follows_the_state_equations(tmp_path, opened):
     assert y == pytest.approx(opened["sum1"] * v1 + opened["sum2"] * v2, rel=1e-8, abs=1e-12)
 
 
+def second_node(slope, step, cycles):
+    """V2 at each rising edge of a two-node state from rest, by a plain RK4 of 256 steps a period."""
+    state, found = np.zeros(2), []
+    for k in range(cycles):
+        found.append(state[1])
+        for j in range(256):
+            t = (k * 256 + j) * step
+            a = slope(t, state)
+            b = slope(t + step / 2, state + step / 2 * a)
+            c = slope(t + step / 2, state + step / 2 * b)
+            d = slope(t + step, state + step * c)
+            state = state + step / 6 * (a + 2 * b + 2 * c + d)
+    return np.array(found)
+
+
 def integrate_with_qenh(values, amplitude, cycles, sign=1.0):
     """V2 at each rising edge of the opened loop with the pair's tanh, by a plain RK4 at T/256."""
     step = 1 / values["fs"] / 256
@@ -208,17 +223,7 @@ def integrate_with_qenh(values, amplitude, cycles, sign=1.0):
             values["forward_rate"] * one - values["loss2"] * two + sign * rate * (limit * np.tanh(two / limit) - two),
         ])
 
-    state, found = np.zeros(2), []
-    for k in range(cycles):
-        found.append(state[1])
-        for j in range(256):
-            t = (k * 256 + j) * step
-            a = slope(t, state)
-            b = slope(t + step / 2, state + step / 2 * a)
-            c = slope(t + step / 2, state + step / 2 * b)
-            d = slope(t + step, state + step * c)
-            state = state + step / 6 * (a + 2 * b + 2 * c + d)
-    return np.array(found)
+    return second_node(slope, step, cycles)
 
 
 def test_qenh_compression_follows_its_tanh(tmp_path, opened):
@@ -249,17 +254,7 @@ def integrate_with_phase(values, amplitude, cycles, sign=1.0):
         first = (free1 - turn2 * free2) / (1 + turn1 * turn2)
         return np.array([first, free2 + turn1 * first])
 
-    state, found = np.zeros(2), []
-    for k in range(cycles):
-        found.append(state[1])
-        for j in range(256):
-            t = (k * 256 + j) * step
-            a = slope(t, state)
-            b = slope(t + step / 2, state + step / 2 * a)
-            c = slope(t + step / 2, state + step / 2 * b)
-            d = slope(t + step, state + step * c)
-            state = state + step / 6 * (a + 2 * b + 2 * c + d)
-    return np.array(found)
+    return second_node(slope, step, cycles)
 
 
 @pytest.mark.parametrize("third", [-0.5, 0.5])

@@ -136,13 +136,14 @@ analog top level, so there is no logic bench, OpenROAD flow or logic fault.
 ## Results
 
 The tables below come from `signoff run signoff/ridbp.toml` and `signoff run
-signoff/resonator.toml` in `.ci/run` on a clean clone of commit f299bfd. Rows marked extracted
-hold the drawn resonator's extraction with the other blocks as schematics; rows marked schematic
-hold only schematics. The margin is the distance from the worst corner to the limit. The
-input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis
-and its devices are silent in transient.
+signoff/resonator.toml` on commit a56ef8c, run in the working tree. Rows marked extracted hold the
+drawn resonator's extraction with the other blocks as schematics, rows marked schematic hold only
+schematics, and rows marked model come from the real-number model with its parameters from block
+simulations at the same corner. The margin is the distance from the worst corner to the limit. The
+input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis and
+its devices are silent in transient. doc/datasheet.md gives the same run as a datasheet.
 
-| row | limit | tt | ss_cold | ff_hot | margin | netlist |
+| row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
 | notch offset from fs/4, % (code) | -0.5 to 0.5 | -0.064 (89) | -0.137 (50) | -0.031 (162) | 0.36 | extracted |
 | loop-filter Q at QEN = 6 (notch bench) | printed | 121.1 | 115.8 | 106.0 | plan's 200 missed | extracted |
@@ -160,12 +161,15 @@ and its devices are silent in transient.
 | gm_sum with the comparator, offset sigma, 30 samples at tt, mV | 8 at most (project's own) | 6.32 | | | 1.68 mV | schematic |
 | DAC intersymbol interference, % | -0.5 to 0.5 (project's own) | -0.28 | -0.24 | -0.32 | 0.18 | schematic |
 | gm_res compression at 200 mV, % | 0.5 at most (project's own) | 0.745 | 0.086 | 0.807 | missed by 0.31 | schematic |
-| SNDR at -6 dBFS, dB | 46 at least (model) | | | | not measured | model not built |
-| model against transistors, dB | 1 at most | | | | not measured | model not built |
+| SNDR at -6 dBFS, five tones, dB | 46 at least, stretch 52 | 51.00 to 54.48 | 50.47 to 52.74 | 50.77 to 52.58 | 4.47 dB | model |
+| notch at working swing, frequency of least in-band noise from fs/4, % | -0.5 to 0.5 (project's own) | -0.187 | -0.147 | -0.254 | 0.25 | model |
+| model against transistors, in-band tone amplitude, dB | 1 at most | 0.022 | 0.011 | 0.002 | 0.98 dB | model and extracted |
 
 The modulator bench measures a loop delay of 0.556, 0.580 and 0.546 T at tt, ss_cold and ff_hot.
-The compression row, the SNDR row and the agreement row stand on the pending list with their
-reasons. The sign-off of signoff/ridbp.toml catches both of its planted faults.
+The compression row stands on the pending list with its reason, and the run ends SIGNOFF OPEN with
+18 of 19 rows met. It catches its three planted faults: the model fault gives 39.6 dB at worst on the
+sndr row. The SNDR row reads high against the transistors' long records at tt and ss_cold (section
+Long records).
 
 `signoff run signoff/resonator.toml` on the drawn resonator alone gives zero DRC errors in Magic's
 full rules and in the kit's KLayout deck, an LVS match (174 devices, 23 ports), 84592 um2
@@ -175,14 +179,34 @@ caught by the ring row at tt and ss_cold.
 
 ### Long records
 
-`make spectrum CORNER=... CYCLES=2248` runs the whole modulator on transistors for 2248 cycles
-with a -6 dBFS tone at 50.146484375 MHz and analyses the last 2048 bits: the tone is removed by a
-least-squares fit at its known frequency, the rest is Hann-windowed, and its power in the 1 MHz band
-gives the SNDR. The same analysis of the ideal loop of H(z) = 1/(z^2 + 1) on the same tone and
-length gives 51.48 dB. The notch is the vertex of a parabola fitted to the noise density over
-2 MHz, which a 2048-bit record resolves only to a few tenths of a MHz (the ideal loop reads
--0.05%). The target simulates the drawn resonator's extraction once `make core` has run; the
-runs before b7b5526 held the resonator's schematic. Every run so far, failures included:
+`make spectrum CYCLES=2248` runs the whole modulator on transistors for 2248 cycles at tt, ss_cold
+and ff_hot with a -6 dBFS tone at 50.146484375 MHz, and analyses the last 2048 bits: the tone is
+removed by a least-squares fit at its known frequency, the rest is Hann-windowed, and its power in
+the 1 MHz band gives the SNDR. The model, with the parameters of the bench's own block runs, and the
+ideal loop of H(z) = 1/(z^2 + 1) are analysed the same way on the same tone, phase and length; the
+ideal loop gives 51.48 dB. The notch is the vertex of a parabola fitted to the noise density over
+2 MHz, which a 2048-bit record resolves only to a few tenths of a percent. `RECORDS=folder` judges
+the transistor bits of an earlier run again, without the transient.
+
+The transistor records below come from `make spectrum` on commit a178670 (extracted resonator, steps
+of up to 50 ps, about 80 minutes of one core a corner), and the model's from `make spectrum
+RECORDS=...` on commit 1967a30, which has the same circuit:
+
+| corner | transistors, dB | model, dB | model above transistors, dB | notch, transistors | notch, model |
+|---|---|---|---|---|---|
+| tt | 45.06 | 47.91 | 2.85 | -0.32% | -0.41% |
+| ss_cold | 40.90 | 47.47 | 6.57 | not resolved | -0.17% |
+| ff_hot | 47.21 | 46.35 | -0.86 | +0.46% | -1.36% |
+
+The aim is 2 dB between the two at every corner. It is met at ff_hot and missed at tt and ss_cold,
+where the transistors lie 2.3 and 3.7 standard deviations below twenty model runs at other input
+phases. At tt and ss_cold the transistor record is below the specification's 46 dB, so the sndr
+row, which the specification judges on the model, reads high there by up to the gap in this table. The
+mechanism is not isolated; the attempts and checks are in the design note In-band floor of the long
+record, and the case stands on the pending list. The older aim of a tt record within 3 dB of the ideal loop is
+missed by 3.4 dB.
+
+Every transistor run so far, failures included, with its SNDR against the ideal loop:
 
 | design | corner | netlist | SNDR, dB | against the ideal loop, dB | notch, % | tone, dB |
 |---|---|---|---|---|---|---|
@@ -194,17 +218,10 @@ runs before b7b5526 held the resonator's schematic. Every run so far, failures i
 | gm_in and gm_sum scaled, code written 400 ns after the supply ramp (e12a2e8) | tt | schematic | 44.30 | -7.18 | -0.10 | -0.15 |
 | the same | ss_cold | schematic | 45.77 | -5.71 | +0.21 | +0.15 |
 | the same | ff_hot | schematic | 44.72 | -6.76 | +0.73 | -0.42 |
-| resonator drawn and extracted, QEN = 6 (b7b5526) | tt | extracted | 42.67 | -8.81 | -0.68 | -0.15 |
-| the same | ss_cold, ff_hot | extracted | not finished: stopped after 82 minutes of each core at the end of the work | | | |
-
-The aim is a run at tt within 3 dB of the ideal loop. The best run stands 7.2 dB short and the run
-on the extraction 8.8 dB short, and the case stays on the pending list (design note In-band floor of
-the long record). The extracted run took 147 minutes of one core, and its third harmonic's alias
-reads -52.7 dBc. The DAC's intersymbol interference, the bank nodes that float up at power-up and
-most of the compression of gf and gr were found and fixed (design notes Intersymbol interference of
-the DAC, Tuning bank nodes behind off switches, Linearity of gm_res). What is left of the floor in
-the schematic runs is flat over 47 to 52 MHz, and the notch of the later runs lies within 0.1 to
-0.7% of fs/4, so it no longer comes from a shifted resonance.
+| resonator drawn and extracted, QEN = 6, steps of up to 20 ps (b7b5526) | tt | extracted | 42.67 | -8.81 | -0.68 | -0.15 |
+| the same, steps of up to 50 ps (a178670) | tt | extracted | 45.06 | -6.42 | -0.32 | -0.13 |
+| the same | ss_cold | extracted | 40.90 | -10.58 | not resolved | +0.18 |
+| the same | ff_hot | extracted | 47.21 | -4.27 | +0.46 | -0.43 |
 
 ### Crossed corners
 
@@ -251,8 +268,9 @@ resonator, QEN = 6) gave:
 | seed 2 | 96 | +0.02 | 7 | 3.86 | 14.0, 14.7 |
 | seed 3 | 95 | -0.24 | 7 | 3.76 | 22.8, 31.3 |
 
-Every sample holds the tone within 1.5 dB and the runs within 8. The target exits non-zero
-because the bench prints no agreement_db until the model is built.
+Every sample holds the tone within 1.5 dB and the runs within 8. On d9c7026 the target exited
+non-zero, because the bench printed no agreement_db before the model was built. It has not been run
+since the model was added.
 
 ## Set-up and use
 
@@ -309,6 +327,7 @@ Planted faults, each a patch applied to a copy:
 |---|---|---|
 | gm_in_degeneration_short | gm_in's degeneration resistor drawn a tenth of its length | im3 row |
 | dac_driver_length | the pull-up of one DAC switch driver drawn ten times too long | dac_isi row |
+| dac_reference_width | the DAC's reference diode drawn with one finger instead of two, which doubles full scale | sndr row, on the model |
 | qenh_leg_width | the qen3 leg of the Q-enhancement tail drawn ten times too wide in the schematic | LVS of the drawn resonator |
 | qenh_degeneration_shorted | the Q-enhancement degeneration resistor shorted by a label slip in the schematic | LVS of the drawn resonator |
 | input_dummies_on_drains | the end dummies of the gm_res input pair tied to the drains beside them, in the layout | ring row of the drawn resonator |
