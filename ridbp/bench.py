@@ -320,9 +320,10 @@ def modulator(environment):
     vectors = ["v(bit)", "v(clk)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "i(vdd)"]
 
     # The block runs of the model go alongside the transient, each ngspice run on one thread.
-    # Steps of up to 50 ps keep the bench within CI's time. Against 20 ps they moved the resonator
-    # nodes by 0.23 mV rms of 42 mV and no bit over the first 90 cycles at tt.
-    deck = whole_modulator(code, CYCLES, coeffs.TONE, {"modulator": vectors}, 50e-12)
+    # Steps of up to 100 ps keep the bench within CI's time. Against 50 ps they moved the tone by
+    # 0.02 dB and agreement_db by 0.02 dB at tt, and 50 ps against 20 ps moved the resonator nodes
+    # by 0.23 mV rms of 42 mV.
+    deck = whole_modulator(code, CYCLES, coeffs.TONE, {"modulator": vectors}, 100e-12)
     with ThreadPoolExecutor(max_workers=2) as pool:
         transient = pool.submit(environment.simulate, "modulator", deck)
         characterised = pool.submit(characterise.parameters, environment, code, frequency, quality)

@@ -87,17 +87,23 @@ def dac_rates(rates, low, high):
     return dac1, dac2, output
 
 
-def fit_curve(amplitudes, gains):
-    """c3 and c5 of F(v) = v (1 + c3 v^2 + c5 v^4) from its describing function, and its small-signal gain.
-
-    The fundamental gain at peak A is g (1 + 3/4 c3 A^2 + 5/8 c5 A^4).
-    """
+def describing_sweep(amplitudes, gains):
+    """Amplitudes and positive gains of a describing-function sweep, as arrays of one length."""
     amplitudes = _array(amplitudes, "amplitudes", 3)
     gains = _array(gains, "gains", 3)
     if amplitudes.size != gains.size:
         raise MeasureError("amplitudes and gains differ in length")
     if np.any(gains <= 0):
         raise MeasureError("a describing-function gain is not positive")
+    return amplitudes, gains
+
+
+def fit_curve(amplitudes, gains):
+    """c3 and c5 of F(v) = v (1 + c3 v^2 + c5 v^4) from its describing function, and its small-signal gain.
+
+    The fundamental gain at peak A is g (1 + 3/4 c3 A^2 + 5/8 c5 A^4).
+    """
+    amplitudes, gains = describing_sweep(amplitudes, gains)
     # gain = g (1 + 3/4 c3 A^2 + 5/8 c5 A^4), linear in g, g c3 and g c5
     basis = np.column_stack([np.ones(amplitudes.size), 0.75 * amplitudes ** 2, 0.625 * amplitudes ** 4])
     (scale, third, fifth), *_ = np.linalg.lstsq(basis, gains, rcond=None)
@@ -131,12 +137,7 @@ def fit_limit(amplitudes, gains):
 
     A curve that does not compress within the amplitudes gives the largest limit searched, 10 V.
     """
-    amplitudes = _array(amplitudes, "amplitudes", 3)
-    gains = _array(gains, "gains", 3)
-    if amplitudes.size != gains.size:
-        raise MeasureError("amplitudes and gains differ in length")
-    if np.any(gains <= 0):
-        raise MeasureError("a describing-function gain is not positive")
+    amplitudes, gains = describing_sweep(amplitudes, gains)
 
     def error(limit):
         shape = np.array([tanh_gain(a, limit) for a in amplitudes])

@@ -90,12 +90,13 @@ model/ holds a real-number SystemVerilog model of the loop, built by Verilator (
 state is the two resonator nodes and the comparator input, in differential volts, integrated by
 fourth-order Runge-Kutta at 64 sub-steps a clock period:
 
-    dV1/dt = input_rate Fin(vin) - return_rate Fres(V2) - loss1 V1 + dac1 u(t)
-    dV2/dt = forward_rate Fres(V1) - loss2 V2 + qenh_rate (L tanh(V2 / L) - V2) + dac2 u(t)
+    dV1/dt = input_rate Fin(vin) - return_rate Gres(V2) - loss1 V1 + dac1 u(t)
+    dV2/dt = forward_rate Gres(V1) - loss2 V2 + qenh_rate (L tanh(V2 / L) - V2) + dac2 u(t)
     sum_tau dy/dt = sum1 V1 + sum2 V2 + direct u(t) - y
 
 F(v) = v (1 + c3 v^2 + c5 v^4) is the large-signal curve of a transconductor, continued straight
-beyond 0.3 V. The comparator decides at each rising edge against its offset and hysteresis, holds its
+beyond 0.3 V. gm_res adds the phase that it gains with swing, Gres(v) = Fres(v) + (p3 v^2 + p5 v^4)
+(dv/dt) / w0 with w0 = 2 pi fs/4, so that the damping moves with the signal as it does on transistors. The comparator decides at each rising edge against its offset and hysteresis, holds its
 last decision when its regeneration does not finish before the falling edge, and the retimed bit
 moves after bit_delay. The DAC follows it after dac_delay and settles with dac_tau, and u(t) also
 drives the direct path. Input-referred noise is added to vin as a seeded Gaussian sequence. Each
@@ -110,7 +111,7 @@ model, modulator and spectrum benches each run their own.
 | forward_rate, return_rate, input_rate | AC of the loop filter from the input to V1 and V2 at the trimmed code, 94 to 106% of the resonance, fitted as complex rates whose magnitudes are taken |
 | loss1, loss2 | the resonance and signed Q that the trim measures at that code, shared equally by the nodes, because a loss cannot be told from a phase of gf near the resonance |
 | in_c3, in_c5 | gm_in in the im3 bench's circuit, one tone at 50 MHz, describing function at 10 to 300 mV peak differential |
-| res_c3, res_c5 | gm_res in the compress bench's circuit, the same sweep over the node swing |
+| res_c3, res_c5, res_p3, res_p5 | gm_res in the compress bench's circuit, the same sweep over the node swing, its gain and its phase |
 | qenh_rate, qenh_limit | the Q-enhancement pair at its code, the same sweep, fitted as g L tanh(v / L) and scaled to a rate by its ratio to gf |
 | dac1, dac2, direct | operating points of the loop filter with the bit held low and high |
 | sum1, sum2, sum_tau | AC from V1 and V2 to the comparator input in the same run |

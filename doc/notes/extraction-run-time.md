@@ -29,5 +29,14 @@ nf set was also rejected: it moved the resonance by the same amount and Q from 1
 kit's model computes a threshold shift from the width of the call, which nf does not divide.
 
 The modulator bench also takes steps of up to 50 ps instead of 20 ps. Over its first 90 cycles
-at tt the resonator nodes moved by 0.23 mV rms (of 42 mV rms) and no bit changed. `make spectrum` keeps the 20 ps step. With both changes the modulator bench took 22 minutes at
-ss_cold and at ff_hot on a fully loaded machine, trim search included.
+at tt the resonator nodes moved by 0.23 mV rms (of 42 mV rms) and no bit changed. With both
+changes the modulator bench took 22 minutes at ss_cold and at ff_hot on a fully loaded machine,
+trim search included.
+
+The model's block runs then added about 2.5 minutes to the bench, and they now run alongside the
+transient. The bench at tt took 23 minutes with steps of up to 50 ps on a loaded machine, and 12.5
+minutes with steps of up to 100 ps on an idle one, which it now takes. Against the 50 ps run
+(commit a56ef8c, both extracted) the 100 ps run moved the tone from its signal-transfer value from
+0.114 to 0.135 dB and agreement_db from 0.022 to 0.044 dB, and left the common mode, power, loop
+delay and run length as they were. `make spectrum` keeps steps of up to 50 ps, since its long
+record of 2048 bits was taken so.
