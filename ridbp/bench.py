@@ -11,8 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from ridbp import coeffs, inband, measure
-from ridbp.model import ModelError
+from ridbp import coeffs, inband, measure, model
 from ridbp.netlist import NetlistError, merge_parallel
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -313,7 +312,8 @@ def whole_modulator(code, cycles, tone, records, step):
 
 
 def modulator(environment):
-    from ridbp import characterise, model
+    # characterise builds its decks from this module
+    from ridbp import characterise
 
     code, frequency, quality = trim(environment)
     vdd = environment.vdd
@@ -350,7 +350,7 @@ def modulator(environment):
 
 def model_bench(environment):
     """The model at this corner: SNDR of five tones at -6 dBFS, and the notch at that swing."""
-    from ridbp import characterise, model
+    from ridbp import characterise
 
     code, frequency, quality = trim(environment)
     values = characterise.parameters(environment, code, frequency, quality)
@@ -377,7 +377,7 @@ def spectrum(environment, cycles, settle, tone, records=None):
     records names the folder of an earlier run of this bench, whose transistor bits at this corner
     are judged again in place of a new transient.
     """
-    from ridbp import characterise, model
+    from ridbp import characterise
 
     if settle < 100 or cycles - settle < 1024:
         raise BenchError(f"{cycles} cycles leave too short a record after {settle} cycles of settling")
@@ -503,7 +503,7 @@ def main(argv=None):
         else:
             {"notch": notch, "ring": ring, "noise": noise, "modulator": modulator,
              "model": model_bench}[args.bench](environment)
-    except (BenchError, ModelError, NetlistError, measure.MeasureError, OSError, ValueError) as error:
+    except (BenchError, model.ModelError, NetlistError, measure.MeasureError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
