@@ -44,7 +44,9 @@ commit 1967a30's block runs:
 
 One 2048-bit record is a loose measure. Twenty runs of the model at 20 input phases, without its
 noise, gave 49.7 +- 2.0, 49.3 +- 2.3 and 49.1 +- 2.0 dB at tt, ss_cold and ff_hot, so the
-transistors lie 2.3, 3.7 and 0.9 standard deviations below the model.
+transistors lie 2.3, 3.7 and 0.9 standard deviations below the model. These runs, and the model
+runs of the table below, were made outside CI with the parameter files of model-bench runs on the
+working tree between commits 0948f95 and e2d1ec2.
 
 Three mechanisms were added to the model from block simulations to close the gap:
 
