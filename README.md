@@ -319,9 +319,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in 
 its reason. CI (`.ci/run`) builds the netlists, runs the tests, draws the resonator, prints the
 pending list and runs both sign-offs at once, printing each log when its run ends.
 On commits 0417b25 and 5572d4d a whole `.ci/run` on a clean clone (HOME empty) passed in 39.8 and
-36.4 minutes on 8 cores, against the 30 minutes that CI aims at. The ridbp sign-off's rows took 27.6 minutes and its
+36.4 minutes on 8 cores, against the 30 minutes that CI aims at. In the first, the ridbp sign-off's rows took 27.6 minutes and its
 three faults another 10, and the resonator's sign-off ran beside it. Its figures equal those of the
-tables above, except the modulator's, whose steps of up to 100 ps gave a tone error of 0.135 and
+tables above in both runs, except the modulator's, whose steps of up to 100 ps gave a tone error of 0.135 and
 0.404 dB at tt and ff_hot, common mode within 17.4 mV and agreement_db of 0.044 dB at worst.
 
 Planted faults, each a patch applied to a copy:
