@@ -311,24 +311,27 @@ def whole_modulator(code, cycles, tone, records, step):
     ])
 
 
-def modulator(environment):
+def transient_and_parameters(environment, name, deck, code, frequency, quality):
+    """A whole-modulator deck, and the model's block runs alongside it, each ngspice run on one thread."""
     # characterise builds its decks from this module
     from ridbp import characterise
 
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transient = pool.submit(environment.simulate, name, deck)
+        characterised = pool.submit(characterise.parameters, environment, code, frequency, quality)
+        return transient.result(), characterised.result()
+
+
+def modulator(environment):
     code, frequency, quality = trim(environment)
     vdd = environment.vdd
     vectors = ["v(bit)", "v(clk)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "i(vdd)"]
 
-    # The block runs of the model go alongside the transient, each ngspice run on one thread.
     # Steps of up to 100 ps keep the bench within CI's time. Against 50 ps they moved the tone by
     # 0.02 dB and agreement_db by 0.02 dB at tt, and 50 ps against 20 ps moved the resonator nodes
     # by 0.23 mV rms of 42 mV.
     deck = whole_modulator(code, CYCLES, coeffs.TONE, {"modulator": vectors}, 100e-12)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        transient = pool.submit(environment.simulate, "modulator", deck)
-        characterised = pool.submit(characterise.parameters, environment, code, frequency, quality)
-        folder = transient.result()
-        values = characterised.result()
+    folder, values = transient_and_parameters(environment, "modulator", deck, code, frequency, quality)
     times, (bit, clock, v1p, v1n, v2p, v2n, supply) = read_vectors(folder / "modulator.dat", 7)
     figures = modulator_figures(times, bit, clock, (v1p, v1n), (v2p, v2n), supply, vdd)
     print(f"code = {code}")
@@ -387,11 +390,7 @@ def spectrum(environment, cycles, settle, tone, records=None):
         vectors = ["v(bit)", "v(clk)"]
         nodes = ["v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.yp)", "v(xdut.yn)"]
         deck = whole_modulator(code, cycles, tone, {"spectrum": vectors, "spectrum_nodes": nodes}, 50e-12)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            transient = pool.submit(environment.simulate, "spectrum", deck)
-            characterised = pool.submit(characterise.parameters, environment, code, frequency, quality)
-            folder = transient.result()
-            values = characterised.result()
+        folder, values = transient_and_parameters(environment, "spectrum", deck, code, frequency, quality)
         times, (bit, clock) = read_vectors(folder / "spectrum.dat", 2)
 
         rising = edges(times, clock, vdd / 2, rising=True)

@@ -172,11 +172,6 @@ def fundamental(times, values, frequency):
     return 2 * np.trapezoid(data * phasor, span) / (span[-1] - span[0])
 
 
-def crossings(times, values, level, rising):
-    """Times at which a waveform crosses a level in one direction, interpolated."""
-    return bench.edges(np.asarray(times), np.asarray(values), level, rising=rising)
-
-
 def settling(times, current, switch, final, start):
     """Delay and time constant of an exponential move of `current` from `start` to `final`.
 
@@ -186,8 +181,8 @@ def settling(times, current, switch, final, start):
     share = (current - start) / (final - start)
     after = times >= switch
     span, fraction = times[after], share[after]
-    half = crossings(span, fraction, 0.5, True)
-    most = crossings(span, fraction, 0.9, True)
+    half = bench.edges(span, fraction, 0.5, True)
+    most = bench.edges(span, fraction, 0.9, True)
     if half.size == 0 or most.size == 0 or most[0] <= half[0]:
         raise MeasureError("the DAC current does not settle after its switch")
     tau = (most[0] - half[0]) / math.log(5)
@@ -260,7 +255,8 @@ def loop_filter_runs(environment, code, frequency):
 
 
 def curve_runs(environment):
-    """Fundamental gains of gm_in and gm_res at 50 MHz over the amplitudes, relative to the first."""
+    """Describing functions at 50 MHz over the amplitudes: gm_in's gain, gm_res's gain and phase, and the
+    Q-enhancement pair's negative conductance."""
     cells = "\n".join([
         "vdd vdd 0 {vdd}",
         bench.reference_current(),
@@ -376,8 +372,8 @@ def timing_run(environment):
     times, (clock, bit, one, two) = bench.read_vectors(folder / "timing.dat", 4)
     half = environment.vdd / 2
 
-    rises = crossings(times, clock, half, True)
-    toggles = crossings(times, bit, half, None)
+    rises = bench.edges(times, clock, half, True)
+    toggles = bench.edges(times, bit, half, None)
     toggles = toggles[toggles > rises[0]]
     if rises.size < cycles - 1 or toggles.size < cycles - 3:
         raise MeasureError("the bit does not toggle each cycle in the timing run")
@@ -436,20 +432,20 @@ def comparator_run(environment):
     folder = environment.simulate("comparator", body)
     times, (clock, held, flop_clock) = bench.read_vectors(folder / "comparator.dat", 3)
     half = environment.vdd / 2
-    rises = crossings(times, clock, half, True)
+    rises = bench.edges(times, clock, half, True)
     if rises.size < cycles:
         raise MeasureError("the comparator run shows too few clock edges")
     rises = rises[:cycles]
-    flop_edges = crossings(times, flop_clock, half, True)
+    flop_edges = bench.edges(times, flop_clock, half, True)
 
     # resolve time: clock edge to the SR latch's change
+    changes = bench.edges(times, held, half, None)
     resolve = []
     for group in range(len(SMALL_INPUTS)):
         found = []
         for k in range(resolve_cycles):
             edge = rises[group * resolve_cycles + k]
-            change = crossings(times, held, half, None)
-            change = change[(change > edge) & (change < edge + PERIOD)]
+            change = changes[(changes > edge) & (changes < edge + PERIOD)]
             if k > 0 and change.size == 0:
                 raise MeasureError(f"no decision for {SMALL_INPUTS[group] * 1e3:g} mV")
             if k > 0:
