@@ -189,9 +189,11 @@ ideal loop gives 51.48 dB. The notch is the vertex of a parabola fitted to the n
 2 MHz, which a 2048-bit record resolves only to a few tenths of a percent. `RECORDS=folder` judges
 the transistor bits of an earlier run again, without the transient.
 
-The transistor records below come from `make spectrum` on commit a178670 (extracted resonator, steps
-of up to 50 ps, about 80 minutes of one core a corner), and the model's from `make spectrum
-RECORDS=...` on commit 1967a30, which has the same circuit:
+The transistor records below come from `signoff sim sweeps/spectrum.toml spectrum --corner
+tt,ss_cold,ff_hot -j 3 -D cycles=2248` on commit a178670, which `make spectrum` now runs (extracted
+resonator, steps of up to 50 ps, about 80 minutes of one core a corner). The model's come from `make
+spectrum RECORDS=build/sweeps/spectrum-transistors/spec/spectrum` on commit 1967a30, with the same
+circuit, after the first run's folder was copied there:
 
 | corner | transistors, dB | model, dB | model above transistors, dB | notch, transistors | notch, model |
 |---|---|---|---|---|---|
