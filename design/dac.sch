@@ -137,21 +137,21 @@ C {lab_pin.sym} 20 870 0 1 {name=l93 lab=outn2}
 C {lab_pin.sym} -20 900 0 0 {name=l94 lab=dn}
 C {lab_pin.sym} 20 930 0 1 {name=l95 lab=cs2}
 C {lab_pin.sym} 20 900 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=MPH W=2 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=MPH W=4 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 380 900 0 0 {name=l98 lab=pbias}
 C {lab_pin.sym} 420 930 0 1 {name=l99 lab=ph}
 C {lab_pin.sym} 420 900 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=MPHC W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=MPHC W=4 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 870 0 1 {name=l101 lab=ph}
 C {lab_pin.sym} 780 900 0 0 {name=l102 lab=pm}
-C {lab_pin.sym} 820 930 0 1 {name=l103 lab=vh}
+C {lab_pin.sym} 820 930 0 1 {name=l103 lab=vr}
 C {lab_pin.sym} 820 900 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=RH W=0.35 L=43 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 870 0 1 {name=l105 lab=vh}
+C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=RH W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 870 0 1 {name=l105 lab=vr}
 C {lab_pin.sym} 1200 930 0 1 {name=l106 lab=hd}
 C {lab_pin.sym} 1180 900 0 0 {name=l107 lab=vss}
-T {vh near 1.38 V keeps the on switch saturated with its source near 0.4 V} 1240 940 0 0 0.2 0.2 {}
+T {vr near 1.35 V keeps the on switch saturated with its source near 0.45 V} 1240 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=MH W=0.42 L=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l108 lab=hd}
 C {lab_pin.sym} 1580 900 0 0 {name=l109 lab=hd}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1980 900 0 0 {name=l114 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=CH model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 870 0 1 {name=l115 lab=vh}
 C {lab_pin.sym} 2400 930 0 1 {name=l116 lab=vss}
-T {rail decoupling} 2440 940 0 0 0.2 0.2 {}
+T {rail decoupling, recovery 0.6 ns with the shunt} 2440 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MDDNP W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l125 lab=vh}
 C {lab_pin.sym} 380 1200 0 0 {name=l126 lab=bb}
@@ -215,6 +215,40 @@ C {capa.sym} 800 1500 0 0 {name=CWCS2 m=1 value=2f footprint=1206 device="cerami
 C {lab_pin.sym} 800 1470 0 1 {name=l155 lab=cs2}
 C {lab_pin.sym} 800 1530 0 1 {name=l156 lab=vss}
 T {wire load estimate} 840 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MRD W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l200 lab=vr}
+C {lab_pin.sym} -20 1800 0 0 {name=l201 lab=vg}
+C {lab_pin.sym} 20 1830 0 1 {name=l202 lab=vg}
+C {lab_pin.sym} 20 1800 0 1 {name=l203 lab=vdd}
+T {replica of one shunt finger at its current density} 40 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MRSC W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l210 lab=vg}
+C {lab_pin.sym} 380 1800 0 0 {name=l211 lab=ibias}
+C {lab_pin.sym} 420 1830 0 1 {name=l212 lab=gs}
+C {lab_pin.sym} 420 1800 0 1 {name=l213 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MRS W=1.995 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=l220 lab=gs}
+C {lab_pin.sym} 780 1800 0 0 {name=l221 lab=nbias}
+C {lab_pin.sym} 820 1830 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 820 1800 0 1 {name=l223 lab=vss}
+T {1 unit, the replica current} 840 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MSH W=16 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l230 lab=vh}
+C {lab_pin.sym} 1180 1800 0 0 {name=l231 lab=vg}
+C {lab_pin.sym} 1220 1830 0 1 {name=l232 lab=vss}
+C {lab_pin.sym} 1220 1800 0 1 {name=l233 lab=vdd}
+T {shunt follower, 16 fingers, 1.4 kohm at 80 uA} 1240 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=MPS W=32 L=2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 1 {name=l240 lab=vdd}
+C {lab_pin.sym} 1580 1800 0 0 {name=l241 lab=pbias}
+C {lab_pin.sym} 1620 1830 0 1 {name=l242 lab=vh}
+C {lab_pin.sym} 1620 1800 0 1 {name=l243 lab=vdd}
+T {32 half units, no cascode for headroom at 1.71 V} 1640 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1800 0 0 {name=CG model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1770 0 1 {name=l250 lab=vg}
+C {lab_pin.sym} 2000 1830 0 1 {name=l251 lab=vss}
+T {holds vg against the shunt gate coupling} 2040 1840 0 0 0.2 0.2 {}
+T {vh follows vr within 30 mV and recovers from a driver edge within a period, so the charge of each period does not depend on earlier bits} 0 1900 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=b}
 C {ipin.sym} -400 -40 0 0 {name=p9 lab=bb}
 C {opin.sym} -400 40 0 0 {name=p2 lab=outp1}
