@@ -33,7 +33,7 @@ build/python.stamp:
 coeffs: build/python.stamp
 	$(PYTHON) -m ridbp.coeffs --delay $(DELAY)
 
-tran: netlists build/python.stamp
+tran: netlists model core build/python.stamp
 	signoff sim signoff/ridbp.toml modulator --corner $(CORNER)
 
 MODEL_SOURCES := model/ridbp_model.sv model/ridbp_bench.sv
@@ -48,16 +48,24 @@ build/model/ridbp_model: $(MODEL_SOURCES)
 	mv build/model/obj/ridbp_model $@
 
 # long records and crossed corners run outside CI; their results are recorded in the README
-spectrum: netlists model build/python.stamp
-	signoff sim sweeps/spectrum.toml spectrum --corner $(SPECTRUM_CORNERS) -j 3 -D cycles=$(CYCLES) \
-	  -D records=$(RECORDS) --out build/sweeps/spectrum
 
-crossed: netlists build/python.stamp
+# One run a corner and input phase, each on one core. RECORDS names a copy of an earlier output
+# folder, since each run empties build/sweeps/spectrum.
+SPECTRUM_BENCHES := spectrum_0 spectrum_1 spectrum_2 spectrum_3
+comma := ,
+SPECTRUM_JOBS ?= $(words $(foreach corner,$(subst $(comma), ,$(SPECTRUM_CORNERS)),$(SPECTRUM_BENCHES)))
+
+spectrum: netlists model core build/python.stamp
+	signoff sim sweeps/spectrum.toml $(SPECTRUM_BENCHES) --corner $(SPECTRUM_CORNERS) -j $(SPECTRUM_JOBS) \
+	  -D cycles=$(CYCLES) -D records=$(RECORDS) --out build/sweeps/spectrum
+	$(PYTHON) -m ridbp.inband summary build/sweeps/spectrum --corners $(SPECTRUM_CORNERS)
+
+crossed: netlists core build/python.stamp
 	signoff sim sweeps/crossed.toml notch ring cmfb comparator im3 compress --corner $(CROSSED) \
 	  --samples 0 -j $(JOBS) --out build/sweeps/crossed
 	cat build/sweeps/crossed/spec/table.md
 
-mismatch: netlists build/python.stamp
+mismatch: netlists model core build/python.stamp
 	signoff sim sweeps/mismatch.toml modulator --corner tt --samples 3 -j 3 --out build/sweeps/mismatch
 
 test: build/python.stamp model

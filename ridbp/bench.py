@@ -1,6 +1,7 @@
 """Command benches: trim search, notch, ring and the whole modulator on transistors."""
 
 import argparse
+import cmath
 import math
 import os
 import pathlib
@@ -284,18 +285,19 @@ def ring(environment):
     print(f"decay_db = {decay:.2f}")
 
 
-def whole_modulator(code, cycles, tone, records, step):
+def whole_modulator(code, cycles, tone, records, step, phase=0.0):
     """The modulator powered up from zero supply, driven at -6 dBFS, with its clock, in steps of at most `step`.
 
-    records maps the name of each file written to the vectors that it holds.
+    records maps the name of each file written to the vectors that it holds, and phase is the
+    tone's phase at time zero in degrees.
     """
     vectors = [vector for names in records.values() for vector in names]
     stop = CLOCK_START + cycles * PERIOD
     return "\n".join([
         "vdd vdd 0 pwl(0 0 100n {vdd})",
         reference_current(),
-        input_pair(f"sin({INPUT_COMMON_MODE} {TEST_AMPLITUDE / 2} {tone})",
-                   f"sin({INPUT_COMMON_MODE} {-TEST_AMPLITUDE / 2} {tone})"),
+        input_pair(f"sin({INPUT_COMMON_MODE} {TEST_AMPLITUDE / 2} {tone} 0 0 {phase})",
+                   f"sin({INPUT_COMMON_MODE} {-TEST_AMPLITUDE / 2} {tone} 0 0 {phase})"),
         f"vclock clocksource 0 pulse(0 {{vdd}} {CLOCK_START} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
         "rclock clocksource clk 50",
         "cclock clk 0 50f",
@@ -374,11 +376,14 @@ def model_bench(environment):
     print(f"notch_swing_pct = {100 * (notch - TARGET) / TARGET:.4f}")
 
 
-def spectrum(environment, cycles, settle, tone, records=None):
-    """In-band SNDR of a long record of the modulator, against the model and the ideal loop on the same tone.
+def spectrum(environment, cycles, settle, tone, phase=0.0, records=None):
+    """In-band SNDR of a long record of the modulator at one input phase, against the model and the ideal loop.
 
-    records names the folder of an earlier run of this bench, whose transistor bits at this corner
-    are judged again in place of a new transient.
+    phase is the input tone's phase at time zero in degrees. The model and the ideal loop run on
+    the same tone, phase and record, the model without its input noise, since devices are silent in
+    transient. records names the output folder of an earlier run of the spectrum benches, whose
+    transistor bits of this bench and corner, made at the same tone and phase, are judged again in
+    place of a new transient.
     """
     from ridbp import characterise
 
@@ -389,7 +394,7 @@ def spectrum(environment, cycles, settle, tone, records=None):
     if records is None:
         vectors = ["v(bit)", "v(clk)"]
         nodes = ["v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.yp)", "v(xdut.yn)"]
-        deck = whole_modulator(code, cycles, tone, {"spectrum": vectors, "spectrum_nodes": nodes}, 50e-12)
+        deck = whole_modulator(code, cycles, tone, {"spectrum": vectors, "spectrum_nodes": nodes}, 50e-12, phase)
         folder, values = transient_and_parameters(environment, "spectrum", deck, code, frequency, quality)
         times, (bit, clock) = read_vectors(folder / "spectrum.dat", 2)
 
@@ -398,27 +403,32 @@ def spectrum(environment, cycles, settle, tone, records=None):
             raise BenchError(f"only {rising.size} clock edges were seen")
         instants = rising[settle:] - 0.1e-9
         bits = measure.sample_bits(times, bit, instants, vdd / 2, 0.3 * vdd)
-        np.savetxt(folder / "spectrum_bits.txt", bits, fmt="%d")
     else:
-        record = pathlib.Path(records) / environment.corner / "spectrum_bits.txt"
-        bits = np.loadtxt(record, ndmin=1)
-        if bits.size != cycles - settle or not np.all(np.isin(bits, (-1, 1))):
-            raise BenchError(f"{record} holds no {cycles - settle} bits of +1 and -1")
-        np.savetxt(environment.folder / "spectrum_bits.txt", bits, fmt="%d")
+        # signoff runs each bench and corner in OUT/spec/BENCH/CORNER
+        run = environment.folder
+        stored = pathlib.Path(records) / "spec" / run.parent.name / run.name / "spectrum_bits.txt"
+        bits = inband.read_record(stored, cycles - settle, phase, tone)
         values = characterise.parameters(environment, code, frequency, quality)
+    inband.write_record(environment.folder / "spectrum_bits.txt", bits, phase, tone)
 
-    # the model and the ideal loop on the same tone, phase and record
+    # The model and the ideal loop start at the first rising edge, with the input's phase there. A
+    # transistor bit sampled before edge k was decided at edge k - 1, so their records start one
+    # cycle before the transistors' record.
     model.write_parameters(environment.folder / "model_parameters.txt", values)
-    phase = 2 * math.pi * tone * CLOCK_START
-    model_bits, *_ = model.run(values, environment.folder / "model", tone, TEST_AMPLITUDE, cycles, phase=phase)
-    amplitude = abs(coeffs.signal_transfer(tone)) * TEST_AMPLITUDE / coeffs.FULL_SCALE
-    ideal_bits = inband.ideal_loop(amplitude, tone, bits.size + settle, coeffs.FS)[settle:]
+    start = 2 * math.pi * tone * CLOCK_START + math.radians(phase)
+    quiet = dict(values, noise_density=0.0)
+    model_bits, *_ = model.run(quiet, environment.folder / "model", tone, TEST_AMPLITUDE, cycles, phase=start)
+    transfer = coeffs.signal_transfer(tone)
+    amplitude = abs(transfer) * TEST_AMPLITUDE / coeffs.FULL_SCALE
+    ideal_bits = inband.ideal_loop(amplitude, tone, cycles, coeffs.FS, phase=start + cmath.phase(transfer))
+    record = slice(settle - 1, settle - 1 + bits.size)
 
     print(f"code = {code}")
+    print(f"phase_deg = {phase:g}")
     print(f"record_cycles = {bits.size}")
     results = [("", inband.band_spectrum(bits, tone, coeffs.FS, TARGET, BAND)),
-               ("model_", inband.band_spectrum(model_bits[settle:], tone, coeffs.FS, TARGET, BAND)),
-               ("ideal_", inband.band_spectrum(ideal_bits, tone, coeffs.FS, TARGET, BAND))]
+               ("model_", inband.band_spectrum(model_bits[record], tone, coeffs.FS, TARGET, BAND)),
+               ("ideal_", inband.band_spectrum(ideal_bits[record], tone, coeffs.FS, TARGET, BAND))]
     for prefix, result in results:
         print(f"{prefix}sndr_db = {result.sndr_db:.2f}")
     print(f"model_difference_db = {results[1][1].sndr_db - results[0][1].sndr_db:.2f}")
@@ -492,13 +502,15 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=2248, help="spectrum: clock cycles simulated")
     parser.add_argument("--settle", type=int, default=200, help="spectrum: cycles left out at the start")
     parser.add_argument("--tone", type=float, default=50.146484375e6, help="spectrum: input tone, Hz")
+    parser.add_argument("--phase", type=float, default=0.0,
+                        help="spectrum: input tone's phase at time zero, degrees")
     parser.add_argument("--records", default="",
-                        help="spectrum: folder of an earlier run whose transistor bits are judged again")
+                        help="spectrum: output folder of an earlier run whose transistor bits are judged again")
     args = parser.parse_args(argv)
     try:
         environment = Environment()
         if args.bench == "spectrum":
-            spectrum(environment, args.cycles, args.settle, args.tone, args.records or None)
+            spectrum(environment, args.cycles, args.settle, args.tone, args.phase, args.records or None)
         else:
             {"notch": notch, "ring": ring, "noise": noise, "modulator": modulator,
              "model": model_bench}[args.bench](environment)

@@ -491,45 +491,75 @@ def trim_sweeps(folder):
     return found
 
 
-def read_log(path):
-    """Figures of a command bench's log, `name = value` a line; `name: words` lines are notes."""
-    figures = {}
-    for line_number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if found:
+@dataclass
+class LongRun:
+    bench: str
+    corner: str
+    phase: float
+    bits: np.ndarray
+    source: str
+
+
+@dataclass
+class LongRecords:
+    table: dict
+    runs: list
+
+    def at(self, corner, phase):
+        found = [run for run in self.runs if run.corner == corner and run.phase == phase]
+        return found[0] if found else None
+
+    @property
+    def benches(self):
+        """The benches of the records, grouped by what they simulate."""
+        groups = {}
+        for run in self.runs:
+            names = groups.setdefault(run.source, [])
+            if run.bench not in names:
+                names.append(run.bench)
+        return ", ".join(f"{spoken(names)} ({words})" for words, names in groups.items())
+
+
+def long_records(folder, config):
+    """The transistor long records of `make spectrum`, a run a bench and corner, or None where it left no folder.
+
+    The figures of each run come from inband.summary, sorted by phase at each corner, and every
+    run's bits are read against the phase and tone that its log and header name.
+    """
+    folder = Path(folder)
+    if not folder.exists():
+        return None
+    try:
+        found = inband.summary(folder)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    unknown = sorted(set(found) - set(config.corners))
+    if unknown:
+        raise DatasheetError(f"the spectrum benches in {folder} ran at unknown corners {', '.join(unknown)}")
+    table = {corner: found[corner] for corner in config.corners if corner in found}
+
+    benches = sorted(path.name for path in (folder / "spec").glob("spectrum_*") if path.is_dir())
+    runs = []
+    for bench in benches:
+        words = with_others(source(config, Row(bench, f"{bench}.sndr_db")))
+        for corner in table:
+            place = folder / "spec" / bench / corner
             try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                raise DatasheetError(f"{path}, line {line_number}: {found.group(2)!r} is not a number") from None
-        elif not re.fullmatch(r"\w+: .+", line.strip()):
-            raise DatasheetError(f"{path}, line {line_number}: not name = value")
-    return figures
+                figures = inband.log_figures(place / "command.log", ("phase_deg", "record_cycles"))
+                count = figures["record_cycles"]
+                if not count.is_integer():
+                    raise measure.MeasureError(f"{place / 'command.log'} prints record_cycles = {count:g}")
+                bits = inband.read_record(place / "spectrum_bits.txt", int(count), figures["phase_deg"],
+                                          SPECTRUM_TONE)
+            except measure.MeasureError as error:
+                raise DatasheetError(str(error)) from None
+            runs.append(LongRun(bench, corner, figures["phase_deg"], bits, words))
+    return LongRecords(table, runs)
 
 
-def long_records(folder, corners):
-    """The transistor long record at each corner where `make spectrum` left one."""
-    records = {}
-    for corner in corners:
-        place = Path(folder) / "spec" / "spectrum" / corner
-        bits_path = place / "spectrum_bits.txt"
-        if not bits_path.is_file():
-            continue
-        log = place / "command.log"
-        if not log.is_file():
-            raise DatasheetError(f"no command.log beside {bits_path}")
-        try:
-            bits = np.loadtxt(bits_path, ndmin=1)
-        except ValueError as error:
-            raise DatasheetError(f"{bits_path}: {error}") from None
-        if bits.size < 1024 or not np.all(np.isin(bits, (-1, 1))):
-            raise DatasheetError(f"{bits_path} holds no record of +1 and -1 bits")
-        figures = read_log(log)
-        if "sndr_db" not in figures:
-            raise DatasheetError(f"{log} holds no sndr_db")
-        records[corner] = (bits, figures)
-    return records
+def curve_run(records):
+    """The transistor record that the spectrum curve draws: tt at an input phase of 0 degrees."""
+    return records.at("tt", 0.0) if records is not None else None
 
 
 # curves
@@ -572,10 +602,11 @@ def spectrum_curve(path, record, transistors):
         keep = (frequencies >= low) & (frequencies <= high)
         axes.plot(frequencies[keep] / 1e6, level[keep], lw=0.4, color="tab:blue", label=f"model, {RECORD} cycles")
         if transistors is not None:
-            other, other_level = density_dbfs(transistors, bandwidth)
+            other, other_level = density_dbfs(transistors.bits, bandwidth)
             keep = (other >= low) & (other <= high)
             axes.plot(other[keep] / 1e6, other_level[keep], lw=0.8, color="tab:red",
-                      label=f"transistors, {transistors.size} bits")
+                      label=f"transistors, {transistors.bench} at {transistors.phase:g} deg, "
+                            f"{transistors.bits.size} bits")
         axes.axvspan((TARGET - BAND / 2) / 1e6, (TARGET + BAND / 2) / 1e6, color="0.85", zorder=0)
         axes.set_xlim(low / 1e6, high / 1e6)
         axes.set_ylim(-140, 0)
@@ -758,8 +789,7 @@ def build(options):
     parameters = {corner: read_parameters(Path(options.signoff) / "spec" / "model" / corner / "model_parameters.txt")
                   for corner in corners}
     sweeps = {corner: trim_sweeps(Path(options.signoff) / "spec" / "notch" / corner) for corner in corners}
-    records = long_records(options.spectrum, corners)
-    record_source = source(spectrum_config, Row("spectrum", "spectrum.sndr_db"))
+    records = long_records(options.spectrum, spectrum_config)
     notch = config.rows.get("notch")
     if notch is None:
         raise DatasheetError(f"{options.config} has no notch row")
@@ -769,8 +799,7 @@ def build(options):
     doc = Path(options.doc)
     doc.mkdir(parents=True, exist_ok=True)
     sweep, model_records = model_sweep(parameters, options.work)
-    transistor_bits = records["tt"][0] if "tt" in records else None
-    spectrum_curve(doc / "spectrum.png", model_records[corners[0]], transistor_bits)
+    spectrum_curve(doc / "spectrum.png", model_records[corners[0]], curve_run(records))
     level_curve(doc / "sndr-level.png", sweep)
     transfer_curve(doc / "ntf-stf.png")
     notch_curve(doc / "notch-code.png", sweeps)
@@ -784,7 +813,7 @@ def build(options):
         "",
         f"Generated by `make datasheet` (ridbp/datasheet.py) from the sign-off runs of signoff/ridbp.toml and "
         f"signoff/resonator.toml on commit {label} ({known}), the real-number model at the parameters that the "
-        "first run wrote, and the long record of `make spectrum` where one is present. Do not edit it by hand.",
+        "first run wrote, and the long records of `make spectrum` where they are present. Do not edit it by hand.",
         "",
         "ridbp is a second-order continuous-time bandpass sigma-delta modulator for the IF strip of a SKY130 "
         "receiver. It samples at 200 MHz, places its noise notch at fs/4 = 50 MHz and turns the band from "
@@ -825,7 +854,7 @@ def build(options):
         *noise_section(ridbp.values),
         *model_section(parameters, sweep, label),
         *CHANGES,
-        *curves_section(label, records, record_source, source(config, notch)),
+        *curves_section(label, records, source(config, notch)),
     ]
     text = "\n".join(lines).rstrip() + "\n"
     (doc / "datasheet.md").write_text(re.sub(r"\n{3,}", "\n\n", text))
@@ -909,41 +938,45 @@ def idle_sndr(level):
     return inband.hann_sndr(bits, SPECTRUM_TONE, coeffs.FS, TARGET, BAND).sndr_db
 
 
-def curves_section(label, records, record_source, notch_source):
+def curves_section(label, records, notch_source):
     run = f"sign-off run on commit {label}"
-    if "tt" in records:
-        bits = records["tt"][0]
-        caption = (f"Output spectrum at tt, model ({RECORD} cycles, {run}) with the transistors of `make spectrum` "
-                   f"over it ({bits.size} bits, {with_others(record_source)}). Both read dBFS in the noise "
-                   f"bandwidth of one bin of the model's record ({1.5 * coeffs.FS / RECORD / 1e3:.2f} kHz), so their "
-                   f"floors compare, and the shorter record's tone reads {10 * math.log10(RECORD / bits.size):.0f} dB low.")
+    curve = curve_run(records)
+    caption = f"Output spectrum at tt, model ({RECORD} cycles, {run})"
+    if curve is not None:
+        caption += (f" with the transistors of `make spectrum` over it ({curve.bench} at an input phase of "
+                    f"{curve.phase:g} degrees, {curve.bits.size} bits, {curve.source}). Both read dBFS in the noise "
+                    f"bandwidth of one bin of the model's record ({1.5 * coeffs.FS / RECORD / 1e3:.2f} kHz), so "
+                    f"their floors compare, and the shorter record's tone reads "
+                    f"{10 * math.log10(RECORD / curve.bits.size):.0f} dB low.")
+    elif records is None:
+        caption += (". No long record of `make spectrum` was present, so neither a transistor spectrum nor the "
+                    "table of long records is given.")
     else:
-        caption = (f"Output spectrum at tt, model ({RECORD} cycles, {run}). No long record of `make spectrum` at tt "
-                   "was present, so no transistor spectrum is drawn.")
+        caption += (". The long records of `make spectrum` hold no run at tt with an input phase of 0 degrees, so no "
+                    "transistor spectrum is drawn.")
     lines = ["## Curves", "", "![output spectrum](spectrum.png)", "", caption, ""]
 
-    if records:
-        rows = []
-        for corner, (bits, figures) in records.items():
-            shown = [f"{figures[name]:.2f}" if name in figures else "not resolved"
-                     for name in ("sndr_db", "model_sndr_db", "ideal_sndr_db", "notch_pct", "model_notch_pct")]
-            rows.append([corner, str(bits.size), *shown])
-        lines += [f"The long records of `make spectrum` ({with_others(record_source)}), with the model and the ideal "
-                  "loop of H(z) on the same tone and record, as the spectrum bench printed them:", "",
-                  *table(["corner", "bits", "SNDR, dB", "model, dB", "ideal loop, dB", "notch, %", "model notch, %"],
-                         rows), ""]
-        gaps = {corner: figures["model_sndr_db"] - figures["sndr_db"]
-                for corner, (_, figures) in records.items() if "model_sndr_db" in figures}
-        if gaps:
-            spread = ", ".join(f"{gap:+.2f} dB at {corner}" for corner, gap in gaps.items())
-            low = [corner for corner, (_, figures) in records.items() if figures["sndr_db"] < 46]
-            sentence = (f"The model reads {spread} against the transistors on these records. The sndr row judges "
-                        "the model, as the specification asks, and this difference is how far that row can be trusted.")
-            if low:
-                sentence += (f" The transistor record lies below the specification's 46 dB at {spoken(low)}, where "
-                             "the row reads high.")
-            lines += [sentence + " The runs that made these records are named in the README, section Long records.",
-                      ""]
+    if records is not None:
+        sizes = sorted({run.bits.size for run in records.runs})
+        length = str(sizes[0]) if len(sizes) == 1 else f"{sizes[0]} to {sizes[-1]}"
+        lines += [f"The long records of `make spectrum` come from the benches {records.benches}, one an input phase, "
+                  f"each of {length} bits on the tone at {SPECTRUM_TONE / 1e6:.9f} MHz. The model without its input "
+                  "noise and the ideal loop of H(z) run on the same tone, phase and record, as the spectrum benches "
+                  "printed them, and the mean of a corner averages the noise powers of its records:", "",
+                  *inband.summary_lines(records.table), ""]
+        means = {corner: [inband.mean_sndr([row[name] for row in rows]) for name in ("sndr_db", "model_sndr_db")]
+                 for corner, rows in records.table.items()}
+        spread = ", ".join(f"{model_db - transistors_db:+.2f} dB at {corner}"
+                           for corner, (transistors_db, model_db) in means.items())
+        low = [corner for corner, (transistors_db, _) in means.items() if transistors_db < 46]
+        sentence = (f"Over the phases the model without its input noise reads {spread} against the transistors. "
+                    "It runs without that noise because transistor transients carry no device noise. The sndr row "
+                    "judges the model, as the specification asks, and this difference is how far that row can be "
+                    "trusted.")
+        if low:
+            sentence += (f" The transistors' mean lies below the specification's 46 dB at {spoken(low)}, where the "
+                         "row reads high.")
+        lines += [sentence + " The runs that made these records are named in the README, section Long records.", ""]
 
     return lines + [
         "![SNDR against level](sndr-level.png)", "",
