@@ -59,12 +59,9 @@ def band_power(values, sample_rate, centre, band):
     resolution = sample_rate / count
     if band < 8 * resolution:
         raise MeasureError(f"a band of {band:.3g} Hz holds fewer than 8 bins of {resolution:.3g} Hz")
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    window = inband.hann(count)
     density = np.abs(np.fft.rfft(values * window)) ** 2 / (count * np.sum(window ** 2))
-    frequencies = np.arange(density.size) * resolution
-    low, high = centre - band / 2, centre + band / 2
-    share = (np.minimum(frequencies + resolution / 2, high) - np.maximum(frequencies - resolution / 2, low))
-    share = np.clip(share / resolution, 0.0, 1.0)
+    share = inband.band_share(np.arange(density.size) * resolution, resolution, centre, band)
     return float(2 * np.sum(share * density))
 
 
