@@ -165,3 +165,46 @@ column.
      - minor
      - The reference voltage of the benches follows vdd from zero.
      - Every modulator row, whose bench starts from zero supply.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The second and third landings were read as netlists, layout, extraction and waveforms, with long
+transistor records at input phases that the project had not run, single blocks replaced by ideal
+ones in copies of the deck, and the DAC alone driven by the loop's own bits. D1 and D2 are entered
+here with the fixes that followed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Four 2048-bit records of the whole modulator (extracted resonator, -6 dBFS) give 46.1, 45.4
+       and 45.7 dB in the 1 MHz band at ss_cold, tt and ff_hot, against 52.4, 54.4 and 52.7 dB
+       for the model without its noise. The switch-driver supply vh of the DAC is a 100 kohm node
+       that droops with the recent transition density, so the charge of each period depends on
+       bits far in the past. The DAC alone, driven by the loop's bits, leaves 1.1% rms of its
+       charge after every linear term over eight periods and every transition term over seven,
+       and dac_isi cannot see it.
+     - serious
+     - vh held by a replica-biased PMOS shunt follower at 80 uA, which recovers from a driver
+       edge within a period (design note Supply of the DAC's switch drivers).
+     - The dac_error row at every corner, at most -70 dB (-95.9 dB at tt against -53.9 dB as
+       first drawn), and the long records of `make spectrum` in the README.
+   * - D2
+     - The spectrum routine fitted the tone on the unwindowed record, so 2048-bit segments of a
+       long record read 3.4 to 5.7 dB below the whole record, its band held 1.07 MHz, and one
+       record at one phase, with the model run with its noise, cannot hold the transistors to the
+       model within 2 dB.
+     - serious
+     - The tone fitted under Hann weights, with the noise that the fit takes along the tone added
+       back, exactly 1 MHz of band, four input phases a corner averaged as noise power, and the
+       model without its noise in that comparison.
+     - tests/test_inband.py, whose 2048-bit segments of four 65536-bit model records agree with
+       the whole records within 0.5 dB (-0.10 dB, where the former routine reads 3.15 dB low),
+       and `make spectrum`.

@@ -32,7 +32,10 @@ Modulators", sections 3.1.2, 3.2.1 and 3.5).
 
 The SR latch's two outputs are retimed in two kit flops of the same kind, and the DAC's two switch
 drivers take b and its complement from them, so that both edges of the bit leave the same charge in
-the resonator.
+the resonator. The drivers pull the switch gates up to vh, about 1.35 V, which keeps the on switch
+saturated. A PMOS shunt follower at 80 uA holds vh at a replica of that level and recovers from each
+driver edge within a period, so the charge that a period delivers does not depend on earlier bits
+(design note Supply of the DAC's switch drivers).
 
 | block | cell | file |
 |---|---|---|
@@ -180,34 +183,21 @@ caught by the ring row at tt and ss_cold.
 
 ### Long records
 
-`make spectrum CYCLES=2248` runs the whole modulator on transistors for 2248 cycles at tt, ss_cold
-and ff_hot with a -6 dBFS tone at 50.146484375 MHz, and analyses the last 2048 bits: the tone is
-removed by a least-squares fit at its known frequency, the rest is Hann-windowed, and its power in
-the 1 MHz band gives the SNDR. The model, with the parameters of the bench's own block runs, and the
-ideal loop of H(z) = 1/(z^2 + 1) are analysed the same way on the same tone, phase and length; the
-ideal loop gives 51.48 dB. The notch is the vertex of a parabola fitted to the noise density over
-2 MHz, which a 2048-bit record resolves only to a few tenths of a percent. `RECORDS=folder` judges
-the transistor bits of an earlier run again, without the transient.
+`make spectrum` runs the whole modulator on transistors for 2248 cycles (CYCLES) at each corner of
+SPECTRUM_CORNERS and at four input phases, 0, 45, 90 and 135 degrees of a -6 dBFS tone at
+50.146484375 MHz, one run a core, and analyses the last 2048 bits of each run. The sine at the tone
+is fitted to the Hann-windowed record and taken out, the noise that the fit takes along the tone
+(about two bins) is added back from the density beside it, and the windowed residue's power is
+summed over exactly 1 MHz, each bin at the band's edges by the share of its width inside. The model
+without its input noise, because devices are silent in transient, and the ideal loop of
+H(z) = 1/(z^2 + 1) run on the same tone, phase and record. One record scatters by about 2 dB with
+the input phase, so each corner is judged on the mean of its four records with their noise powers
+averaged, which `python3 -m ridbp.inband summary` prints at the end. Phases half a turn apart give
+the same pattern with every bit inverted, so the four phases span half a turn. `RECORDS=folder`
+judges the stored transistor bits of an earlier run again without the transient. The folder must
+be a copy, because every run empties build/sweeps/spectrum.
 
-The transistor records below come from `signoff sim sweeps/spectrum.toml spectrum --corner
-tt,ss_cold,ff_hot -j 3 -D cycles=2248` on commit a178670, which `make spectrum` now runs (extracted
-resonator, steps of up to 50 ps, about 80 minutes of one core a corner). The model's come from `make
-spectrum RECORDS=build/sweeps/spectrum-transistors/spec/spectrum` on commit 1967a30, with the same
-circuit, after the first run's folder was copied there:
-
-| corner | transistors, dB | model, dB | model above transistors, dB | notch, transistors | notch, model |
-|---|---|---|---|---|---|
-| tt | 45.06 | 47.91 | 2.85 | -0.32% | -0.41% |
-| ss_cold | 40.90 | 47.47 | 6.57 | not resolved | -0.17% |
-| ff_hot | 47.21 | 46.35 | -0.86 | +0.46% | -1.36% |
-
-The aim is 2 dB between the two at every corner. It is met at ff_hot and missed at tt and ss_cold,
-where the transistors lie 2.3 and 3.7 standard deviations below twenty model runs at other input
-phases. At tt and ss_cold the transistor record is below the specification's 46 dB, so the sndr
-row, which the specification judges on the model, reads high there by up to the gap in this table. The
-mechanism is not isolated; the attempts and checks are in the design note In-band floor of the long
-record, and the case stands on the pending list. The older aim of a tt record within 3 dB of the ideal loop is
-missed by 3.4 dB.
+LONG_RECORD_RESULTS
 
 Every transistor run so far, failures included, with its SNDR against the ideal loop:
 
