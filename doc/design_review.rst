@@ -194,8 +194,10 @@ here with the fixes that followed them.
      - serious
      - vh held by a replica-biased PMOS shunt follower at 80 uA, which recovers from a driver
        edge within a period (design note Supply of the DAC's switch drivers).
-     - The dac_error row at every corner, at most -70 dB (-95.9 dB at tt against -53.9 dB as
-       first drawn), and the long records of `make spectrum` in the README.
+     - The dac_error row at every corner, at most -70 dB (-95.9, -97.3 and -81.5 dB at tt,
+       ss_cold and ff_hot, against -53.9 dB at tt as first drawn), and `make spectrum`, whose
+       means over four phases lie within 1.03 dB of the model at every corner (README, section
+       Long records).
    * - D2
      - The spectrum routine fitted the tone on the unwindowed record, so 2048-bit segments of a
        long record read 3.4 to 5.7 dB below the whole record, its band held 1.07 MHz, and one

@@ -139,44 +139,47 @@ analog top level, so there is no logic bench, OpenROAD flow or logic fault.
 
 ## Results
 
-The tables below come from `signoff run signoff/ridbp.toml` and `signoff run
-signoff/resonator.toml` on commit a56ef8c, run in the working tree. Rows marked extracted hold the
-drawn resonator's extraction with the other blocks as schematics, rows marked schematic hold only
-schematics, and rows marked model come from the real-number model with its parameters from block
-simulations at the same corner. The margin is the distance from the worst corner to the limit. The
-input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis and
-its devices are silent in transient. doc/datasheet.md gives the same run as a datasheet.
+The tables below come from the clean-clone `.ci/run` on commit 96dbaea, with an empty HOME, which
+ran `signoff run signoff/ridbp.toml` and `signoff run signoff/resonator.toml`. Rows marked extracted
+hold the drawn resonator's extraction with the other blocks as schematics, rows marked schematic
+hold only schematics, and rows marked model come from the real-number model with its parameters
+from block simulations at the same corner. The margin is the distance from the worst corner to the
+limit. The input-referred noise is an estimate from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient. doc/datasheet.md gives an earlier run, on commit
+a56ef8c, as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
-| notch offset from fs/4, % (code) | -0.5 to 0.5 | -0.064 (89) | -0.137 (50) | -0.031 (162) | 0.36 | extracted |
-| loop-filter Q at QEN = 6 (notch bench) | printed | 121.1 | 115.8 | 106.0 | plan's 200 missed | extracted |
-| ring decay with zero input, dB | 0 at least | 45.91 | 48.03 | 52.52 | 45.9 dB | extracted |
-| ring decay, 10 mismatch samples at tt, dB | 0 at least | 17.58 to 69.57 | | | 17.6 dB | extracted |
-| tone from its signal-transfer value, 512-cycle Hann DFT, dB | 1.5 at most | 0.11 | 0.23 | 0.40 | 1.10 dB | extracted |
+| notch offset from fs/4, % (code) | -0.5 to 0.5 | -0.063 (89) | -0.136 (50) | -0.030 (162) | 0.36 | extracted |
+| loop-filter Q at QEN = 6 (notch bench) | printed | 121.4 | 116.0 | 106.2 | plan's 200 missed | extracted |
+| ring decay with zero input, dB | 0 at least | 45.80 | 47.94 | 52.41 | 45.8 dB | extracted |
+| ring decay, 10 mismatch samples at tt, dB | 0 at least | 17.25 to 69.38 | | | 17.3 dB | extracted |
+| tone from its signal-transfer value, 512-cycle Hann DFT, dB | 1.5 at most | 0.19 | 0.19 | 0.49 | 1.01 dB | extracted |
 | longest run of equal bits | 8 at most | 7 | 7 | 7 | 1 | extracted |
-| output common mode from vdd/2, V1 and V2, mV | 50 at most | 10.1, 4.1 | 17.2, 4.2 | 6.3, 17.3 | 32.7 mV | extracted |
-| power, mW | 7.5 at most | 3.65 | | | 3.85 mW | extracted |
-| input-referred noise at the trimmed code (estimate from .noise), nV/rtHz | stretch, no limit | 109.6 | 101.9 | 112.7 | | extracted |
+| output common mode from vdd/2, V1 and V2, mV | 50 at most | 10.4, 3.8 | 17.4, 4.1 | 5.8, 16.8 | 32.6 mV | extracted |
+| power, mW | 7.5 at most | 3.79 | | | 3.71 mW | extracted |
+| input-referred noise at the trimmed code (estimate from .noise), nV/rtHz | stretch, no limit | 109.4 | 101.7 | 112.6 | | extracted |
 | gm_in IM3 at 100 mV per tone, dBc | -45 at most, stretch -55 | -73.2 | -69.7 | -66.4 | 21.4 dB | schematic |
 | CMFB phase margin, V1 and V2 loops, deg | 55 at least | 71.8, 67.4 | 75.7, 73.3 | 60.4, 60.0 | 5.0 deg | schematic |
 | comparator resolves 1 mV, +1 and -1 mV, ns | 1.5 at most | 0.48, 0.53 | 0.75, 0.81 | 0.40, 0.43 | 0.69 ns | schematic |
 | comparator offset sigma, 30 samples at tt, mV | 8 at most | 2.45 | | | 5.55 mV | schematic |
 | gm_sum with the comparator, offset sigma, 30 samples at tt, mV | 8 at most (project's own) | 6.32 | | | 1.68 mV | schematic |
-| DAC intersymbol interference, % | -0.5 to 0.5 (project's own) | -0.28 | -0.24 | -0.32 | 0.18 | schematic |
+| DAC intersymbol interference, % | -0.5 to 0.5 (project's own) | -0.18 | +0.05 | -0.22 | 0.28 | schematic |
+| DAC charge error at the loop's bits, in band, V1 and V2, dB | -70 at most (project's own) | -95.9, -95.9 | -97.3, -97.3 | -81.5, -81.6 | 11.5 dB | schematic |
 | gm_res compression at 200 mV, % | 0.5 at most (project's own) | 0.745 | 0.086 | 0.807 | missed by 0.31 | schematic |
-| SNDR at -6 dBFS, five tones, dB | 46 at least, stretch 52 | 51.00 to 54.48 | 50.47 to 52.74 | 50.77 to 52.58 | 4.47 dB | model |
-| notch at working swing, frequency of least in-band noise from fs/4, % | -0.5 to 0.5 (project's own) | -0.187 | -0.147 | -0.254 | 0.25 | model |
-| model against transistors, in-band tone amplitude, dB | 1 at most | 0.022 | 0.011 | 0.002 | 0.98 dB | model and extracted |
+| SNDR at -6 dBFS, five tones, dB | 46 at least, stretch 52 | 51.08 to 54.43 | 50.60 to 53.04 | 51.36 to 51.72 | 4.60 dB | model |
+| notch at working swing, frequency of least in-band noise from fs/4, % | -0.5 to 0.5 (project's own) | -0.181 | -0.151 | -0.227 | 0.27 | model |
+| model against transistors, in-band tone amplitude, dB | 1 at most | 0.110 | 0.042 | 0.097 | 0.89 dB | model and extracted |
 
-The modulator bench measures a loop delay of 0.556, 0.580 and 0.546 T at tt, ss_cold and ff_hot.
+The modulator bench measures a loop delay of 0.557, 0.582 and 0.547 T at tt, ss_cold and ff_hot.
 The compression row stands on the pending list with its reason, and the run ends SIGNOFF OPEN with
-18 of 19 rows met. It catches its three planted faults: the model fault gives 39.6 dB at worst on the
-sndr row. The SNDR row reads high against the transistors' long records at tt and ss_cold (section
-Long records).
+19 of 20 rows met. It catches its three planted faults: the model fault gives 38.9 dB at worst on the
+sndr row. The DAC charge error is worst at ff_hot, where 0.051% rms of a bit's charge is left after
+the fit against 0.015% at tt. The SNDR row judges the model, and the transistors' long records, averaged
+over four input phases, lie within 1.03 dB of the model at every corner (section Long records).
 
 `signoff run signoff/resonator.toml` on the drawn resonator alone gives zero DRC errors in Magic's
-full rules and in the kit's KLayout deck, an LVS match (174 devices, 23 ports), 84592 um2
+full rules and in the kit's KLayout deck, an LVS match (153 devices, 23 ports), 84592 um2
 (608 x 139 um) and 4921 fF of wiring, and a ring decay of 37.10, 48.41 and 36.90 dB at tt, ss_cold
 and ff_hot (extracted, limit 0 dB at least), and ends SIGNOFF PASS. Its planted layout fault is
 caught by the ring row at tt and ss_cold.
@@ -197,9 +200,48 @@ the same pattern with every bit inverted, so the four phases span half a turn. `
 judges the stored transistor bits of an earlier run again without the transient. The folder must
 be a copy, because every run empties build/sweeps/spectrum.
 
-LONG_RECORD_RESULTS
+The records below come from `signoff sim sweeps/spectrum.toml spectrum_0 spectrum_1 spectrum_2
+spectrum_3 --corner tt,ss_cold,ff_hot -j 12 -D cycles=2248` on the sources of commit 6547c45, which
+`make spectrum` runs, with the DAC's switch-driver supply held by its shunt follower (extracted
+resonator, steps of up to 50 ps, 80 to 90 minutes of one core a run), and from `python3 -m
+ridbp.inband summary` on its folder:
 
-Every transistor run so far, failures included, with its SNDR against the ideal loop:
+| corner | phase, deg | transistors, dB | model without noise, dB | ideal loop, dB | model above transistors, dB |
+|---|---|---|---|---|---|
+| tt | 0 | 54.47 | 55.30 | 53.03 | 0.83 |
+| tt | 45 | 53.88 | 56.16 | 55.45 | 2.28 |
+| tt | 90 | 55.37 | 53.93 | 53.08 | -1.44 |
+| tt | 135 | 52.62 | 54.92 | 57.07 | 2.30 |
+| tt | mean of 4 | 53.97 | 55.00 | 54.34 | 1.03 |
+| ss_cold | 0 | 50.67 | 54.87 | 53.03 | 4.20 |
+| ss_cold | 45 | 49.35 | 50.57 | 55.45 | 1.22 |
+| ss_cold | 90 | 52.13 | 50.85 | 53.08 | -1.28 |
+| ss_cold | 135 | 52.53 | 50.75 | 57.07 | -1.78 |
+| ss_cold | mean of 4 | 50.98 | 51.45 | 54.34 | 0.46 |
+| ff_hot | 0 | 55.68 | 51.81 | 53.03 | -3.87 |
+| ff_hot | 45 | 52.30 | 55.35 | 55.45 | 3.05 |
+| ff_hot | 90 | 53.43 | 50.34 | 53.08 | -3.09 |
+| ff_hot | 135 | 50.82 | 54.56 | 57.07 | 3.74 |
+| ff_hot | mean of 4 | 52.71 | 52.55 | 54.34 | -0.17 |
+
+The transistors' mean lies within 1.03 dB of the model's at every corner, against the aim of 2 dB,
+and at 50.98 dB or more, so the specification's 46 dB holds on transistors with 5 dB to spare at
+the worst corner. Single records still part from the model by up to 4.2 dB, as one record's
+pattern does with the phase. Every record keeps its tone within 0.49 dB of its signal-transfer
+value and its runs within 7. The notch, the vertex of a parabola fitted to one record's noise over
+2 MHz, lies within 0.86% of fs/4 on transistors, a figure that a 2048-bit record resolves only to a
+few tenths of a percent.
+
+The earlier records of the circuit before the shunt follower (commit a178670, one phase, the
+former routine) were taken in another build folder and are not in this one, so they were not
+judged again with the present routine. The design review of the drawn core and the model judged
+four phases of that circuit with the Hann-weighted fit and gives 45.4, 46.1 and 45.7 dB at tt,
+ss_cold and ff_hot (design note Supply of the DAC's switch drivers).
+
+Every transistor run so far, failures included, with its SNDR against the ideal loop. The rows
+before the shunt follower hold one record at one phase, judged by the former routine (an
+unweighted tone fit and 11 whole bins), whose ideal loop read 51.48 dB. The last rows hold the
+means of four phases by the present routine, whose ideal loop reads 54.34 dB on the same records:
 
 | design | corner | netlist | SNDR, dB | against the ideal loop, dB | notch, % | tone, dB |
 |---|---|---|---|---|---|---|
@@ -215,6 +257,9 @@ Every transistor run so far, failures included, with its SNDR against the ideal 
 | the same, steps of up to 50 ps (a178670) | tt | extracted | 45.06 | -6.42 | -0.32 | -0.13 |
 | the same | ss_cold | extracted | 40.90 | -10.58 | not resolved | +0.18 |
 | the same | ff_hot | extracted | 47.21 | -4.27 | +0.46 | -0.43 |
+| DAC switch-driver supply held by a shunt follower, mean of four phases (6547c45) | tt | extracted | 53.97 | -0.37 | -0.21 to +0.05 | -0.17 to -0.15 |
+| the same | ss_cold | extracted | 50.98 | -3.36 | -0.86 to +0.15 | +0.17 to +0.18 |
+| the same | ff_hot | extracted | 52.71 | -1.63 | -0.63 to +0.25 | -0.49 to -0.47 |
 
 ### Crossed corners
 
@@ -272,24 +317,28 @@ Verilator 5 with a C++ compiler, and `signoff`, the project's sign-off tool. Pyt
 the mapping, benches and measurements, and matplotlib draws the datasheet's curves. On a fresh
 machine two commands do all the set-up and work:
 
-    make tran            # netlists, then the whole modulator on transistors at CORNER (default tt)
+    make tran            # netlists, model and drawn resonator, then the whole modulator at CORNER (default tt)
     make test            # the model, then the tests of the mapping, the model and the measurements
 
 `make tran` installs the Python packages it needs, netlists the leaf cells with xschem into
-build/netlists/, and runs the modulator bench through `signoff sim`. `CORNER=ss_cold` or
-`CORNER=ff_hot` selects another corner. The modulator bench simulates the drawn resonator once
-`make core` has drawn it, and the schematic before that.
+build/netlists/, builds the model, draws and extracts the resonator, and runs the modulator bench
+through `signoff sim` on the extraction, with the model's block runs beside the transient for its
+agreement figure. `CORNER=ss_cold` or `CORNER=ff_hot` selects another corner. In a fresh clone with
+an empty HOME, `make tran` on the sources of commit 6547c45 took 22 minutes of CPU and printed the same figures as
+the sign-off run at tt. On an idle machine with two free cores a new user should expect about 15
+minutes, most of it the modulator's transient. That run shared the machine with a sign-off and
+twelve long records and took 56 minutes.
 
 | target | what it does |
 |---|---|
 | netlists | xschem netlists of every leaf cell into build/netlists/ |
 | coeffs | the loop mapping at DELAY (default 0.58) |
-| tran | the modulator bench at CORNER |
+| tran | the modulator bench at CORNER, after netlists, model and core |
 | core | draws the resonator with layout/resonator.tcl into build/layout/ and extracts it through `signoff extract` |
 | layout-png | renders doc/resonator-layout.png from the drawn GDS |
 | model | builds the real-number model with Verilator into build/model/ |
 | datasheet | doc/datasheet.md and its curves, from the last sign-off runs and the model |
-| spectrum | the whole modulator for CYCLES clock cycles (default 2248) at SPECTRUM_CORNERS (default all three), with in-band SNDR against the model and the ideal loop; RECORDS=folder judges the bits of an earlier run again |
+| spectrum | the whole modulator for CYCLES clock cycles (default 2248) at four input phases and SPECTRUM_CORNERS (default all three), one core a run, with in-band SNDR against the model without its noise and the ideal loop, and the mean of each corner; RECORDS=folder judges the bits of an earlier run again |
 | crossed | the shortest bench of each block at the four crossed corners of sweeps/crossed.toml |
 | mismatch | three modulator runs at tt with fixed mismatch seeds |
 | test | pytest over tests/ |
@@ -311,10 +360,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in 
 its reason. CI (`.ci/run`) builds the netlists, runs the tests, draws the resonator, prints the
 pending list and runs both sign-offs at once, printing each log when its run ends.
 On commits 0417b25 and 5572d4d a whole `.ci/run` on a clean clone (HOME empty) passed in 39.8 and
-36.4 minutes on 8 cores, against the 30 minutes that CI aims at. In the first, the ridbp sign-off's rows took 27.6 minutes and its
-three faults another 10, and the resonator's sign-off ran beside it. Its figures equal those of the
-tables above in both runs, except the modulator's, whose steps of up to 100 ps gave a tone error of 0.135 and
-0.404 dB at tt and ff_hot, common mode within 17.4 mV and agreement_db of 0.044 dB at worst.
+36.4 minutes on 8 otherwise idle cores, against the 30 minutes that CI aims at. On commit 96dbaea,
+which adds the dac_error bench at three corners of about 8 minutes each, it passed (exit 0) in 130
+minutes while twelve long records and a `make tran` shared the same 8 cores, so that run's time
+says nothing of CI's. Its ridbp rows took 98.5 minutes and its faults 27.7.
 
 Planted faults, each a patch applied to a copy:
 

@@ -40,15 +40,22 @@ their make-before-break pull-downs and the two flops are unchanged.
 | figure | DAC as first drawn | shunt follower |
 |---|---|---|
 | dac_error at tt, V1 and V2, dB | -53.9, -53.8 | -95.9, -95.9 |
+| dac_error at ss_cold, V1 and V2, dB | -54.7, -54.5 | -97.3, -97.3 |
+| dac_error at ff_hot, V1 and V2, dB | not run | -81.5, -81.6 |
 | residue after the fit at tt, % of one bit value | 1.42 | 0.015 |
 | vh at tt, mean, V | 1.188 | 1.355 |
 | vh at tt, rms movement in operation, mV | 59.1 | 6.2 |
 | dac_isi at tt, % | -0.28 | -0.18 |
 | power of the modulator at tt, mW | 3.65 | 3.79 |
 
-The dac_error figures come from the dac_error bench on the schematic, the power and dac_isi from
-the modulator and dac_isi benches. The rms movement of vh with the fix is the droop within each
+The dac_error figures of the shunt follower come from the clean-clone sign-off run on commit
+96dbaea, those as first drawn from the same bench on commit c4ec692, and the power and dac_isi from
+the modulator and dac_isi benches, all on the schematic of the DAC. The rms movement of vh with the fix is the droop within each
 period, which the next edge no longer sees. A copy of the pseudo-random dac_isi deck at ss_cold,
 run outside the product, gave a residue of 1.25% as first drawn, 0.029% with the follower and no
 capacitor on vg, and 0.018% with it, with vh just before each edge moving by 31.5, 1.06 and 0.07 mV
 rms. The follower adds about 85 uA, 0.14 mW at tt.
+
+With the follower, `make spectrum` at four input phases gives 53.97, 50.98 and 52.71 dB at tt,
+ss_cold and ff_hot against 55.00, 51.45 and 52.55 dB for the model without its noise on the same
+records (README, section Long records).

@@ -79,3 +79,15 @@ signal, and the comparator decides as its input says, so what is left lies in ho
 quantisation noise is shaped near fs/4, that is in the depth of the notch at working swing. The
 model places that notch from the measured resonance, Q and curves, and does not reproduce the
 excess at ss_cold.
+
+## Mechanism and fix
+
+The design review of the drawn core and the model found the mechanism: the DAC's switch-driver
+supply vh drooped with the recent transition density and recovered over many periods, so the
+charge of each period depended on bits far in the past (design note Supply of the DAC's switch
+drivers). Its in-band part, -53.9 dB at tt, is of the size of the node residuals above. A shunt
+follower now holds vh, the dac_error row measures what is left at the loop's own bits (-81.5 dB at
+worst against -53.9 dB before), and `make spectrum` at four input phases, judged by the
+Hann-weighted routine, gives 53.97, 50.98 and 52.71 dB at tt, ss_cold and ff_hot against 55.00,
+51.45 and 52.55 dB for the model without its noise on the same records. The transistors lie within
+1.03 dB of the model at every corner, and the case is closed.
