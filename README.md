@@ -145,8 +145,8 @@ hold the drawn resonator's extraction with the other blocks as schematics, rows 
 hold only schematics, and rows marked model come from the real-number model with its parameters
 from block simulations at the same corner. The margin is the distance from the worst corner to the
 limit. The input-referred noise is an estimate from .noise, because ngspice has no periodic noise
-analysis and its devices are silent in transient. doc/datasheet.md gives an earlier run, on commit
-a56ef8c, as a datasheet.
+analysis and its devices are silent in transient. doc/datasheet.md gives the same run, with the
+long records below, as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
