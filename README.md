@@ -383,7 +383,7 @@ Planted faults, each a patch applied to a copy:
 | design/ | xschem leaf cells with symbols, and the SPICE of the resonator and the top level |
 | layout/ | the Magic script that draws the resonator, and the script that renders its picture |
 | benches/ | ngspice decks of the block benches |
-| ridbp/ | the mapping, the command benches (trim search, notch, ring, modulator, spectrum, the drawn resonator's ring) and the measurements |
+| ridbp/ | the mapping, the command benches (trim search, notch, ring, modulator, spectrum, DAC error, the drawn resonator's ring) and the measurements |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the runs outside CI: long records, crossed corners and mismatch |
 | tests/ | pytest tests, with project-written inputs in tests/cases/ and planted faults in tests/faults/ |
