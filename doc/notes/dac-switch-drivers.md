@@ -13,3 +13,5 @@ Make-before-break was left to the relative delay of two different gate types, wh
 Each driver's pull-down is now a series pair. The lower device is gated by the other driver's output, so a switch gate can fall only after the opposite gate has risen above about one threshold. The switches therefore never turn off together, whatever the skew between b and its complement. The pull-ups still go to the vh rail (about 1.38 V at tt), which keeps the on switch saturated with its source near 0.4 V. The pull-downs go to vss, because with a raised low rail the gated pull-down was too weak and settling took 0.4 ns or more.
 
 With a kit flop driving b, the output current settles to 2% within 0.35 to 0.37 ns of b crossing vdd/2 at tt (benches/dac_char.sp). About 0.22 ns of that is a fixed delay common to both edges.
+
+The vh rail was later found to droop with the transition density, and a shunt follower now holds it near 1.35 V (design note Supply of the DAC's switch drivers).
