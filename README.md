@@ -122,6 +122,10 @@ model, modulator and spectrum benches each run their own.
 | offset, hysteresis, resolve_1mv, regeneration_tau, latch_window | the comparator and flop with inputs of 1 mV and 0.1 mV, and a threshold ramp up and down |
 | noise_density | the noise bench's .noise at the trimmed code, an estimate |
 
+The model has no term for a DAC charge that depends on earlier bits. The dac_error row measures
+that error at the loop's own bits, -81.5 dB in band at worst (ff_hot), which is below the -75 dB at
+which the model would have to carry it.
+
 The curves of gm_in, gm_res and the Q-enhancement pair come from the leaves' schematics, since the
 extraction holds the resonator as one cell. The model with ideal parameters gives the ideal loop
 exactly (its comparator input follows y[n] + y[n-2] = STF input + b[n-2] within 1e-6 of a unit),
