@@ -123,8 +123,8 @@ model, modulator and spectrum benches each run their own.
 | noise_density | the noise bench's .noise at the trimmed code, an estimate |
 
 The model has no term for a DAC charge that depends on earlier bits. The dac_error row measures
-that error at the loop's own bits, -81.5 dB in band at worst (ff_hot), which is below the -75 dB at
-which the model would have to carry it.
+that error at the loop's own bits, -81.5 dB in band at worst (ff_hot), about 18 dB below the ideal
+loop's in-band noise of about -63.5 dB on the same scale, so it adds less than 0.1 dB to the floor.
 
 The curves of gm_in, gm_res and the Q-enhancement pair come from the leaves' schematics, since the
 extraction holds the resonator as one cell. The model with ideal parameters gives the ideal loop
