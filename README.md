@@ -367,7 +367,9 @@ On commits 0417b25 and 5572d4d a whole `.ci/run` on a clean clone (HOME empty) p
 36.4 minutes on 8 otherwise idle cores, against the 30 minutes that CI aims at. On commit 96dbaea,
 which adds the dac_error bench at three corners of about 8 minutes each, it passed (exit 0) in 130
 minutes while twelve long records and a `make tran` shared the same 8 cores, so that run's time
-says nothing of CI's. Its ridbp rows took 98.5 minutes and its faults 27.7.
+says nothing of CI's. On commit bc5f3a7, with the same circuit, a clean-clone `.ci/run` on 8 idle
+cores passed in 44.3 minutes, its ridbp rows taking 33.2 minutes and its faults 8.5, with the same
+figures as the tables above.
 
 Planted faults, each a patch applied to a copy:
 
