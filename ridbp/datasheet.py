@@ -538,11 +538,11 @@ def long_records(folder, config):
         raise DatasheetError(f"the spectrum benches in {folder} ran at unknown corners {', '.join(unknown)}")
     table = {corner: found[corner] for corner in config.corners if corner in found}
 
-    benches = sorted(path.name for path in (folder / "spec").glob("spectrum_*") if path.is_dir())
     runs = []
-    for bench in benches:
-        words = with_others(source(config, Row(bench, f"{bench}.sndr_db")))
-        for corner in table:
+    for corner, rows in table.items():
+        for row in rows:
+            bench = row["bench"]
+            words = with_others(source(config, Row(bench, f"{bench}.sndr_db")))
             place = folder / "spec" / bench / corner
             try:
                 figures = inband.log_figures(place / "command.log", ("phase_deg", "record_cycles"))
@@ -964,7 +964,7 @@ def curves_section(label, records, notch_source):
                   "noise and the ideal loop of H(z) run on the same tone, phase and record, as the spectrum benches "
                   "printed them, and the mean of a corner averages the noise powers of its records:", "",
                   *inband.summary_lines(records.table), ""]
-        means = {corner: [inband.mean_sndr([row[name] for row in rows]) for name in ("sndr_db", "model_sndr_db")]
+        means = {corner: [inband.corner_means(rows)[name] for name in ("sndr_db", "model_sndr_db")]
                  for corner, rows in records.table.items()}
         spread = ", ".join(f"{model_db - transistors_db:+.2f} dB at {corner}"
                            for corner, (transistors_db, model_db) in means.items())

@@ -297,12 +297,17 @@ def summary(folder, corners=None):
     names = ("phase_deg", *(name for name, _ in SUMMARY_FIGURES))
     table = {}
     for corner in corners:
-        rows = [log_figures(bench / corner / "command.log", names) for bench in benches]
+        rows = [dict(log_figures(bench / corner / "command.log", names), bench=bench.name) for bench in benches]
         phases = [row["phase_deg"] for row in rows]
         if len(set(phases)) != len(phases):
             raise MeasureError(f"two spectrum runs at {corner} share an input phase")
         table[corner] = sorted(rows, key=lambda row: row["phase_deg"])
     return table
+
+
+def corner_means(rows):
+    """Mean over a corner's runs of each summary figure, noise powers averaged, dB."""
+    return {name: mean_sndr([row[name] for row in rows]) for name, _ in SUMMARY_FIGURES}
 
 
 def summary_lines(table):
@@ -315,7 +320,7 @@ def summary_lines(table):
             values = [row[name] for name, _ in SUMMARY_FIGURES]
             lines.append(f"| {corner} | {row['phase_deg']:g} | " + " | ".join(f"{value:.2f}" for value in values)
                          + f" | {values[1] - values[0]:.2f} |")
-        means = [mean_sndr([row[name] for row in rows]) for name, _ in SUMMARY_FIGURES]
+        means = list(corner_means(rows).values())
         lines.append(f"| {corner} | mean of {len(rows)} | " + " | ".join(f"{value:.2f}" for value in means)
                      + f" | {means[1] - means[0]:.2f} |")
     return lines

@@ -359,7 +359,8 @@ def test_summary_reads_a_log_of_the_bench():
     table = inband.summary(folder)
     assert list(table) == ["tt"]
     row, = table["tt"]
-    assert row == {"phase_deg": 45, "sndr_db": 55.04, "model_sndr_db": 56.16, "ideal_sndr_db": 55.45}
+    assert row == {"phase_deg": 45, "sndr_db": 55.04, "model_sndr_db": 56.16, "ideal_sndr_db": 55.45,
+                   "bench": "spectrum_1"}
     bits = inband.read_record(folder / "spec" / "spectrum_1" / "tt" / "spectrum_bits.txt", 2048, 45, BENCH_TONE)
     assert inband.band_spectrum(bits, BENCH_TONE, RATE, CENTRE, BAND).sndr_db == pytest.approx(55.04, abs=0.005)
 
