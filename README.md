@@ -329,9 +329,10 @@ build/netlists/, builds the model, draws and extracts the resonator, and runs th
 through `signoff sim` on the extraction, with the model's block runs beside the transient for its
 agreement figure. `CORNER=ss_cold` or `CORNER=ff_hot` selects another corner. In a fresh clone with
 an empty HOME, `make tran` on the sources of commit 6547c45 took 22 minutes of CPU and printed the same figures as
-the sign-off run at tt. On an idle machine with two free cores a new user should expect about 15
-minutes, most of it the modulator's transient. That run shared the machine with a sign-off and
-twelve long records and took 56 minutes.
+the sign-off run at tt. That run shared the machine with a sign-off and twelve long records and
+took 56 minutes. In a fresh clone of commit f406e57 on an idle machine, again with an empty HOME, it
+ran to the same figures in 10.7 minutes, most of it the modulator's transient, which is what a new
+user should expect.
 
 | target | what it does |
 |---|---|
