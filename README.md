@@ -47,100 +47,6 @@ driver edge within a period, so the charge that a period delivers does not depen
 | bias | bias | design/bias.sch |
 | top level | ridbp, with loopfilter (bias, gm_in, resonator, dac, gm_sum) that the loop-filter benches share | design/ridbp.spice |
 
-## Ports
-
-| port | direction | description |
-|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V |
-| inp, inn | input | IF input, common mode 0.9 V, full scale 200 mV peak differential |
-| clk | input | 200 MHz CMOS clock, 50% duty |
-| iref | input | 20 uA reference current into the IP, a fixed voltage across res_high_po in the receiver |
-| tune0 to tune7 | static input | resonator tuning code, chosen at each corner by the trim search, written after power-up from all ones |
-| qen0 to qen3 | static input | Q-enhancement code, 6 at every corner |
-| bit | output | retimed bitstream, valid after the falling clock edge |
-
-## Start-up
-
-Bias, both common-mode loops and the resonator start from zero supply with the reference current,
-which follows the supply. The tuning code must be written after the supply has settled, starting
-from all ones. A bank capacitor whose switch is off while the supply rises is carried up with its
-node and leaks back to 0 V only over milliseconds, and until then the notch sits about 1% high
-(design note Tuning bank nodes behind off switches).
-
-## Coefficients
-
-`make coeffs DELAY=0.5` prints the reference mapping, and `make coeffs` the design mapping at the
-loop delay of 0.58 T. The modulator bench measures 0.56 T from the sampling edge to the flop output
-at the typical corner, and the DAC drivers add about 0.04 T, so the loop runs near 0.60 T. Weights
-set for 0.58 T keep the poles of the noise transfer function within radius 0.49 for any real delay
-from 0.52 T to 0.70 T, as `make coeffs` computes for the ideal loop with its direct path.
-
-| quantity | DELAY = 0.5 | DELAY = 0.58 (design) |
-|---|---|---|
-| DAC weight into V1, k1 | +0.555 | +0.621 (22.3 uA) |
-| DAC weight into V2, k2 | -0.555 | -0.481 (17.3 uA) |
-| direct weight, -p1 | -0.207 | -0.2015 (53 mV at the comparator) |
-| summing weights | 1, 1 | 1, 1 (2.2 V/V, 264 mV per unit) |
-| gf, gr | 471 uS | 471 uS |
-| gm_in | 126 uS | 126 uS |
-| STF at 50.390625 MHz | 0.990 | 0.990 |
-
-Units are C V_u / T of current into a node, with C = 1.5 pF differential and V_u = 120 mV.
-
-## Model
-
-model/ holds a real-number SystemVerilog model of the loop, built by Verilator (`make model`). Its
-state is the two resonator nodes and the comparator input, in differential volts, integrated by
-fourth-order Runge-Kutta at 64 sub-steps a clock period:
-
-    dV1/dt = input_rate Fin(vin) - return_rate Gres(V2) - loss1 V1 + dac1 u(t)
-    dV2/dt = forward_rate Gres(V1) - loss2 V2 + qenh_rate (L tanh(V2 / L) - V2) + dac2 u(t)
-    sum_tau dy/dt = sum1 V1 + sum2 V2 + direct u(t) - y
-
-F(v) = v (1 + c3 v^2 + c5 v^4) is the large-signal curve of a transconductor, continued straight
-beyond 0.3 V. gm_res adds the phase that it gains with swing, Gres(v) = Fres(v) + (p3 v^2 + p5 v^4)
-(dv/dt) / w0 with w0 = 2 pi fs/4, so that the damping moves with the signal as it does on transistors. The comparator decides at each rising edge against its offset and hysteresis, holds its
-last decision when its regeneration does not finish before the falling edge, and the retimed bit
-moves after bit_delay. The DAC follows it after dac_delay and settles with dac_tau, and u(t) also
-drives the direct path. Input-referred noise is added to vin as a seeded Gaussian sequence. Each
-switching instant splits its sub-step, so the loop delay is exact rather than rounded to T/64.
-
-Every parameter comes from block simulations at the corner that the bench runs, through
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST (ridbp/characterise.py). Benches share no results, so the
-model, modulator and spectrum benches each run their own.
-
-| parameters | block simulation |
-|---|---|
-| forward_rate, return_rate, input_rate | AC of the loop filter from the input to V1 and V2 at the trimmed code, 94 to 106% of the resonance, fitted as complex rates whose magnitudes are taken |
-| loss1, loss2 | the resonance and signed Q that the trim measures at that code, shared equally by the nodes, because a loss cannot be told from a phase of gf near the resonance |
-| in_c3, in_c5 | gm_in in the im3 bench's circuit, one tone at 50 MHz, describing function at 10 to 300 mV peak differential |
-| res_c3, res_c5, res_p3, res_p5 | gm_res in the compress bench's circuit, the same sweep over the node swing, its gain and its phase |
-| qenh_rate, qenh_limit | the Q-enhancement pair at its code, the same sweep, fitted as g L tanh(v / L) and scaled to a rate by its ratio to gf |
-| dac1, dac2, direct | operating points of the loop filter with the bit held low and high |
-| sum1, sum2, sum_tau | AC from V1 and V2 to the comparator input in the same run |
-| bit_delay, dac_delay, dac_tau | the comparator, retiming flops, gm_sum and DAC as in the top level, with the bit toggling each cycle |
-| offset, hysteresis, resolve_1mv, regeneration_tau, latch_window | the comparator and flop with inputs of 1 mV and 0.1 mV, and a threshold ramp up and down |
-| noise_density | the noise bench's .noise at the trimmed code, an estimate |
-
-The model has no term for a DAC charge that depends on earlier bits. The dac_error row measures
-that error at the loop's own bits, -81.5 dB in band at worst (ff_hot), about 18 dB below the ideal
-loop's in-band noise of about -63.5 dB on the same scale, so it adds less than 0.1 dB to the floor.
-
-The curves of gm_in, gm_res and the Q-enhancement pair come from the leaves' schematics, since the
-extraction holds the resonator as one cell. The model with ideal parameters gives the ideal loop
-exactly (its comparator input follows y[n] + y[n-2] = STF input + b[n-2] within 1e-6 of a unit),
-and tests/test_model.py holds it to that and to known answers of each term.
-
-The model bench trims, characterises and runs the model for 65536 cycles at -6 dBFS on five
-coherent tones at 49.55, 49.75, 49.95, 50.15 and 50.35 MHz, none at fs/4 itself, where the alias of
-its third harmonic would fall on the tone. It prints each tone's SNDR in the 1 MHz band from a Hann
-DFT with the tone's main lobe left out, and the frequency of least in-band noise over the five
-spectra as notch_swing_pct. The modulator bench runs the model on its own stimulus and record and
-prints agreement_db, the difference of the tone amplitudes.
-
-ridbp has no synthesised logic. The retiming flops and clock buffers are kit cells inside the
-analog top level, so there is no logic bench, OpenROAD flow or logic fault.
-
 ## Results
 
 The tables below come from the clean-clone `.ci/run` on commit 96dbaea, with an empty HOME, which
@@ -313,6 +219,100 @@ resonator, QEN = 6) gave:
 Every sample holds the tone within 1.5 dB and the runs within 8. On d9c7026 the target exited
 non-zero, because the bench printed no agreement_db before the model was built. It has not been run
 since the model was added.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| inp, inn | input | IF input, common mode 0.9 V, full scale 200 mV peak differential |
+| clk | input | 200 MHz CMOS clock, 50% duty |
+| iref | input | 20 uA reference current into the IP, a fixed voltage across res_high_po in the receiver |
+| tune0 to tune7 | static input | resonator tuning code, chosen at each corner by the trim search, written after power-up from all ones |
+| qen0 to qen3 | static input | Q-enhancement code, 6 at every corner |
+| bit | output | retimed bitstream, valid after the falling clock edge |
+
+## Start-up
+
+Bias, both common-mode loops and the resonator start from zero supply with the reference current,
+which follows the supply. The tuning code must be written after the supply has settled, starting
+from all ones. A bank capacitor whose switch is off while the supply rises is carried up with its
+node and leaks back to 0 V only over milliseconds, and until then the notch sits about 1% high
+(design note Tuning bank nodes behind off switches).
+
+## Coefficients
+
+`make coeffs DELAY=0.5` prints the reference mapping, and `make coeffs` the design mapping at the
+loop delay of 0.58 T. The modulator bench measures 0.56 T from the sampling edge to the flop output
+at the typical corner, and the DAC drivers add about 0.04 T, so the loop runs near 0.60 T. Weights
+set for 0.58 T keep the poles of the noise transfer function within radius 0.49 for any real delay
+from 0.52 T to 0.70 T, as `make coeffs` computes for the ideal loop with its direct path.
+
+| quantity | DELAY = 0.5 | DELAY = 0.58 (design) |
+|---|---|---|
+| DAC weight into V1, k1 | +0.555 | +0.621 (22.3 uA) |
+| DAC weight into V2, k2 | -0.555 | -0.481 (17.3 uA) |
+| direct weight, -p1 | -0.207 | -0.2015 (53 mV at the comparator) |
+| summing weights | 1, 1 | 1, 1 (2.2 V/V, 264 mV per unit) |
+| gf, gr | 471 uS | 471 uS |
+| gm_in | 126 uS | 126 uS |
+| STF at 50.390625 MHz | 0.990 | 0.990 |
+
+Units are C V_u / T of current into a node, with C = 1.5 pF differential and V_u = 120 mV.
+
+## Model
+
+model/ holds a real-number SystemVerilog model of the loop, built by Verilator (`make model`). Its
+state is the two resonator nodes and the comparator input, in differential volts, integrated by
+fourth-order Runge-Kutta at 64 sub-steps a clock period:
+
+    dV1/dt = input_rate Fin(vin) - return_rate Gres(V2) - loss1 V1 + dac1 u(t)
+    dV2/dt = forward_rate Gres(V1) - loss2 V2 + qenh_rate (L tanh(V2 / L) - V2) + dac2 u(t)
+    sum_tau dy/dt = sum1 V1 + sum2 V2 + direct u(t) - y
+
+F(v) = v (1 + c3 v^2 + c5 v^4) is the large-signal curve of a transconductor, continued straight
+beyond 0.3 V. gm_res adds the phase that it gains with swing, Gres(v) = Fres(v) + (p3 v^2 + p5 v^4)
+(dv/dt) / w0 with w0 = 2 pi fs/4, so that the damping moves with the signal as it does on transistors. The comparator decides at each rising edge against its offset and hysteresis, holds its
+last decision when its regeneration does not finish before the falling edge, and the retimed bit
+moves after bit_delay. The DAC follows it after dac_delay and settles with dac_tau, and u(t) also
+drives the direct path. Input-referred noise is added to vin as a seeded Gaussian sequence. Each
+switching instant splits its sub-step, so the loop delay is exact rather than rounded to T/64.
+
+Every parameter comes from block simulations at the corner that the bench runs, through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST (ridbp/characterise.py). Benches share no results, so the
+model, modulator and spectrum benches each run their own.
+
+| parameters | block simulation |
+|---|---|
+| forward_rate, return_rate, input_rate | AC of the loop filter from the input to V1 and V2 at the trimmed code, 94 to 106% of the resonance, fitted as complex rates whose magnitudes are taken |
+| loss1, loss2 | the resonance and signed Q that the trim measures at that code, shared equally by the nodes, because a loss cannot be told from a phase of gf near the resonance |
+| in_c3, in_c5 | gm_in in the im3 bench's circuit, one tone at 50 MHz, describing function at 10 to 300 mV peak differential |
+| res_c3, res_c5, res_p3, res_p5 | gm_res in the compress bench's circuit, the same sweep over the node swing, its gain and its phase |
+| qenh_rate, qenh_limit | the Q-enhancement pair at its code, the same sweep, fitted as g L tanh(v / L) and scaled to a rate by its ratio to gf |
+| dac1, dac2, direct | operating points of the loop filter with the bit held low and high |
+| sum1, sum2, sum_tau | AC from V1 and V2 to the comparator input in the same run |
+| bit_delay, dac_delay, dac_tau | the comparator, retiming flops, gm_sum and DAC as in the top level, with the bit toggling each cycle |
+| offset, hysteresis, resolve_1mv, regeneration_tau, latch_window | the comparator and flop with inputs of 1 mV and 0.1 mV, and a threshold ramp up and down |
+| noise_density | the noise bench's .noise at the trimmed code, an estimate |
+
+The model has no term for a DAC charge that depends on earlier bits. The dac_error row measures
+that error at the loop's own bits, -81.5 dB in band at worst (ff_hot), about 18 dB below the ideal
+loop's in-band noise of about -63.5 dB on the same scale, so it adds less than 0.1 dB to the floor.
+
+The curves of gm_in, gm_res and the Q-enhancement pair come from the leaves' schematics, since the
+extraction holds the resonator as one cell. The model with ideal parameters gives the ideal loop
+exactly (its comparator input follows y[n] + y[n-2] = STF input + b[n-2] within 1e-6 of a unit),
+and tests/test_model.py holds it to that and to known answers of each term.
+
+The model bench trims, characterises and runs the model for 65536 cycles at -6 dBFS on five
+coherent tones at 49.55, 49.75, 49.95, 50.15 and 50.35 MHz, none at fs/4 itself, where the alias of
+its third harmonic would fall on the tone. It prints each tone's SNDR in the 1 MHz band from a Hann
+DFT with the tone's main lobe left out, and the frequency of least in-band noise over the five
+spectra as notch_swing_pct. The modulator bench runs the model on its own stimulus and record and
+prints agreement_db, the difference of the tone amplitudes.
+
+ridbp has no synthesised logic. The retiming flops and clock buffers are kit cells inside the
+analog top level, so there is no logic bench, OpenROAD flow or logic fault.
 
 ## Set-up and use
 
