@@ -125,30 +125,120 @@ def nearest_code(sweep, target):
     return min(sorted(sweep), key=lambda code: abs(sweep[code] - target))
 
 
+def unity_crossing(frequencies, ratio):
+    """Frequency and unwrapped phase in degrees of a return ratio at its first unity crossing."""
+    frequencies = _array(frequencies, "frequencies", 3)
+    ratio = np.asarray(ratio, dtype=complex)
+    if ratio.shape != frequencies.shape:
+        raise MeasureError("frequencies and return ratio differ in length")
+    if not np.all(np.isfinite(ratio)):
+        raise MeasureError("the return ratio holds a value that is not finite")
+    magnitude = np.abs(ratio)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls to one")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    index = int(below[0])
+    low, high = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+    share = low / (low - high)
+    frequency = 10 ** (np.log10(frequencies[index - 1])
+                       + share * (np.log10(frequencies[index]) - np.log10(frequencies[index - 1])))
+    return float(frequency), float(phase[index - 1] + share * (phase[index] - phase[index - 1]))
+
+
 def phase_margin(frequencies, ratio):
     """Phase margin in degrees of a loop from its return ratio.
 
     The return ratio is positive real at low frequency for negative feedback.
     The margin is 180 degrees plus its unwrapped phase at the first unity crossing.
     """
-    frequencies = _array(frequencies, "frequencies", 3)
+    _, crossing_phase = unity_crossing(frequencies, ratio)
+    start = np.degrees(np.angle(np.asarray(ratio, dtype=complex)[0]))
+    if abs(start) > 45:
+        raise MeasureError(f"the return ratio starts at {start:.0f} degrees, not near 0: positive feedback or a sign slip")
+    return float(180.0 + crossing_phase)
+
+
+def encirclements(frequencies, ratio, largest_turn=30.0):
+    """Counter-clockwise encirclements of -1 by the Nyquist plot of a return ratio.
+
+    The plot runs from minus to plus infinite frequency, the negative half being the mirror image
+    of the positive one, and is closed where the ratio has fallen towards zero. The closed loop is
+    stable when the count equals the number of right-half-plane poles of the opened loop. The
+    response must start close enough to zero frequency that it lies within 10 degrees of the real
+    axis, end below a magnitude of 0.5, so that the closing arc cannot reach -1, and be sampled so
+    densely that 1 + T turns by less than largest_turn degrees from one point to the next.
+    """
+    frequencies = _array(frequencies, "frequencies", 20)
     ratio = np.asarray(ratio, dtype=complex)
     if ratio.shape != frequencies.shape:
         raise MeasureError("frequencies and return ratio differ in length")
-    magnitude = np.abs(ratio)
-    if magnitude[0] <= 1:
-        raise MeasureError("the loop gain is below one at the lowest frequency")
-    phase = np.degrees(np.unwrap(np.angle(ratio)))
-    if abs(phase[0]) > 45:
-        raise MeasureError(f"the return ratio starts at {phase[0]:.0f} degrees, not near 0: positive feedback or a sign slip")
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0:
-        raise MeasureError("the loop gain never falls to one")
-    index = int(below[0])
-    low, high = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
-    share = low / (low - high)
-    crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return float(180.0 + crossing_phase)
+    if not np.all(np.isfinite(ratio)):
+        raise MeasureError("the return ratio holds a value that is not finite")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise MeasureError("frequencies must be positive and rise")
+    start = abs(np.degrees(np.angle(ratio[0])))
+    if min(start, 180 - start) > 10:
+        raise MeasureError(f"the return ratio starts {start:.0f} degrees from the positive real axis, "
+                           "too far from zero frequency to close the plot there")
+    if abs(ratio[-1]) >= 0.5:
+        raise MeasureError(f"the return ratio ends at a magnitude of {abs(ratio[-1]):.2f}, not below 0.5")
+    distance = 1 + ratio
+    if np.min(np.abs(distance)) < 1e-6:
+        raise MeasureError("the plot passes through -1")
+    angle = np.angle(distance)
+    turns = np.abs(np.angle(distance[1:] / distance[:-1]))
+    if np.degrees(np.max(turns)) > largest_turn:
+        raise MeasureError("the response is sampled too coarsely to follow the plot around -1")
+
+    # the positive half and its mirror turn alike, the short step across zero frequency joins them,
+    # and the closing arc near +1 undoes the angle at the highest frequency
+    swept = np.unwrap(angle)[-1] - angle[0]
+    across = np.angle(np.exp(2j * angle[0]))
+    total = 2 * swept + across - 2 * angle[-1]
+    count = total / (2 * np.pi)
+    if abs(count - round(count)) > 0.05:
+        raise MeasureError(f"the plot closes after {count:.2f} turns, not a whole number")
+    return int(round(count))
+
+
+def step_settling(times, values, start, tolerance=0.02):
+    """Change, overshoot and settling time of a regulated node after a disturbance step at `start`.
+
+    A current step into a node held by a loop moves it to a new level, set by the loop's gain at
+    zero frequency. The level before is the mean over the tenth of the record before the step, the
+    final level the mean over its last tenth. The overshoot is the largest swing past the final
+    level, in the direction of the change, as a share of the change. The settling time runs from
+    the step to the last instant at which the node lies further than tolerance times the change
+    from its final level, and must fall in the first half of the record after the step.
+    """
+    times = _array(times, "times", 20)
+    values = _array(values, "values", 20)
+    if times.size != values.size:
+        raise MeasureError("times and values differ in length")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times must rise")
+    if not times[0] < start < times[-1]:
+        raise MeasureError("the step lies outside the record")
+    before = (times < start) & (times >= start - 0.1 * (start - times[0]))
+    after = times >= start
+    span = times[after]
+    if np.count_nonzero(before) < 2 or span.size < 20:
+        raise MeasureError("the record holds too few points before or after the step")
+    initial = np.mean(values[before])
+    final = np.mean(values[after][span >= span[-1] - 0.1 * (span[-1] - start)])
+    change = final - initial
+    if abs(change) <= 1e-9 * max(1.0, abs(final)):
+        raise MeasureError("the node did not move after the step")
+    departure = values[after] - final
+    overshoot = max(0.0, float(np.max(np.sign(change) * departure))) / abs(change)
+    outside = np.flatnonzero(np.abs(departure) > tolerance * abs(change))
+    settling = span[outside[-1]] - start if outside.size else 0.0
+    if settling > 0.5 * (span[-1] - start):
+        raise MeasureError("the node has not settled within the first half of the record after the step")
+    return float(change), float(overshoot), float(settling)
 
 
 def _tone_amplitude(values, times, frequency):

@@ -102,3 +102,46 @@ def merge_parallel(text):
             out.append(line)
     return "\n".join(out) + "\n"
 
+
+
+def split_gate(text, cell, net, opened, copy):
+    """The netlist with a copy of one subcircuit whose loads on a gate line take their gate from a new net.
+
+    Each transistor of the cell whose gate is `net` and whose drain is not moves its gate to
+    `opened`; the diode that drives the line keeps it, and so do the line's wire capacitances.
+    The copy is named `copy` and brings out `net` and `opened` after the cell's own ports, so that
+    a bench can open a loop between them. The cell itself is kept as it was.
+    """
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines)
+             if line.lower().startswith(".subckt") and line.split()[1:2] == [cell]]
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} subcircuits named {cell}")
+    start = found[0]
+    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise NetlistError(f"subcircuit {cell} has no end")
+    if any(line.startswith("+") for line in lines[start:end + 1]):
+        raise NetlistError(f"subcircuit {cell} has continued lines, which the split does not read")
+
+    ports = lines[start].split()[2:]
+    if net in ports:
+        raise NetlistError(f"{net} is already a port of {cell}")
+    body = lines[start + 1:end]
+    if any(opened in line.split() for line in body):
+        raise NetlistError(f"{opened} is already a net of {cell}")
+
+    moved = 0
+    copied = []
+    for line in body:
+        if line.lower().startswith("x"):
+            name, nodes, model, parameters = parse_device(line)
+            if "fet" in model.lower() and len(nodes) == 4 and nodes[1] == net and nodes[0] != net:
+                nodes = [nodes[0], opened, *nodes[2:]]
+                line = " ".join([name, *nodes, model, *(f"{key}={value}" for key, value in parameters.items())])
+                moved += 1
+        copied.append(line)
+    if moved == 0:
+        raise NetlistError(f"no transistor of {cell} has its gate on {net} and its drain elsewhere")
+    return "\n".join([*lines, f".subckt {copy} {' '.join(ports)} {net} {opened}", *copied,
+                      f".ends {copy}"]) + "\n"

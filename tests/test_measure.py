@@ -288,3 +288,124 @@ def test_intersymbol_rejects_short_or_constant_records():
         measure.intersymbol(times, np.zeros(times.size), clock, current, period, 0.9, 0)
     with pytest.raises(measure.MeasureError):
         measure.intersymbol(times[:-1], bit, clock, current, period, 0.9, 0)
+
+
+def rational_loop(frequencies, numerator, denominator):
+    # coefficients in s, highest power first, as numpy.polyval takes them
+    s = 2j * np.pi * frequencies
+    return np.polyval(numerator, s) / np.polyval(denominator, s)
+
+
+def unstable_closed_poles(numerator, denominator):
+    roots = np.roots(np.polyadd(denominator, numerator))
+    return int(np.sum(roots.real > 0))
+
+
+def pole(frequency):
+    # 1 + s / w, or s / w - 1 for a right-half-plane pole given as a negative frequency
+    w = 2 * np.pi * abs(frequency)
+    return [1 / w, 1.0] if frequency > 0 else [1 / w, -1.0]
+
+
+LOOPS = {
+    # stable opened loop, two poles
+    "stable": ([1e4], np.polymul(pole(1e3), pole(7e6)), 0, 0),
+    # one right-half-plane pole closed by a loop gain of 1320, as a positive path inside a CMFB
+    "one": ([1320.0], np.polymul(pole(-1e5), pole(2e9)), 1, 1),
+    # two right-half-plane poles and a zero that closes them
+    "two": (np.multiply(100.0, pole(1e6)), np.polymul(np.polymul(pole(-1e5), pole(-1e5)), pole(1e9)), 2, 2),
+}
+
+
+@pytest.mark.parametrize("name", sorted(LOOPS))
+def test_encirclements_of_known_loops(name):
+    numerator, denominator, opened, expected = LOOPS[name]
+    frequencies = np.logspace(0, 12, 1201)
+    count = measure.encirclements(frequencies, rational_loop(frequencies, numerator, denominator))
+    assert count == expected
+    # the argument principle: encirclements = opened-loop poles minus closed-loop poles on the right
+    assert count == opened - unstable_closed_poles(numerator, denominator)
+
+
+def test_encirclements_catch_a_sign_flip():
+    frequencies = np.logspace(0, 12, 1201)
+    numerator, denominator = [1e4], np.polymul(pole(1e3), pole(7e6))
+    flipped = measure.encirclements(frequencies, -rational_loop(frequencies, numerator, denominator))
+    assert flipped == -1
+    assert unstable_closed_poles(-np.array(numerator), denominator) == 1
+
+
+def test_encirclements_of_an_unstable_loop_are_clockwise():
+    frequencies = np.logspace(0, 12, 1201)
+    numerator, denominator = [1e4], np.polymul(np.polymul(pole(1e3), pole(1e6)), pole(2e6))
+    assert measure.encirclements(frequencies, rational_loop(frequencies, numerator, denominator)) == -2
+    assert unstable_closed_poles(numerator, denominator) == 2
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda f, t: (f[:10], t[:10]), "at least 20"),
+    (lambda f, t: (f[:700], t[:700]), "ends at a magnitude"),
+    (lambda f, t: (f[550:], t[550:]), "starts"),
+    (lambda f, t: (f[::60], t[::60]), "coarsely"),
+    (lambda f, t: (f, np.where(np.arange(t.size) == 300, np.nan, t)), "not finite"),
+    (lambda f, t: (f[::-1], t[::-1]), "rise"),
+    (lambda f, t: (f, t[:-1]), "differ in length"),
+])
+def test_encirclements_refuse_garbled_or_short_responses(change, message):
+    frequencies = np.logspace(0, 12, 1201)
+    numerator, denominator = [1320.0], np.polymul(pole(-1e5), pole(2e9))
+    with pytest.raises(MeasureError, match=message):
+        measure.encirclements(*change(frequencies, rational_loop(frequencies, numerator, denominator)))
+
+
+def test_phase_margin_refuses_a_loop_with_a_right_half_plane_pole():
+    frequencies = np.logspace(0, 12, 1201)
+    ratio = rational_loop(frequencies, [1320.0], np.polymul(pole(-1e5), pole(2e9)))
+    with pytest.raises(MeasureError, match="starts at -180"):
+        measure.phase_margin(frequencies, ratio)
+    frequency, phase = measure.unity_crossing(frequencies, ratio)
+    # about -90 degrees at the crossing near 132 MHz, less 3.8 degrees for the pole at 2 GHz
+    assert frequency == pytest.approx(132e6, rel=0.02)
+    assert phase == pytest.approx(-93.8, abs=0.5)
+
+
+def settling_record(change, tau, frequency=0.0, initial=0.9, start=100e-9):
+    times = np.linspace(0, start + 60 * tau, 20001)
+    late = np.clip(times - start, 0, None)
+    response = change * (1 - np.exp(-late / tau) * np.cos(2 * np.pi * frequency * late))
+    return times, initial + np.where(times >= start, response, 0.0), start
+
+
+@pytest.mark.parametrize("change", [5e-3, -2e-3])
+def test_step_settling_of_an_exponential(change):
+    times, values, start = settling_record(change, 10e-9)
+    found, overshoot, settling = measure.step_settling(times, values, start)
+    assert found == pytest.approx(change, rel=1e-3)
+    assert overshoot == pytest.approx(0, abs=1e-6)
+    assert settling == pytest.approx(10e-9 * math.log(50), rel=0.01)
+
+
+@pytest.mark.parametrize("change", [4e-3, -4e-3])
+def test_step_settling_of_a_ringing_node(change):
+    tau, frequency = 10e-9, 50e6
+    times, values, start = settling_record(change, tau, frequency)
+    found, overshoot, settling = measure.step_settling(times, values, start)
+    assert found == pytest.approx(change, rel=1e-3)
+    # the first swing past the final value comes where tan(w t) = -1 / (w tau)
+    ratio = 1 / (2 * np.pi * frequency * tau)
+    angle = np.pi - math.atan(ratio)
+    assert overshoot == pytest.approx(math.exp(-ratio * angle) * math.cos(math.atan(ratio)), rel=0.01)
+    assert 3 * tau < settling < 4 * tau
+
+
+def test_step_settling_refuses_an_unsettled_or_still_node():
+    times, values, start = settling_record(5e-3, 10e-9)
+    short = times < start + 30e-9
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.step_settling(times[short], values[short], start)
+    with pytest.raises(MeasureError, match="did not move"):
+        measure.step_settling(times, np.full(times.size, 0.9), start)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.step_settling(times, values, 2 * times[-1])
+    with pytest.raises(MeasureError, match="too few points"):
+        measure.step_settling(times, values, times[1])

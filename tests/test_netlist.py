@@ -1,6 +1,6 @@
 import pytest
 
-from ridbp.netlist import NetlistError, merge_parallel
+from ridbp.netlist import NetlistError, merge_parallel, split_gate
 
 
 def devices(text):
@@ -95,3 +95,49 @@ def test_garbled_count_fails():
     ])
     with pytest.raises(NetlistError):
         merge_parallel(text)
+
+
+LINE = "\n".join([
+    ".subckt core a b vdd",
+    "X1 a vpb vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1",
+    "X2 vdd vpb b vdd sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1",
+    "X3 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1",
+    "X4 a b vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1",
+    "C1 vpb a 1e-15",
+    ".ends core",
+])
+
+
+def test_split_moves_the_loads_and_keeps_the_diode():
+    split = split_gate(LINE, "core", "vpb", "vpbload", "core_split")
+    assert split.startswith(LINE + "\n")
+    assert split[len(LINE) + 1:].splitlines() == [
+        ".subckt core_split a b vdd vpb vpbload",
+        "X1 a vpbload vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1",
+        "X2 vdd vpbload b vdd sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1",
+        "X3 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1",
+        "X4 a b vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1",
+        "C1 vpb a 1e-15",
+        ".ends core_split",
+    ]
+
+
+@pytest.mark.parametrize("cell, net, message", [
+    ("core", "vpc", "no transistor"),
+    ("other", "vpb", "0 subcircuits"),
+    ("core", "a", "already a port"),
+])
+def test_split_without_the_line_fails(cell, net, message):
+    with pytest.raises(NetlistError, match=message):
+        split_gate(LINE, cell, net, "vpbload", "core_split")
+
+
+def test_split_of_a_diode_alone_fails():
+    diode = ".subckt core a vdd\nX3 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n.ends core"
+    with pytest.raises(NetlistError, match="no transistor"):
+        split_gate(diode, "core", "vpb", "vpbload", "core_split")
+
+
+def test_split_refuses_a_taken_name():
+    with pytest.raises(NetlistError, match="already a net"):
+        split_gate(LINE, "core", "vpb", "a", "core_split")

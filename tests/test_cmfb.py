@@ -1,0 +1,84 @@
+import pytest
+
+from ridbp import cmfb
+from ridbp.bench import BenchError
+from ridbp.netlist import NetlistError
+
+PORTS = ("v1p v1n v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 "
+         "vcm ib_gf ib_gr ib_cmfb ib_qenh vdd vss")
+
+# two fingers of a gf load on the line, one turned, and the cmfb diode MPY as two fingers
+EXTRACTED = "\n".join([
+    f".subckt resonator {PORTS}",
+    "X1 xgf_ptp vpb_gf vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=1",
+    "X2 xgf_ptp vpb_gf vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=1",
+    "X3 vdd vpb_gf xgf_ptn vdd sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.58 as=1.45 ps=10.29 w=10 l=1",
+    "X4 vpb_gf vpb_gf vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=1",
+    "X5 vpb_gf vpb_gf vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=1",
+    "X6 vpb_gf vcm xcmfb_ca vss sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5",
+    "Cw1 ib_qenh vpb_gf 2.5e-14",
+    ".ends",
+])
+
+
+def opened(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    return cmfb.Opened({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.8"})
+
+
+def subcircuit(text, name):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
+    return lines[start:end + 1]
+
+
+def test_opened_copy_moves_the_load_gates_of_the_extraction(tmp_path):
+    header, cells, *levels = opened(tmp_path, EXTRACTED).includes()
+    text = cells.read_text()
+    kept = subcircuit(text, "resonator")
+    copy = subcircuit(text, cmfb.OPENED)
+    assert copy[0] == f".subckt {cmfb.OPENED} {PORTS} vpb_gf vpb_gf_loads"
+
+    # the fingers were merged first, and the loop filter's own resonator is untouched
+    assert "X1 xgf_ptp vpb_gf vdd vdd" in kept[1] and "m=2" in kept[1]
+    assert copy[1].startswith("X1 xgf_ptp vpb_gf_loads vdd vdd") and "m=2" in copy[1]
+    assert copy[2].startswith("X3 vdd vpb_gf_loads xgf_ptn vdd")
+    assert copy[3].startswith("X4 vpb_gf vpb_gf vdd vdd") and "m=2" in copy[3]
+    assert copy[4].startswith("X6 vpb_gf vcm xcmfb_ca vss")
+    assert copy[5] == "Cw1 ib_qenh vpb_gf 2.5e-14"
+    assert not levels[:-1], "the drawn resonator needs no schematic level"
+
+
+def test_opened_copy_without_the_gate_line_fails(tmp_path):
+    with pytest.raises(NetlistError, match="no transistor"):
+        opened(tmp_path, EXTRACTED.replace("vpb_gf", "vpb_other")).includes()
+
+
+def test_opened_copy_needs_signoff():
+    with pytest.raises(BenchError, match="not run by signoff"):
+        cmfb.Opened({})
+
+
+def test_loop_filter_breaks_the_sense_wires_and_the_load_gates():
+    deck = cmfb.loop_filter(89, cmfb.injections()).splitlines()
+    assert "xgmin inp inn v1p v1n sensep sensen vcm ib_gmin vdd 0 gm_in" in deck
+    resonator = next(line for line in deck if line.startswith("xres "))
+    assert resonator.split()[-3:] == ["vpb_gf", "vpb_gf_loads", cmfb.OPENED]
+    # code 89 on the banks, QEN 6, and real next stages in place of ideal loads
+    assert "vtune0 tune0 0 {vdd}" in deck and "vtune1 tune1 0 {0}" in deck
+    assert "rqen1 qen1 vdd 1k" in deck and "rqen0 qen0 0 1k" in deck
+    assert "xdac bit bitb v1p v1n v2n v2p ib_dac vdd 0 dac" in deck
+    assert "xlatch yp yn clk dp dn vdd 0 strongarm" in deck
+    assert not [line for line in deck if line[:1].lower() == "c"]
+
+
+def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert cmfb.main([]) == 1
+    assert "pm_deg" not in capsys.readouterr().out
