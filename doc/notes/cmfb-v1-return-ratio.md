@@ -2,7 +2,7 @@
 
 ## Design
 
-gm_in brings the gates of its CMFB error amplifier out as the pins sensep and sensen, which the level above ties to outp and outn. benches/cmfb.sp opens the V1 loop at these wires and the V2 loop at the gate line of the gf loads, and takes each return ratio from Middlebrook's voltage and current injections (in common mode for V1, both sense wires together). Each loop is measured with the other one closed.
+gm_in brings the gates of its CMFB error amplifier out as the pins sensep and sensen, which the level above ties to outp and outn. The cmfb bench opens the V1 loop at these wires and the V2 loop at the gate line of the gf loads, and takes each return ratio from Middlebrook's voltage and current injections (in common mode for V1, both sense wires together). Each loop is measured with the other one closed. The table below comes from the bench as it first stood, on schematic leaves at code 89; the design note Common-mode loops on the extraction gives the loops on the extraction at each corner's own code.
 
 | corner | V1 margin | V2 margin |
 |---|---|---|
@@ -14,7 +14,7 @@ Both return ratios are positive and real at low frequency at every corner (98 to
 
 ## First failure
 
-The V1 loop first closed inside gm_in, so benches/cmfb.sp split an injected common-mode current between the gm_in outputs and the rest of node V1. That ratio is the return ratio only where the 3 pF of the node dominates, and below about 100 kHz it started at -180 degrees at the typical corner, so the phase-margin measurement refused it.
+The V1 loop first closed inside gm_in, so the cmfb bench split an injected common-mode current between the gm_in outputs and the rest of node V1. That ratio is the return ratio only where the 3 pF of the node dominates, and below about 100 kHz it started at -180 degrees at the typical corner, so the phase-margin measurement refused it.
 
 ## Second failure
 
