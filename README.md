@@ -175,6 +175,13 @@ long records below, as a datasheet.
 | notch at working swing, frequency of least in-band noise from fs/4, % | -0.5 to 0.5 (project's own) | -0.181 | -0.151 | -0.227 | 0.27 | model |
 | model against transistors, in-band tone amplitude, dB | 1 at most | 0.110 | 0.042 | 0.097 | 0.89 dB | model and extracted |
 
+The CMFB row above comes from the bench as it stood on commit 96dbaea, on schematic leaves at code 89.
+The cmfb bench now opens both loops on the extraction at each corner's own code, with the loop's
+next stages as loads. On commit 683b495 it gives 77.78 and 69.35 degrees at tt and 77.25 and 66.94
+degrees at ff_hot. At ss_cold V1 has 78.02 degrees, and the return ratio of the V2 loop starts at
+-180 degrees, so the row has no value there and stands on the pending list (design note
+Common-mode loops on the extraction).
+
 The modulator bench measures a loop delay of 0.557, 0.582 and 0.547 T at tt, ss_cold and ff_hot.
 The compression row stands on the pending list with its reason, and the run ends SIGNOFF OPEN with
 19 of 20 rows met. It catches its three planted faults: the model fault gives 38.9 dB at worst on the
@@ -268,33 +275,41 @@ means of four phases by the present routine, whose ideal loop reads 54.34 dB on 
 ### Crossed corners
 
 `make crossed` runs the shortest bench of each block at the four crossings of sweeps/crossed.toml,
-without mismatch samples. The notch, ring and noise benches hold the extracted resonator, and the
-block benches hold schematics. The table comes from one run of `make crossed JOBS=4` on commit
-d9c7026, with QEN = 6:
+without mismatch samples. The notch, ring, cmfb and noise benches hold the extracted resonator, and
+the block benches hold schematics. The table comes from `signoff sim sweeps/crossed.toml` with the
+benches of `make crossed`, run on commit 683b495 with QEN = 6 and two runs at a time (the cmfb bench
+at two crossings a run):
 
 | bench | ss_cold_passives_low | ff_hot_passives_high | ff_cold | ss_hot | limit |
 |---|---|---|---|---|---|
 | process, supply, temperature, passives | ss, 1.71 V, -40 C, low | ff, 1.71 V, 85 C, high | ff, 1.89 V, -40 C, typical | ss, 1.71 V, 85 C, typical | |
-| notch offset, % (code) | -0.105 (240) | +0.170 (17) | +0.121 (106) | +0.114 (75) | -0.5 to 0.5 |
-| loop-filter Q at QEN = 6 | 475.5 | 76.6 | 85.2 | 152.3 | printed |
-| ring decay, dB | 11.84 | 69.99 | 63.66 | 36.64 | 0 at least |
-| CMFB phase margin, V1 and V2, deg | failed, see below | 73.6, 66.5 | 71.8, 65.8 | 66.6, 68.4 | 55 at least |
+| notch offset, % (code) | -0.105 (240) | +0.173 (17) | +0.121 (106) | -0.060 (75) | -0.5 to 0.5 |
+| loop-filter Q at QEN = 6 | 475.4 | 76.7 | 85.2 | 151.2 | printed |
+| ring decay, dB | 11.84 | 69.90 | 63.62 | 37.09 | 0 at least |
+| CMFB phase margin, V1 and V2, deg | none given, see below | 60.12, 65.98 | 79.23, 69.40 | 73.01, 69.55 | 55 at least |
 | comparator resolve, +1 and -1 mV, ns | 0.75, 0.81 | 0.44, 0.49 | 0.38, 0.41 | 0.61, 0.68 | 1.5 at most |
-| gm_in IM3, dBc | -60.3 | -64.8 | -71.9 | -73.9 | -45 at most |
+| gm_in IM3, worse sideband, dBc | -60.3 | -64.6 | -71.6 | -73.2 | -45 at most |
 | gm_res compression at 200 mV, % | -0.41 | 1.02 | 0.82 | 0.61 | 0.5 at most (project's own) |
 
 The bank spans both crossings that the first review (F2) named, with codes 17 and 240 of 0 to 255.
 An earlier run at QEN = 8 left the loop filter undamped at ss_cold_passives_low (Q = -3312, ring
 decay -1.51 dB), and the Q-enhancement code is now 6 (design note Damping at the crossed corners).
 
-At ss_cold_passives_low the cmfb bench's post stopped, because the return ratio of both loops
-starts at -180 degrees. It rises to about -90 degrees near 1 MHz, the shape of one right-half-plane
-pole of the opened loop, which the margin routine does not judge. At the unity crossing the phase
-is -145 degrees for V1 (63 MHz) and -127 degrees for V2 (48 MHz), which would leave 35 and 53
-degrees against the specification's 55. A transient common-mode step of 5 uA into V1 at this
-crossing settled back to its operating point (QEN = 9 and code 97 in an earlier form of the bench).
-This crossing fails and stands on the pending list, as does gm_res compression, which is pending at
-the sign-off corners too. Mismatch samples at the crossings were not run.
+At ss_cold_passives_low the return ratio of both common-mode loops starts at -180 degrees (-4271
+for V1 and -195 for V2 at 10 Hz), so the cmfb bench gives no margin there. Each opened loop has one
+right-half-plane pole, from the common-mode transconductance of the gm_res tails, which sit near
+triode at -40 C and which the replica bias cancels only in part. The closed loops are stable: each
+Nyquist plot encircles -1 once counter-clockwise, the unity crossings leave 78.75 and 73.66 degrees,
+and a common-mode step of 5 uA into each side settles within 2% in 18.1 ns (V1, 1.43% overshoot)
+and 19.9 ns (V2, 0.87%). The V2 loop shows the same pole at ss_cold (design notes Common-mode loops
+on the extraction and Common-mode loops at ss, -40 C with low passives).
+
+Ten mismatch samples of the ring bench at ss_cold_passives_low (`signoff sim sweeps/crossed.toml
+ring --corner ss_cold_passives_low --samples 10 -j 2`, commit 7e52b4b) give decays of -26.39,
+28.83, 6.48, -1.76, -5.81, 32.72, 9.69 and 12.96 dB for samples 1 to 5, 7, 8 and 10. Samples 6
+and 9 have no value, because the bank cannot bring their resonance down to 50 MHz (56.3 and 53.2
+MHz at code 255). The crossing fails on the cmfb bench and under mismatch, and stands on the
+pending list, as does gm_res compression, which is pending at the sign-off corners too.
 
 ### Mismatch
 
@@ -390,7 +405,7 @@ Planted faults, each a patch applied to a copy:
 | design/ | xschem leaf cells with symbols, and the SPICE of the resonator and the top level |
 | layout/ | the Magic script that draws the resonator, and the script that renders its picture |
 | benches/ | ngspice decks of the block benches |
-| ridbp/ | the mapping, the command benches (trim search, notch, ring, modulator, spectrum, DAC error, the drawn resonator's ring) and the measurements |
+| ridbp/ | the mapping, the command benches (trim search, notch, ring, common-mode loops, modulator, spectrum, DAC error, the drawn resonator's ring) and the measurements |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the runs outside CI: long records, crossed corners and mismatch |
 | tests/ | pytest tests, with project-written inputs in tests/cases/ and planted faults in tests/faults/ |

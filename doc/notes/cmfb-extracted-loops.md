@@ -167,8 +167,9 @@ resonator's layout is unchanged.
 
 A narrower replica load removes the pole by making each cell's loads follow more than their share
 of the tail's change, but it also makes them deliver more current at rest. At ss_cold_passives_low
-it moves V2 35 mV above vdd/2, and at ff_hot, where V2 already sits 31.5 mV above (design note
-Common mode of V2), it would pass the specification's 50 mV. Wider tails lower the saturation
+it moves V2 35 mV above vdd/2. At ff_hot, in the operating point of the bench's circuit with both
+loops closed, it moves V1 from 5.6 to 43 mV and V2 from 16.6 to 56 mV above vdd/2, past the
+specification's 50 mV. Wider tails lower the saturation
 voltage but leave the input pairs' and the replica's share of the cross terms, and longer tails
 raise the reference's gate voltage and take the drains closer to triode.
 

@@ -34,5 +34,34 @@ mismatch spread). Q at tt falls from 166 to 121, which costs about 0.5 dB of in-
 ideal loop of the same Q.
 
 Mismatch at the crossings is not part of sign-off. Ten samples at ss_cold_passives_low with QEN = 8
-gave two that grew (-9.4 and -7.8 dB) and two that trimmed to code 255, the top of the bank. The
-samples at QEN = 6 were not run.
+gave two that grew (-9.4 and -7.8 dB) and two that trimmed to code 255, the top of the bank.
+
+## Second failure
+
+Ten mismatch samples at ss_cold_passives_low with QEN = 6, from `signoff sim sweeps/crossed.toml
+ring --corner ss_cold_passives_low --samples 10 -j 2 --out build/sim-ring-mismatch` on commit
+7e52b4b (extracted resonator), still give three that grow, and two that the trim search cannot
+bring to 50 MHz:
+
+| sample | code | resonance at code 255, MHz | decay, dB |
+|---|---|---|---|
+| nominal | 240 | 48.61 | 11.84 |
+| 1 | 223 | 47.03 | -26.39 |
+| 2 | 249 | 49.51 | 28.83 |
+| 3 | 255 | 51.43 | 6.48 |
+| 4 | 204 | 45.25 | -1.76 |
+| 5 | 210 | 45.85 | -5.81 |
+| 6 | none | 56.32 | no value, the fine sweep's peak lies at its 53 MHz edge |
+| 7 | 230 | 47.66 | 32.72 |
+| 8 | 255 | 50.41 | 9.69 |
+| 9 | none | 53.17 | no value, the fine sweep's peak lies at its 53 MHz edge |
+| 10 | 239 | 48.57 | 12.96 |
+
+The resonance at code 0 runs from 86.6 to 107.8 MHz over the samples against 92.9 MHz for the
+nominal, so mismatch moves the product of the gm of gf and gr by about 55% from end to end here,
+where the design note on the resonator's mismatch spread found about 12% at tt. The samples that
+grow are the three that trim to the lowest codes (204, 210 and 223), that is those with the
+smallest gm, as at tt. Two samples need more than the bank's full span. At this crossing the
+trim range and the damping both fail under mismatch with QEN = 6. The pattern points where that
+note points, to the spread of the gm_res tail current set by its small reference devices, which
+was not isolated here either.
