@@ -176,3 +176,8 @@ raise the reference's gate voltage and take the drains closer to triode.
 A fix must cancel the common-mode change of the tails without moving the current at rest: a
 replica whose change is scaled apart from its current, more headroom under the tails (input pairs
 with less gate drive at -40 C), or common-mode sensing of V2 that includes V1. None was run.
+
+## Fix
+
+None yet. The cmfb_pm row stands on the pending list for ss_cold, and the crossing under
+crossed_corners.

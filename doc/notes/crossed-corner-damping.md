@@ -65,3 +65,5 @@ smallest gm, as at tt. Two samples need more than the bank's full span. At this 
 trim range and the damping both fail under mismatch with QEN = 6. The pattern points where that
 note points, to the spread of the gm_res tail current set by its small reference devices, which
 was not isolated here either.
+
+No fix has been made. The crossing stands on the pending list under crossed_corners.
