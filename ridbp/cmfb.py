@@ -4,12 +4,11 @@ import argparse
 import pathlib
 import sys
 
-import numpy as np
-
 from ridbp import measure
 from ridbp.bench import (QEN_CODE, BenchError, Environment, code_sources, quiet_input, read_vectors,
                          reference_current, static_pins, trim)
 from ridbp.netlist import NetlistError, split_gate
+from ridbp.post import read_columns
 
 # cmfb drives the gate line of the gf loads, and its own diode MPY sits on that line too
 GATE_LINE = "vpb_gf"
@@ -106,13 +105,7 @@ def return_ratios(environment, code):
     folder = environment.simulate("cmfb", loop_filter(code, injections()) + "\n" + control)
     ratios = {}
     for loop in ("v1", "v2"):
-        path = folder / f"cmfb_{loop}.dat"
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise BenchError(f"{path.name}: {error}") from None
-        if data.shape[0] < 20 or data.shape[1] != 3:
-            raise BenchError(f"{path.name}: expected a complex response, found {data.shape}")
+        data = read_columns(folder / f"cmfb_{loop}.dat", 3)
         ratios[loop] = (data[:, 0], data[:, 1] + 1j * data[:, 2])
     return ratios
 

@@ -26,13 +26,6 @@ def intermodulation(args):
     print(f"im3_dbc = {upper:.2f}")
 
 
-def margin(args):
-    for path in args.files:
-        data = read_columns(path, 3)
-        ratio = data[:, 1] + 1j * data[:, 2]
-        print(f"pm_deg = {measure.phase_margin(data[:, 0], ratio):.2f}")
-
-
 def intersymbol(args):
     # wrdata repeats the time column before each of the six vectors
     data = read_columns(args.file, 12)[:, [0, 1, 3, 5, 7, 9, 11]]
@@ -54,10 +47,6 @@ def main(argv=None):
     im3.add_argument("--f2", type=float, required=True)
     im3.add_argument("file")
     im3.set_defaults(run=intermodulation)
-
-    pm = commands.add_parser("pm", help="phase margin from frequency and complex return ratio")
-    pm.add_argument("files", nargs="+")
-    pm.set_defaults(run=margin)
 
     isi = commands.add_parser("isi", help="DAC intersymbol interference from a random bit stream")
     isi.add_argument("--period", type=float, default=5e-9)

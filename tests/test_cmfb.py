@@ -1,7 +1,9 @@
+import numpy as np
 import pytest
 
 from ridbp import cmfb
 from ridbp.bench import BenchError
+from ridbp.measure import MeasureError
 from ridbp.netlist import NetlistError
 
 PORTS = ("v1p v1n v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 "
@@ -82,3 +84,50 @@ def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert cmfb.main([]) == 1
     assert "pm_deg" not in capsys.readouterr().out
+
+
+class Recorded:
+    """Stands in for a signoff run: each simulation writes the given files into the folder."""
+
+    def __init__(self, folder, files):
+        self.folder = folder
+        self.files = files
+
+    def simulate(self, name, body):
+        for file, text in self.files.items():
+            (self.folder / file).write_text(text)
+        return self.folder
+
+
+def columns(*arrays):
+    return "\n".join(" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(arrays)) + "\n"
+
+
+def test_steps_are_read_in_their_own_windows(tmp_path):
+    times = np.linspace(0, cmfb.STEP_STOP, 22001)
+    def response(start, change, tau):
+        late = np.clip(times - start, 0, None)
+        return 0.9 + np.where(times >= start, change * (1 - np.exp(-late / tau)), 0.0)
+    first = response(cmfb.STEP_START["v1"], 10e-3, 5e-9)
+    second = response(cmfb.STEP_START["v2"], -14e-3, 3e-9)
+    recorded = Recorded(tmp_path, {"cmfb_step.dat": columns(times, first, times, second)})
+    steps = cmfb.common_mode_steps(recorded, 89)
+    assert steps["v1"] == pytest.approx((10e-3, 0.0, 5e-9 * np.log(50)), rel=0.02, abs=1e-6)
+    assert steps["v2"] == pytest.approx((-14e-3, 0.0, 3e-9 * np.log(50)), rel=0.02, abs=1e-6)
+
+
+def test_return_ratios_are_read_for_both_loops(tmp_path):
+    frequencies = np.logspace(1, 10, 451)
+    ratio = 100 / (1 + 1j * frequencies / 1e5)
+    files = {"cmfb_v1.dat": columns(frequencies, ratio.real, ratio.imag),
+             "cmfb_v2.dat": columns(frequencies, -ratio.real, -ratio.imag)}
+    ratios = cmfb.return_ratios(Recorded(tmp_path, files), 89)
+    assert ratios["v1"][1][0] == pytest.approx(100 - 0.01j, rel=1e-6)
+    assert ratios["v2"][1][0] == pytest.approx(-100 + 0.01j, rel=1e-6)
+    assert ratios["v1"][0][-1] == pytest.approx(1e10)
+
+
+def test_a_garbled_return_ratio_fails(tmp_path):
+    files = {"cmfb_v1.dat": "1 2\n3 4\n", "cmfb_v2.dat": ""}
+    with pytest.raises(MeasureError):
+        cmfb.return_ratios(Recorded(tmp_path, files), 89)
