@@ -137,6 +137,23 @@ common mode of the inputs moves the tails' drains and with them the tail current
 replica does not cancel reaches the other node pair. The cross terms grow as the tails approach
 triode, which is why the cold slow corners show the pole and low passives make it larger.
 
+The differential offset that the held bit leaves on the nodes takes part. With the bit low, V1
+sits 35 mV and V2 45 mV from balance at ss_cold (34 and 45 mV at ss_cold_passives_low), so one
+tail of each cell is nearer triode than the other. With ideal currents that null both offsets
+(a diagnostic copy only), the products become:
+
+| corner | cross terms, uS2 | V1 closed, V2 opened, uS2 | V2 closed, V1 opened, uS2 |
+|---|---|---|---|
+| ss_cold, offsets nulled | 405 | 628 | 1209 |
+| ss_cold_passives_low, offsets nulled | 1268 | 1048 | 1888 |
+
+At ss_cold the balanced circuit has no pole, and the held bit's offset creates it. At
+ss_cold_passives_low the V2 loop keeps its pole even when balanced. In operation both nodes swing
+further than these offsets at every bit, so the pole belongs to the working circuit at both
+corners. The same analysis on the schematic resonator with the bench's loads at ss_cold and code
+50 gives 1290 against 703 and 1262, so the pole does not come from the extraction. The earlier
+bench had no DAC on the nodes and left them balanced.
+
 ## Judgement
 
 The closed loops are stable at both corners. Each opened loop has one real right-half-plane
