@@ -181,6 +181,7 @@ resonator's layout is unchanged.
 | the same, three times as wide | 1152 | 985 | 1823 | 0.836, 0.861 V | pole stays in V2 |
 | the same, four times as wide | 1029 | 975 | 1818 | 0.836, 0.861 V | pole stays in V2 |
 | the same, twice as wide and twice as long | 3613 | 1143 | 1913 | 0.836, 0.846 V | worse |
+| 500 kohm from each node to vdd/2, ideal | 2285 | 2222 | 2709 | 0.836, 0.860 V | pole stays in V2 |
 
 A narrower replica load removes the pole by making each cell's loads follow more than their share
 of the tail's change, but it also makes them deliver more current at rest. At ss_cold_passives_low
@@ -188,7 +189,10 @@ it moves V2 35 mV above vdd/2. At ff_hot, in the operating point of the bench's 
 loops closed, it moves V1 from 5.6 to 43 mV and V2 from 16.6 to 56 mV above vdd/2, past the
 specification's 50 mV. Wider tails lower the saturation
 voltage but leave the input pairs' and the replica's share of the cross terms, and longer tails
-raise the reference's gate voltage and take the drains closer to triode.
+raise the reference's gate voltage and take the drains closer to triode. A resistive tie of the
+nodes to vdd/2 raises their own conductance, but 500 kohm a side, not yet enough, would add about
+0.004 to 1/Q at 50 MHz with 1.5 pF differential on each node, half the damping that the loop
+filter has at tt.
 
 A fix must cancel the common-mode change of the tails without moving the current at rest: a
 replica whose change is scaled apart from its current, more headroom under the tails (input pairs
