@@ -122,8 +122,8 @@ pole when the product of the cross terms exceeds the product of the two diagonal
 | ss_cold | 717 | 623 | 1180 |
 | ss_cold_passives_low | 2288 | 1050 | 1862 |
 
-This matches the bench at every corner: ss_cold opens V2 alone, ss_cold_passives_low both, and tt
-neither.
+This matches the bench at every corner: ss_cold shows the pole in V2 alone, ss_cold_passives_low
+in both loops, and tt in neither.
 
 The cross terms come from the tails of gm_res. Holding the replica bias line of a cell at AC
 ground leaves its tails' whole common-mode transconductance: 184 uS for gf and 158 uS for gr at
@@ -135,7 +135,8 @@ voltage of 87 mV, because the lvt input pairs need about 0.69 V of gate drive at
 common mode of 0.84 V, and their output conductance is 1.16 times their current per volt. The
 common mode of the inputs moves the tails' drains and with them the tail current, and what the
 replica does not cancel reaches the other node pair. The cross terms grow as the tails approach
-triode, which is why the cold slow corners show the pole and low passives make it larger.
+triode, which is why the cold slow corners show the pole. Why low passives make them larger
+still was not traced.
 
 The differential offset that the held bit leaves on the nodes takes part. With the bit low, V1
 sits 35 mV and V2 45 mV from balance at ss_cold (34 and 45 mV at ss_cold_passives_low), so one
