@@ -56,8 +56,8 @@ def merge_parallel(text):
     MOS fingers of one size, orientation and junctions become one call with m set to their count,
     which is exact, and mult set to it too, so that the kit draws one mismatch with the spread of
     their total area. The kit's narrow-width threshold term reads the width of the call, so a
-    finger keeps its own width. Unit MIM capacitors become one call with m set to their count, as
-    the schematic writes a bank. Every other line is kept as it is.
+    finger keeps its own width. Unit MIM capacitors become one call with m and mult set to their
+    count, so that their mismatch is that of the total area. Every other line is kept as it is.
     """
     lines = text.splitlines()
     groups = {}
@@ -87,7 +87,7 @@ def merge_parallel(text):
             merged["m"] = merged["mult"] = str(len(members))
         else:
             count = sum(int(number(member[4].get("m", "1"))) for member in members)
-            merged["m"] = str(count)
+            merged["m"] = merged["mult"] = str(count)
             merged.pop("mf", None)
         replaced[index] = " ".join([name, *nodes, model, *(f"{key}={value}" for key, value in merged.items())])
         for member in members[1:]:

@@ -57,6 +57,7 @@ def test_unit_capacitors_become_one_call():
     found = devices(merge_parallel(text))
     assert len(found) == 2
     assert parameters(found[0])["m"] == "4"
+    assert parameters(found[0])["mult"] == "4"
     assert "m" not in parameters(found[1])
 
 
