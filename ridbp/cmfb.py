@@ -33,7 +33,11 @@ class Opened(Environment):
 def loop_filter(code, extra):
     """The loop filter as the top level builds it, with gm_in's sense wires and the gf load gates brought out.
 
-    The bit is held low, the StrongARM loads gm_sum, and the tuning code and QEN are static.
+    The StrongARM loads gm_sum, and the tuning code and QEN are static. The bit and its complement are
+    both held low, so that both switches of each DAC pair are on, as in the drivers' make-before-break
+    overlap, and each output carries half its current. That is the loop's mean state: a held bit
+    instead puts 35 to 45 mV of differential offset on the nodes, which the running loop never holds,
+    and turns the common-mode transconductance of gf and gr into a right-half-plane pole at ss_cold.
     """
     tune = " ".join(f"tune{bit}" for bit in range(8))
     qen = " ".join(f"qen{bit}" for bit in range(4))
@@ -44,7 +48,7 @@ def loop_filter(code, extra):
         code_sources("tune", code, 8),
         static_pins("qen", QEN_CODE, 4),
         "vbit bit 0 0",
-        "vbitb bitb 0 {vdd}",
+        "vbitb bitb 0 0",
         "vclk clk 0 0",
         "xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm vdd 0 bias",
         "xgmin inp inn v1p v1n sensep sensen vcm ib_gmin vdd 0 gm_in",

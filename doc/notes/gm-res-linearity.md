@@ -94,3 +94,5 @@ Q of the notch bench at QEN = 8 for the fixed sizes, as the lead was set (schema
 | 1.5/2, load cascodes 150/1.5 | | 1039 | 276 |
 | 0.95/2 with CC 2.3 x 2.3 um | 338 | 299 | 291 |
 | the same with the cmfb and replica changes of the note Common mode of V2 | 345 | 393 | 327 |
+
+The third attempt, with 1.25 times the current in wider tails, is recorded in the note Compression of gm_res against its common-mode transconductance.
