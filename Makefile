@@ -80,8 +80,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: core layout-png
 
+# the build fails if the extraction's p and n wiring capacitance differ by 1 fF or more
 core: netlists build/layout/resonator.gds
 	signoff extract signoff/resonator.toml resonator
+	$(PYTHON) layout/symmetry.py build/extracted/resonator.spice
 
 build/layout/resonator.gds: layout/resonator.tcl
 	@mkdir -p build/layout

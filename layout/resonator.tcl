@@ -277,8 +277,9 @@ proc mim {inst model w l x y nets} {
     list $cx $cy $width [expr {$height + 1.9}]
 }
 
-# a row item {NAME UNITS NETS} draws one of UNITS equal parts of a device, {dummy NAME UNITS NET}
-# draws a part with every terminal on NET, and {gap UM} leaves room. A resistor with UNITS = turn lies flat.
+# a row item {NAME UNITS NETS} draws one of UNITS equal parts of a device, or with UNITS = fK a part of
+# K fingers, {dummy NAME UNITS NET} draws a part with every terminal on NET, and {gap UM} leaves room.
+# A resistor with UNITS = turn lies flat.
 proc item {cell entry body x y} {
     global size count
     lassign $entry name units nets
@@ -297,7 +298,12 @@ proc item {cell entry body x y} {
     } elseif {[string match res* $model]} {
         lassign [res $inst $model $l $x $y $nets [expr {$units eq "turn"}]] cx cy width height
     } else {
-        lassign [mos $inst $model [expr {double($w) / $units}] $l [expr {$nf / $units}] $x $y $nets] cx cy width height
+        if {[string match f* $units]} {
+            set fingers [string range $units 1 end]
+        } else {
+            set fingers [expr {$nf / $units}]
+        }
+        lassign [mos $inst $model [expr {double($w) * $fingers / $nf}] $l $fingers $x $y $nets] cx cy width height
     }
     list [expr {$cx + $width / 2.0}] $height
 }
@@ -370,46 +376,87 @@ proc crossing {terms ys} {
     }
 }
 
+# a net listed twice or more gets one track for its stubs and shield tracks for the rest
 proc tracks {terms nets edge direction} {
     set ys [dict create]
     set k 0
     foreach net $nets {
-        dict set ys $net [expr {$edge + $direction * (0.65 + 0.7 * $k)}]
+        dict lappend ys $net [expr {$edge + $direction * (0.65 + 0.7 * $k)}]
         incr k
     }
     foreach t $terms {
         lassign $t net x y
-        set yt [dict get $ys $net]
+        set yt [lindex [dict get $ys $net] 0]
         stub $x $y $yt
         via2 $x $yt
     }
     return $ys
 }
 
-# tracks joined to lanes where a lane exists
-proc channel {terms nets edge direction lanex} {
+# tracks joined to every lane of their net. Twins share one span, and shield tracks run the channel's
+# whole length, so that both halves of a pair see the same wire beside them.
+proc channel {terms nets edge direction lanes {twins {}}} {
     set ys [tracks $terms $nets $edge $direction]
-    foreach net $nets {
+    set all [lmap t $terms {lindex $t 1}]
+    set span [dict create]
+    dict for {net -} $ys {
         set xs [lmap t $terms {expr {[lindex $t 0] eq $net ? [lindex $t 1] : [continue]}}]
-        set yt [dict get $ys $net]
-        if {[dict exists $lanex $net]} {
-            lappend xs [dict get $lanex $net]
-            via2 [dict get $lanex $net] $yt
+        lappend xs {*}[lmap lane $lanes {expr {[lindex $lane 0] eq $net ? [lindex $lane 1] : [continue]}}]
+        if {[llength [dict get $ys $net]] > 1} {
+            lappend xs {*}$all
         }
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
+        dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    foreach pair $twins {
+        if {![dict exists $span [lindex $pair 0]] || ![dict exists $span [lindex $pair 1]]} continue
+        set xs [concat {*}[lmap net $pair {dict get $span $net}]]
+        foreach net $pair {
+            dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+    }
+    dict for {net levels} $ys {
+        lassign [dict get $span $net] x1 x2
+        foreach yt $levels {
+            foreach lane $lanes {
+                if {[lindex $lane 0] eq $net} {via2 [lindex $lane 1] $yt}
+            }
+            rect m2 [expr {$x1 - 0.2}] [expr {$yt - 0.15}] [expr {$x2 + 0.2}] [expr {$yt + 0.15}]
+        }
     }
     return $ys
 }
 
-# m3 lanes from the bottom edge (ports, labelled there) or the lowest track up to the highest
-proc lanes {lanex ports channels} {
-    dict for {net x} $lanex {
+# m3 lanes, each {net x}, from the bottom edge (ports, labelled there) or the lowest track up to the
+# highest. A net with more than one lane has shields, and all its lanes run as high as the highest.
+proc lanes {lanes ports channels} {
+    set tops {}
+    set seen {}
+    foreach lane $lanes {
+        lassign $lane net x
         set ys {}
         foreach ytracks $channels {
-            if {[dict exists $ytracks $net]} {lappend ys [dict get $ytracks $net]}
+            if {[dict exists $ytracks $net]} {lappend ys {*}[dict get $ytracks $net]}
+        }
+        lappend tops [tcl::mathfunc::max {*}$ys]
+    }
+    set height [tcl::mathfunc::max {*}$tops]
+    set names [lmap lane $lanes {lindex $lane 0}]
+    foreach lane $lanes top $tops {
+        lassign $lane net x
+        if {[llength [lsearch -all $names $net]] > 1} {
+            set top $height
+        }
+        if {$net in $seen} {
+            stub $x 0 $height
+            continue
+        }
+        lappend seen $net
+        set ys {}
+        foreach ytracks $channels {
+            if {[dict exists $ytracks $net]} {lappend ys {*}[dict get $ytracks $net]}
         }
         set y1 [expr {$net in $ports ? 0 : [tcl::mathfunc::min {*}$ys]}]
-        stub $x $y1 [tcl::mathfunc::max {*}$ys]
+        stub $x $y1 $top
         if {$net in $ports} {
             box values [i [expr {$x - 0.165}]] 0 [i [expr {$x + 0.165}]] [i 0.5]
             label $net c m3
@@ -418,8 +465,20 @@ proc lanes {lanex ports channels} {
     }
 }
 
-# tracks of the nets in order come first, nearest the rows
-proc leaf {cell nrow prow ports {order {}}} {
+# the first lane of each net, as the level above finds its ports
+proc ends {lanes} {
+    set lanex [dict create]
+    foreach lane $lanes {
+        lassign $lane net x
+        if {![dict exists $lanex $net]} {dict set lanex $net $x}
+    }
+    return $lanex
+}
+
+# Tracks of the nets in order come first, nearest the rows, and a net listed again is a shield track.
+# Lanes lie left to right in the order given, a net listed again being a shield lane, or in
+# alphabetical order without one.
+proc leaf {cell nrow prow ports {order {}} {laneorder {}} {twins {}}} {
     global stubs count
     array unset count
     load $cell
@@ -438,11 +497,18 @@ proc leaf {cell nrow prow ports {order {}}} {
             }
         }
         set nets($side) [lsort -unique $nets($side)]
-        set nets($side) [concat [lmap net $order {expr {$net in $nets($side) ? $net : [continue]}}] \
-                             [lmap net $nets($side) {expr {$net in $order ? [continue] : $net}}]]
+        set wanted [expr {[dict exists $order $side] ? [dict get $order $side] : {}}]
+        set first [lmap net $wanted {expr {$net in $nets($side) ? $net : [continue]}}]
+        set nets($side) [concat $first [lmap net $nets($side) {expr {$net in $first ? [continue] : $net}}]]
     }
-    set lanes [lsort -unique [concat $ports [lmap net $nets(n) {expr {$net in $nets(p) ? $net : [continue]}}]]]
-    set x0 [expr {0.6 + 0.7 * [llength $lanes]}]
+    set needed [lsort -unique [concat $ports [lmap net $nets(n) {expr {$net in $nets(p) ? $net : [continue]}}]]]
+    if {$laneorder eq {}} {
+        set laneorder $needed
+    }
+    foreach net $needed {
+        if {$net ni $laneorder} {error "$cell: no lane for $net"}
+    }
+    set x0 [expr {0.6 + 0.7 * [llength $laneorder]}]
     set yn [expr {1.1 + 0.7 * [llength $nets(n)]}]
 
     set stubs {}
@@ -456,16 +522,13 @@ proc leaf {cell nrow prow ports {order {}}} {
     check $cell $nterms
     check $cell $pterms
 
-    set lanex [dict create]
-    foreach net $lanes k [lsearch -all $lanes *] {
-        dict set lanex $net [expr {0.6 + 0.7 * $k}]
-    }
-    set yn_tracks [channel $nterms $nets(n) $yn -1 $lanex]
-    set yp_tracks [channel $pterms $nets(p) $ytop 1 $lanex]
-    lanes $lanex $ports [list $yn_tracks $yp_tracks]
+    set lanelist [lmap net $laneorder k [lsearch -all $laneorder *] {list $net [expr {0.6 + 0.7 * $k}]}]
+    set yn_tracks [channel $nterms $nets(n) $yn -1 $lanelist $twins]
+    set yp_tracks [channel $pterms $nets(p) $ytop 1 $lanelist $twins]
+    lanes $lanelist $ports [list $yn_tracks $yp_tracks]
     set width [expr {max($wn, $wp)}]
     set height [expr {$ytop + 1.0 + 0.7 * [llength $nets(p)]}]
-    list $width $height $lanex
+    list $width $height [ends $lanelist]
 }
 
 proc cmfb {} {
@@ -479,20 +542,21 @@ proc cmfb {} {
         vdd {
             {MPX 2 {cx cx vdd}} {MPY 2 {vpb vpb vdd}} {MPY 2 {vpb vpb vdd}} {MPX 2 {cx cx vdd}}
         }
-    } {inp inn vcm vpb ibias vdd vss}
+    } {inp inn vcm vpb ibias vdd vss} {
+        n {vss ca vss cb vss inp vss inn vss}
+    } {ibias vcm vpb cx vss inp vdd inn vss} {{ca cb} {inp inn}}
 }
 
-# the gate capacitors sit beside the degeneration resistors, and a vss track runs between the source
-# tracks, since capacitance from sp to sn adds the same lead as the gate capacitors do
+# The tails and the input pair stand in common centroid, the pair as 8 and 7 fingers since each side
+# has 15. The gate capacitors sit beside the degeneration resistors. Each pair's tracks run between vss
+# shields over one span, and its lanes mirror about a vss lane with a shield on each side.
 proc gm_res {} {
     leaf gm_res {
         vss {
             {MREF 1 {ibias ibias vss}} {MNB 1 {vpc ibias vss}} {MRT 1 {prs ibias vss}}
-            {MT1 3 {sp ibias vss}} {MT2 3 {sn ibias vss}} {MT1 3 {sp ibias vss}}
-            {MT2 3 {sn ibias vss}} {MT1 3 {sp ibias vss}} {MT2 3 {sn ibias vss}}
+            {MT1 2 {sp ibias vss}} {MT2 2 {sn ibias vss}} {MT2 2 {sn ibias vss}} {MT1 2 {sp ibias vss}}
             {dummy M1 5 vss}
-            {M1 5 {dn inp sp}} {M2 5 {dp inn sn}} {M1 5 {dn inp sp}} {M2 5 {dp inn sn}} {M1 5 {dn inp sp}}
-            {M2 5 {dp inn sn}} {M1 5 {dn inp sp}} {M2 5 {dp inn sn}} {M1 5 {dn inp sp}} {M2 5 {dp inn sn}}
+            {M1 f8 {dn inp sp}} {M2 f7 {dp inn sn}} {M2 f8 {dp inn sn}} {M1 f7 {dn inp sp}}
             {dummy M2 5 vss}
             {MN1 1 {outn vnc dn}} {MN2 1 {outp vnc dp}}
             {MRIP 1 {prd inp prs}} {MRIN 1 {prd inn prs}} {MRN 1 {prep vnc prd}}
@@ -507,7 +571,10 @@ proc gm_res {} {
             {MPCP 1 {ptp vpb vdd}} {MPCN 1 {ptn vpb vdd}}
             {MCP 2 {outp vpc ptp}} {MCN 2 {outn vpc ptn}} {MCN 2 {outn vpc ptn}} {MCP 2 {outp vpc ptp}}
         }
-    } {inp inn outp outn vpb prep ibias vdd vss} {sp vss sn}
+    } {inp inn outp outn vpb prep ibias vdd vss} {
+        n {vss sp vss sn vss dn vss dp vss inp vss inn vss outp vss outn vss}
+        p {vdd ptp vdd ptn vdd outp vdd outn vdd}
+    } {ibias vpb prep vnc vpc vss outp vdd inp vss inn vdd outn vss} {{sp sn} {dn dp} {inp inn} {outp outn} {ptp ptn}}
 }
 
 proc qenh {} {
@@ -524,7 +591,10 @@ proc qenh {} {
             {MPS 1 {sum sum vdd}} {MPN 1 {vnt sum vdd}} {MPQ1 1 {outp sum vdd}} {MPQ2 1 {outn sum vdd}}
         }
         vss {{RQ turn {qb qa}}}
-    } {outp outn qen0 qen1 qen2 qen3 ibias vdd vss}
+    } {outp outn qen0 qen1 qen2 qen3 ibias vdd vss} {
+        n {vss qa vss qb vss outp vss outn vss}
+        p {vdd outp vdd outn vdd vss qa vss qb vss}
+    } {ibias qen0 qen1 qen2 qen3 sum vnt vss qa vdd qb vss outp vdd outn vss} {{qa qb} {outp outn}}
 }
 
 # each side of the bank: switches in a row over the tune channel, the MIM groups standing above them
@@ -533,11 +603,8 @@ proc capbank {} {
     global size grid stubs
     load capbank
     set ports {vss tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 outp outn}
-    set lanex [dict create]
-    foreach net $ports k [lsearch -all $ports *] {
-        dict set lanex $net [expr {0.6 + 0.7 * $k}]
-    }
-    set x0 [expr {0.6 + 0.7 * [llength $ports] + 0.6}]
+    set left {vss tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vss outp vss}
+    set x0 [expr {0.6 + 0.7 * [llength $left] + 0.6}]
     set nets [lrange $ports 0 8]
     set yrow [expr {1.1 + 0.7 * [llength $nets]}]
     lassign [dict get $size capbank C] - unitw unitl
@@ -545,6 +612,15 @@ proc capbank {} {
     set pitchy [expr {$unitl + 1.6}]
     set columns [expr [join [lmap g $grid {lindex $g 0}] +]]
     set sidew [expr {$columns * $pitchx}]
+
+    # outp leaves at the left edge and outn at the right, each lane between vss shields, placed as
+    # mirror images about the bank's centre so that both buses have one length
+    set axis [expr {$x0 + 1.9 + $sidew}]
+    set lanelist [lmap net $left k [lsearch -all $left *] {list $net [expr {0.6 + 0.7 * $k}]}]
+    foreach net {vss outn vss} k {11 10 9} {
+        lappend lanelist [list $net [expr {2 * $axis - 0.6 - 0.7 * $k}]]
+    }
+    set lanex [ends $lanelist]
 
     # switches
     set stubs {}
@@ -577,19 +653,19 @@ proc capbank {} {
     set down [lmap t $stubs {expr {[string match d* [lindex $t 0]] ? [continue] : $t}}]
     set up [lmap t $stubs {expr {[string match d* [lindex $t 0]] ? $t : [continue]}}]
     check capbank $stubs
-    set ys [channel $down $nets $yrow -1 $lanex]
+    set ys [channel $down $nets $yrow -1 $lanelist]
 
     # MIM groups in tiles of pitchx by pitchy, the bottom plate 0.6 um in from the tile's edge. The top
     # plates join 1 um below the tiles, as other metal3 keeps 1.2 um from a bottom plate (capm.2b).
     set yarr [expr {$top + 2.2}]
-    set buses [dict create outp [expr {$yarr + 16 * $pitchy + 0.45}] outn [expr {$yarr + 16 * $pitchy + 1.45}]]
+    set ybus [expr {$yarr + 16 * $pitchy + 0.45}]
+    set buses [dict create outp $ybus outn $ybus]
     foreach entry $lefts {
         lassign $entry side bit start column
         lassign [lindex $grid $bit] nx ny
         set tile [expr {$start + $column * $pitchx}]
         generate C$bit$side cap_mim_m3_1 [list w $unitw l $unitl nx $nx ny $ny] [expr {$tile + 0.6}] [expr {$yarr + ($ny == 1 ? 0.6 : 0)}]
         set ybar [expr {$yarr - 1.0}]
-        set ybus [dict get $buses out$side]
         set xs {}
         for {set c 0} {$c < $nx} {incr c} {
             set plate [expr {$tile + $c * $pitchx + 0.6}]
@@ -604,14 +680,14 @@ proc capbank {} {
         via3 $xd $ybar
         stub $xd [lindex $t 2] $ybar
     }
-    dict for {net y} $buses {
-        set x [dict get $lanex $net]
-        set end [expr {$net eq "outp" ? $x0 + 0.9 + $sidew : $x0 + 2.9 + 2 * $sidew}]
-        rect m4 [expr {$x - 0.2}] [expr {$y - 0.15}] $end [expr {$y + 0.15}]
-        via3 $x $y
-    }
-    lanes $lanex $ports [list $ys $buses]
-    list [expr {$x0 + 2.9 + 2 * $sidew}] [dict get $buses outn] $lanex
+    set xp [dict get $lanex outp]
+    set xn [dict get $lanex outn]
+    rect m4 [expr {$xp - 0.2}] [expr {$ybus - 0.15}] [expr {$x0 + 0.9 + $sidew}] [expr {$ybus + 0.15}]
+    rect m4 [expr {$x0 + 2.9 + $sidew}] [expr {$ybus - 0.15}] [expr {$xn + 0.2}] [expr {$ybus + 0.15}]
+    via3 $xp $ybus
+    via3 $xn $ybus
+    lanes $lanelist $ports [list $ys $buses]
+    list [expr {[lindex $lanelist end 1] + 0.6}] $ybus $lanex
 }
 
 # one subcell at (x, y), a flipped one hanging below y with its port ends on top
@@ -648,13 +724,15 @@ proc fixed {inst x y flip top bottom} {
     list $cx $cy $width $height
 }
 
+# The node tracks alternate with vss and vdd, so that each node of a pair has the same two neighbours
+# over its length. The shield tracks run the whole channel and meet straps at its left end.
 proc resonator {} {
     global stubs size
     set ports {v1p v1n v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 vcm
                ib_gf ib_gr ib_cmfb ib_qenh vdd vss}
-    # quiet tracks between the node tracks, so that no node runs beside its partner or the other pair
-    set nets {v1p vss v1n vdd v2p tune0 v2n tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 vcm
-              ib_gf ib_gr ib_cmfb ib_qenh vpb_gf prep_gf prep_gr}
+    set nets {vss v1p vdd v1n vss v2p vdd v2n vss tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0
+              qen1 qen2 qen3 vcm ib_gf ib_gr ib_cmfb ib_qenh vpb_gf prep_gf prep_gr}
+    set straps {vss 1.0 vdd 1.7}
     lassign [gm_res] gmres_width - gmres_lanes
     lassign [cmfb] cmfb_width - cmfb_lanes
     lassign [qenh] qenh_width - qenh_lanes
@@ -662,8 +740,8 @@ proc resonator {} {
     load resonator
     set stubs {}
 
-    # the V1 capacitors and the banks above the channel, the rest flipped below it, so that the V1
-    # tracks end at gr
+    # the V1 capacitors and the banks above the channel, then the V2 capacitors in the corner over
+    # qenh; gf, gr, cmfb and qenh flipped below it, so that the V1 tracks end at gr
     set x0 2.0
     set yb 0
     set ya [expr {$yb + 1.3 + 0.7 * [llength $nets]}]
@@ -674,7 +752,11 @@ proc resonator {} {
     fixed xc1n [expr {$x0 + $w + 4.0}] $ya 0 v1n vss
     set x [expr {$x0 + 2 * $w + 10.0}]
     place capbank xbank1 $x $ya 0 $bank_lanes [list outp v1p outn v1n vss vss {*}$tune]
-    place capbank xbank2 [expr {$x + $bank_width + 2.0}] $ya 0 $bank_lanes [list outp v2p outn v2n vss vss {*}$tune]
+    set x [expr {$x + $bank_width + 2.0}]
+    place capbank xbank2 $x $ya 0 $bank_lanes [list outp v2p outn v2n vss vss {*}$tune]
+    set x [expr {$x + $bank_width + 4.0}]
+    fixed xc2p $x $ya 0 v2p vss
+    fixed xc2n [expr {$x + $w + 4.0}] $ya 0 v2n vss
 
     set x [expr {$x0 + 15.0}]
     place gm_res xgf $x $yb 1 $gmres_lanes {inp v1p inn v1n outp v2p outn v2n vpb vpb_gf prep prep_gf ibias ib_gf vdd vdd vss vss}
@@ -684,21 +766,45 @@ proc resonator {} {
     place cmfb xcmfb $x $yb 1 $cmfb_lanes {inp v2p inn v2n vcm vcm vpb vpb_gf ibias ib_cmfb vdd vdd vss vss}
     set x [expr {$x + $cmfb_width + 2.0}]
     place qenh xqenh $x $yb 1 $qenh_lanes {outp v2p outn v2n qen0 qen0 qen1 qen1 qen2 qen2 qen3 qen3 ibias ib_qenh vdd vdd vss vss}
-    set x [expr {$x + $qenh_width + 4.0}]
-    fixed xc2p $x $yb 1 v2p vss
-    fixed xc2n [expr {$x + $w + 4.0}] $yb 1 v2n vss
 
-    set ys [dict create]
+    set levels [dict create]
     foreach net $nets k [lsearch -all $nets *] {
-        dict set ys $net [expr {$yb + 0.65 + 0.7 * $k}]
+        dict lappend levels $net [expr {$yb + 0.65 + 0.7 * $k}]
     }
-    crossing $stubs $ys
+    set ys [dict map {net y} $levels {lindex $y 0}]
+    set all [lmap t $stubs {lindex $t 1}]
+    set terms $stubs
+    dict for {net x} $straps {
+        lappend terms [list $net $x [lindex [dict get $levels $net] end] strap]
+    }
+    crossing $terms $ys
     tracks $stubs $nets $yb 1
-    foreach net $nets {
+    set spans [dict create]
+    dict for {net y} $levels {
         set xs [lmap t $stubs {expr {[lindex $t 0] eq $net ? [lindex $t 1] : [continue]}}]
         if {$net in $ports} {lappend xs 0.2}
-        set yt [dict get $ys $net]
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
+        if {[dict exists $straps $net]} {
+            lappend xs {*}$all
+        }
+        dict set spans $net $xs
+    }
+    foreach pair {{v1p v1n} {v2p v2n}} {
+        set xs [concat {*}[lmap net $pair {dict get $spans $net}]]
+        foreach net $pair {dict set spans $net $xs}
+    }
+    dict for {net y} $levels {
+        set xs [dict get $spans $net]
+        if {[dict exists $straps $net]} {
+            set xstrap [dict get $straps $net]
+            stub $xstrap [lindex $y 0] [lindex $y end]
+        }
+        foreach yt $y {
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
+            if {[dict exists $straps $net]} {
+                via2 $xstrap $yt
+            }
+        }
+        set yt [lindex $y 0]
         if {$net in $ports} {
             box values 0 [i [expr {$yt - 0.15}]] [i 0.6] [i [expr {$yt + 0.15}]]
             label $net c m2
