@@ -597,8 +597,11 @@ proc qenh {} {
     } {ibias qen0 qen1 qen2 qen3 sum vnt vss qa vdd qb vss outp vdd outn vss} {{qa qb} {outp outn}}
 }
 
-# each side of the bank: switches in a row over the tune channel, the MIM groups standing above them
-# with their top plates joined below each group and their bottom plates joined in a bus on top
+# Switches stand in a row over the tune channel and the MIM groups above them, each group's top plates
+# joined below it. The groups of p and n alternate, p7 n6 p5 n4 p3 n2 p1 n0 p0 n1 p2 n3 p4 n5 p6 n7,
+# so that each bit's halves lie at one distance from the bank's centre and the bank mirrors into
+# itself with p and n exchanged. The bottom plates rise on metal4 to two metal5 buses on top, outp
+# below outn, and every riser runs to the upper bus so that both sides carry the same metal.
 proc capbank {} {
     global size grid stubs
     load capbank
@@ -610,12 +613,13 @@ proc capbank {} {
     lassign [dict get $size capbank C] - unitw unitl
     set pitchx [expr {$unitw + 3.06}]
     set pitchy [expr {$unitl + 1.6}]
-    set columns [expr [join [lmap g $grid {lindex $g 0}] +]]
-    set sidew [expr {$columns * $pitchx}]
+    set order {p7 n6 p5 n4 p3 n2 p1 n0 p0 n1 p2 n3 p4 n5 p6 n7}
+    set columns [expr {2 * [expr [join [lmap g $grid {lindex $g 0}] +]]}]
+    set start [expr {$x0 + 0.9}]
+    set axis [expr {$start + $columns * $pitchx / 2.0}]
 
-    # outp leaves at the left edge and outn at the right, each lane between vss shields, placed as
-    # mirror images about the bank's centre so that both buses have one length
-    set axis [expr {$x0 + 1.9 + $sidew}]
+    # outp leaves at the left edge and outn at the right, each lane between vss shields, the right
+    # lanes mirroring the left ones about the bank's centre
     set lanelist [lmap net $left k [lsearch -all $left *] {list $net [expr {0.6 + 0.7 * $k}]}]
     foreach net {vss outn vss} k {11 10 9} {
         lappend lanelist [list $net [expr {2 * $axis - 0.6 - 0.7 * $k}]]
@@ -625,23 +629,22 @@ proc capbank {} {
     # switches
     set stubs {}
     set ::reach [expr {$x0 + 0.35}]
-    set ::current body
     set top 0
-    set lefts {}
-    foreach side {p n} start [list [expr {$x0 + 0.9}] [expr {$x0 + 0.9 + $sidew + 2.0}]] {
-        set column 0
-        foreach g $grid bit {0 1 2 3 4 5 6 7} {
-            lassign $g nx ny
-            set centre [expr {$start + ($column + $nx / 2.0) * $pitchx}]
-            lassign [dict get $size capbank MS$bit] model w l nf
-            set ::current MS$bit$side
-            lassign [mos MS$bit$side $model $w $l $nf [expr {$centre - $nf * 0.24 - 1.1}] $yrow [list d$bit$side tune$bit vss]] cx cy width height
-            set top [expr {max($top, $cy + $height / 2.0)}]
-            lappend lefts [list $side $bit $start $column]
-            incr column $nx
-        }
-        set right [expr {$cx + $width / 2.0}]
+    set groups {}
+    set column 0
+    foreach half $order {
+        set side [string index $half 0]
+        set bit [string index $half 1]
+        lassign [lindex $grid $bit] nx ny
+        set centre [expr {$start + ($column + $nx / 2.0) * $pitchx}]
+        lassign [dict get $size capbank MS$bit] model w l nf
+        set ::current MS$bit$side
+        lassign [mos MS$bit$side $model $w $l $nf [expr {$centre - $nf * 0.24 - 1.1}] $yrow [list d$bit$side tune$bit vss]] cx cy width height
+        set top [expr {max($top, $cy + $height / 2.0)}]
+        lappend groups [list $side $bit $column]
+        incr column $nx
     }
+    set right [expr {$cx + $width / 2.0}]
     rect li [expr {$x0 + 0.1}] [expr {$yrow + 0.18}] [expr {$right - 0.18}] [expr {$yrow + 0.35}]
     set xb [expr {$x0 + 0.35}]
     set yb [expr {$yrow + 0.265}]
@@ -658,19 +661,21 @@ proc capbank {} {
     # MIM groups in tiles of pitchx by pitchy, the bottom plate 0.6 um in from the tile's edge. The top
     # plates join 1 um below the tiles, as other metal3 keeps 1.2 um from a bottom plate (capm.2b).
     set yarr [expr {$top + 2.2}]
-    set ybus [expr {$yarr + 16 * $pitchy + 0.45}]
-    set buses [dict create outp $ybus outn $ybus]
-    foreach entry $lefts {
-        lassign $entry side bit start column
+    set buses [dict create outp [expr {$yarr + 16 * $pitchy + 1.7}] outn [expr {$yarr + 16 * $pitchy + 4.9}]]
+    set yriser [expr {[dict get $buses outn] + 0.59}]
+    foreach entry $groups {
+        lassign $entry side bit column
         lassign [lindex $grid $bit] nx ny
         set tile [expr {$start + $column * $pitchx}]
         generate C$bit$side cap_mim_m3_1 [list w $unitw l $unitl nx $nx ny $ny] [expr {$tile + 0.6}] [expr {$yarr + ($ny == 1 ? 0.6 : 0)}]
         set ybar [expr {$yarr - 1.0}]
+        set ybus [dict get $buses out$side]
         set xs {}
         for {set c 0} {$c < $nx} {incr c} {
             set plate [expr {$tile + $c * $pitchx + 0.6}]
             rect m4 [expr {$plate + 0.97}] [expr {$ybar - 0.165}] [expr {$plate + 1.49}] [expr {$yarr + $ny * $pitchy}]
-            rect m4 [expr {$plate + 3.4}] $yarr [expr {$plate + 3.92}] [expr {$ybus + 0.15}]
+            rect m4 [expr {$plate + 3.4}] $yarr [expr {$plate + 3.92}] $yriser
+            centred via4 [expr {$plate + 3.66}] $ybus 1.18 1.18
             lappend xs [expr {$plate + 1.23}]
         }
         set t [lsearch -inline -index 0 $up d$bit$side]
@@ -680,14 +685,29 @@ proc capbank {} {
         via3 $xd $ybar
         stub $xd [lindex $t 2] $ybar
     }
-    set xp [dict get $lanex outp]
-    set xn [dict get $lanex outn]
-    rect m4 [expr {$xp - 0.2}] [expr {$ybus - 0.15}] [expr {$x0 + 0.9 + $sidew}] [expr {$ybus + 0.15}]
-    rect m4 [expr {$x0 + 2.9 + $sidew}] [expr {$ybus - 0.15}] [expr {$xn + 0.2}] [expr {$ybus + 0.15}]
-    via3 $xp $ybus
-    via3 $xn $ybus
+
+    # each lane climbs to its bus through a via3 below it and a metal4 strip
+    set risers {}
+    foreach entry $groups {
+        lassign $entry side bit column
+        for {set c 0} {$c < [lindex $grid $bit 0]} {incr c} {
+            lappend risers [list $side [expr {$start + ($column + $c) * $pitchx + 0.6 + 3.66}]]
+        }
+    }
+    dict for {net y} $buses {
+        set side [string index $net end]
+        set x [dict get $lanex $net]
+        set xs [lmap r $risers {expr {[lindex $r 0] eq $side ? [lindex $r 1] : [continue]}}]
+        lappend xs $x
+        rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 0.8}]
+        set yv [expr {$y - 1.6}]
+        via3 $x $yv
+        rect m4 [expr {$x - 0.59}] $yv [expr {$x + 0.59}] $y
+        centred via4 $x $y 1.18 1.18
+        dict set buses $net $yv
+    }
     lanes $lanelist $ports [list $ys $buses]
-    list [expr {[lindex $lanelist end 1] + 0.6}] $ybus $lanex
+    list [expr {[lindex $lanelist end 1] + 0.6}] [expr {$yriser + 0.3}] $lanex
 }
 
 # one subcell at (x, y), a flipped one hanging below y with its port ends on top
