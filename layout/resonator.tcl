@@ -168,7 +168,7 @@ proc terminal {net x y} {
 proc mos {inst model w l nf x y nets} {
     lassign $nets drain gate source
     set finger [expr {double($w) / $nf}]
-    lassign [generate $inst $model [list w $finger l $l nf $nf guard 1 topc 1 botc 0] $x $y] cx cy width height
+    lassign [generate $inst $model [list w $finger l $l nf $nf guard $::guard topc 1 botc 0] $x $y] cx cy width height
 
     # strip pitch, strip centre and gate contact row as the generator draws them. Below 0.33 um the
     # gate contacts alternate top and bottom, and the strips sit centred.
@@ -286,6 +286,9 @@ proc item {cell entry body x y} {
     if {$name eq "gap"} {
         return [list [expr {$x + $units}] 0]
     }
+    if {$name eq "ring"} {
+        return [ring $cell [lindex $entry 1] $body $x $y]
+    }
     if {$name eq "dummy"} {
         lassign $entry - name units tie
         set nets [list $tie $tie $tie]
@@ -306,6 +309,37 @@ proc item {cell entry body x y} {
         lassign [mos $inst $model [expr {double($w) * $fingers / $nf}] $l $fingers $x $y $nets] cx cy width height
     }
     list [expr {$cx + $width / 2.0}] $height
+}
+
+# NMOS parts in one guard ring, drawn as the generator draws its own: tap 0.17 um wide, its inner
+# edge 0.34 um from the diffusion and 0.26 um from the poly, contacts kept 0.48 um from the corners,
+# the bottom side on the group's strip of local interconnect
+set guard 1
+proc ring {cell items body x y} {
+    set ::guard 0
+    set cursor [expr {$x + 0.69}]
+    set heights {}
+    foreach entry $items {
+        lassign [item $cell $entry $body $cursor [expr {$y + 0.61}]] cursor h
+        lappend heights $h
+    }
+    set ::guard 1
+    set x1 [expr {$x + 0.18}]
+    set x2 [expr {$cursor + 0.51}]
+    set y1 [expr {$y + 0.18}]
+    set y2 [expr {$y + 0.61 + [tcl::mathfunc::max {*}$heights] + 0.43}]
+    rect pwell $x [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+    foreach layer {psubdiff locali} {
+        rect $layer $x1 $y1 $x2 [expr {$y1 + 0.17}]
+        rect $layer $x1 [expr {$y2 - 0.17}] $x2 $y2
+        rect $layer $x1 $y1 [expr {$x1 + 0.17}] $y2
+        rect $layer [expr {$x2 - 0.17}] $y1 $x2 $y2
+    }
+    rect psubdiffcont [expr {$x1 + 0.48}] $y1 [expr {$x2 - 0.48}] [expr {$y1 + 0.17}]
+    rect psubdiffcont [expr {$x1 + 0.48}] [expr {$y2 - 0.17}] [expr {$x2 - 0.48}] $y2
+    rect psubdiffcont $x1 [expr {$y1 + 0.48}] [expr {$x1 + 0.17}] [expr {$y2 - 0.48}]
+    rect psubdiffcont [expr {$x2 - 0.17}] [expr {$y1 + 0.48}] $x2 [expr {$y2 - 0.48}]
+    list [expr {$x2 + 0.18}] [expr {$y2 + 0.18 - $y}]
 }
 
 # devices side by side, each in its own guard ring (rings that overlap put their contacts too close),
@@ -487,7 +521,7 @@ proc leaf {cell nrow prow ports {order {}} {laneorder {}} {twins {}}} {
     foreach {side groups} [list n $nrow p $prow] {
         foreach {body items} $groups {
             lappend nets($side) $body
-            foreach entry $items {
+            foreach entry [concat {*}[lmap entry $items {expr {[lindex $entry 0] eq "ring" ? [lindex $entry 1] : [list $entry]}}]] {
                 lassign $entry name units list tie
                 if {$name eq "dummy"} {
                     lappend nets($side) $tie
@@ -554,10 +588,16 @@ proc gm_res {} {
     leaf gm_res {
         vss {
             {MREF 1 {ibias ibias vss}} {MNB 1 {vpc ibias vss}} {MRT 1 {prs ibias vss}}
-            {MT1 2 {sp ibias vss}} {MT2 2 {sn ibias vss}} {MT2 2 {sn ibias vss}} {MT1 2 {sp ibias vss}}
-            {dummy M1 5 vss}
-            {M1 f8 {dn inp sp}} {M2 f7 {dp inn sn}} {M2 f8 {dp inn sn}} {M1 f7 {dn inp sp}}
-            {dummy M2 5 vss}
+            {ring {
+                {dummy MT1 f3 vss}
+                {MT1 2 {sp ibias vss}} {MT2 2 {sn ibias vss}} {MT2 2 {sn ibias vss}} {MT1 2 {sp ibias vss}}
+                {dummy MT2 f3 vss}
+            }}
+            {ring {
+                {dummy M1 5 vss}
+                {M1 f8 {dn inp sp}} {M2 f7 {dp inn sn}} {M2 f8 {dp inn sn}} {M1 f7 {dn inp sp}}
+                {dummy M2 5 vss}
+            }}
             {MN1 1 {outn vnc dn}} {MN2 1 {outp vnc dp}}
             {MRIP 1 {prd inp prs}} {MRIN 1 {prd inn prs}} {MRN 1 {prep vnc prd}}
             {MD 1 {vnc vnc sm}} {RSA 1 {sm sp}} {RSB 1 {sn sm}} {gap 1.5} {CC 1 {sp sn}} {gap 1.5}
