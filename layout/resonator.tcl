@@ -638,33 +638,38 @@ proc qenh {} {
 }
 
 # Switches stand in a row over the tune channel and the MIM groups above them, each group's top plates
-# joined below it. The groups of p and n alternate, p7 n6 p5 n4 p3 n2 p1 n0 p0 n1 p2 n3 p4 n5 p6 n7,
-# so that each bit's halves lie at one distance from the bank's centre and the bank mirrors into
-# itself with p and n exchanged. The bottom plates rise on metal4 to two metal5 buses on top, outp
-# below outn, and every riser runs to the upper bus so that both sides carry the same metal.
+# joined below it. The groups of p and n alternate, p0 n1 p2 n3 p4 n5 p6 n7 p7 n6 p5 n4 p3 n2 p1 n0,
+# so that each bit's halves lie at one distance from the bank's centre, the largest nearest it, and
+# the bank mirrors into itself with p and n exchanged. The bottom plates rise on metal4 to metal5
+# buses on two levels, and every riser runs to the upper level so that both sides carry the same
+# metal.
 proc capbank {} {
     global size grid stubs
     load capbank
     set ports {vss tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 outp outn}
-    set left {vss tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vss outp vss}
+    set left {vss tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vss outp vss outn vss}
     set x0 [expr {0.6 + 0.7 * [llength $left] + 0.6}]
     set nets [lrange $ports 0 8]
     set yrow [expr {1.1 + 0.7 * [llength $nets]}]
     lassign [dict get $size capbank C] - unitw unitl
     set pitchx [expr {$unitw + 3.06}]
     set pitchy [expr {$unitl + 1.6}]
-    set order {p7 n6 p5 n4 p3 n2 p1 n0 p0 n1 p2 n3 p4 n5 p6 n7}
+    set order {p0 n1 p2 n3 p4 n5 p6 n7 p7 n6 p5 n4 p3 n2 p1 n0}
     set columns [expr {2 * [expr [join [lmap g $grid {lindex $g 0}] +]]}]
     set start [expr {$x0 + 0.9}]
     set axis [expr {$start + $columns * $pitchx / 2.0}]
 
-    # outp leaves at the left edge and outn at the right, each lane between vss shields, the right
-    # lanes mirroring the left ones about the bank's centre
+    # outp and outn leave at both edges, each lane between vss shields, the right lanes mirroring the
+    # left ones about the bank's centre with p and n exchanged
     set lanelist [lmap net $left k [lsearch -all $left *] {list $net [expr {0.6 + 0.7 * $k}]}]
-    foreach net {vss outn vss} k {11 10 9} {
+    foreach net {vss outp vss outn vss} k {13 12 11 10 9} {
         lappend lanelist [list $net [expr {2 * $axis - 0.6 - 0.7 * $k}]]
     }
-    set lanex [ends $lanelist]
+    set lanex [dict create]
+    foreach lane $lanelist {
+        lassign $lane net x
+        if {$net in {outp outn} || ![dict exists $lanex $net]} {dict lappend lanex $net $x}
+    }
 
     # switches
     set stubs {}
@@ -701,21 +706,26 @@ proc capbank {} {
     # MIM groups in tiles of pitchx by pitchy, the bottom plate 0.6 um in from the tile's edge. The top
     # plates join 1 um below the tiles, as other metal3 keeps 1.2 um from a bottom plate (capm.2b).
     set yarr [expr {$top + 2.2}]
-    set buses [dict create outp [expr {$yarr + 16 * $pitchy + 1.7}] outn [expr {$yarr + 16 * $pitchy + 4.9}]]
-    set yriser [expr {[dict get $buses outn] + 0.59}]
+    # the left half hangs p on the lower bus and n on the upper, the right half the other way round
+    set lower [expr {$yarr + 16 * $pitchy + 1.7}]
+    set upper [expr {$lower + 3.2}]
+    set yriser [expr {$upper + 0.59}]
+    set risers {}
     foreach entry $groups {
         lassign $entry side bit column
         lassign [lindex $grid $bit] nx ny
         set tile [expr {$start + $column * $pitchx}]
         generate C$bit$side cap_mim_m3_1 [list w $unitw l $unitl nx $nx ny $ny] [expr {$tile + 0.6}] [expr {$yarr + ($ny == 1 ? 0.6 : 0)}]
         set ybar [expr {$yarr - 1.0}]
-        set ybus [dict get $buses out$side]
         set xs {}
         for {set c 0} {$c < $nx} {incr c} {
             set plate [expr {$tile + $c * $pitchx + 0.6}]
+            set half [expr {$plate < $axis ? "left" : "right"}]
+            set ybus [expr {($side eq "p") == ($half eq "left") ? $lower : $upper}]
             rect m4 [expr {$plate + 0.97}] [expr {$ybar - 0.165}] [expr {$plate + 1.49}] [expr {$yarr + $ny * $pitchy}]
             rect m4 [expr {$plate + 3.4}] $yarr [expr {$plate + 3.92}] $yriser
             centred via4 [expr {$plate + 3.66}] $ybus 1.18 1.18
+            lappend risers [list $side $half [expr {$plate + 3.66}]]
             lappend xs [expr {$plate + 1.23}]
         }
         set t [lsearch -inline -index 0 $up d$bit$side]
@@ -726,25 +736,20 @@ proc capbank {} {
         stub $xd [lindex $t 2] $ybar
     }
 
-    # each lane climbs to its bus through a via3 below it and a metal4 strip
-    set risers {}
-    foreach entry $groups {
-        lassign $entry side bit column
-        for {set c 0} {$c < [lindex $grid $bit 0]} {incr c} {
-            lappend risers [list $side [expr {$start + ($column + $c) * $pitchx + 0.6 + 3.66}]]
+    # four bus pieces, each lane climbing to its piece through a via3 below it and a metal4 strip
+    set buses [dict create]
+    foreach net {outp outn} side {p n} {
+        foreach half {left right} x [dict get $lanex $net] {
+            set y [expr {($side eq "p") == ($half eq "left") ? $lower : $upper}]
+            set xs [lmap r $risers {expr {[lindex $r 0] eq $side && [lindex $r 1] eq $half ? [lindex $r 2] : [continue]}}]
+            lappend xs $x
+            rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 0.8}]
+            set yv [expr {$y - 1.6}]
+            via3 $x $yv
+            rect m4 [expr {$x - 0.59}] $yv [expr {$x + 0.59}] $y
+            centred via4 $x $y 1.18 1.18
+            dict lappend buses $net $yv
         }
-    }
-    dict for {net y} $buses {
-        set side [string index $net end]
-        set x [dict get $lanex $net]
-        set xs [lmap r $risers {expr {[lindex $r 0] eq $side ? [lindex $r 1] : [continue]}}]
-        lappend xs $x
-        rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 0.8}]
-        set yv [expr {$y - 1.6}]
-        via3 $x $yv
-        rect m4 [expr {$x - 0.59}] $yv [expr {$x + 0.59}] $y
-        centred via4 $x $y 1.18 1.18
-        dict set buses $net $yv
     }
     lanes $lanelist $ports [list $ys $buses]
     list [expr {[lindex $lanelist end 1] + 0.6}] [expr {$yriser + 0.3}] $lanex
@@ -761,7 +766,9 @@ proc place {cell inst x y flip lanex pins} {
     identify $inst
     dict for {pin net} $pins {
         set ::current $inst
-        terminal $net [expr {$x + [dict get $lanex $pin]}] $y
+        foreach xl [dict get $lanex $pin] {
+            terminal $net [expr {$x + $xl}] $y
+        }
     }
 }
 
@@ -801,7 +808,7 @@ proc resonator {} {
     set stubs {}
 
     # the V1 capacitors and the banks above the channel, then the V2 capacitors in the corner over
-    # qenh; gf, gr, cmfb and qenh flipped below it, so that the V1 tracks end at gr
+    # qenh, n first; gf, gr, cmfb and qenh flipped below it
     set x0 2.0
     set yb 0
     set ya [expr {$yb + 1.3 + 0.7 * [llength $nets]}]
@@ -815,8 +822,8 @@ proc resonator {} {
     set x [expr {$x + $bank_width + 2.0}]
     place capbank xbank2 $x $ya 0 $bank_lanes [list outp v2p outn v2n vss vss {*}$tune]
     set x [expr {$x + $bank_width + 4.0}]
-    fixed xc2p $x $ya 0 v2p vss
-    fixed xc2n [expr {$x + $w + 4.0}] $ya 0 v2n vss
+    fixed xc2n $x $ya 0 v2n vss
+    fixed xc2p [expr {$x + $w + 4.0}] $ya 0 v2p vss
 
     set x [expr {$x0 + 15.0}]
     place gm_res xgf $x $yb 1 $gmres_lanes {inp v1p inn v1n outp v2p outn v2n vpb vpb_gf prep prep_gf ibias ib_gf vdd vdd vss vss}
