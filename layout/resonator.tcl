@@ -807,8 +807,8 @@ proc resonator {} {
     load resonator
     set stubs {}
 
-    # the V1 capacitors and the banks above the channel, then the V2 capacitors in the corner over
-    # qenh, n first; gf, gr, cmfb and qenh flipped below it
+    # the V1 capacitors, the banks and the V2 capacitors (in the corner over qenh, n first) above the
+    # channel, and gf, gr, cmfb and qenh flipped below it
     set x0 2.0
     set yb 0
     set ya [expr {$yb + 1.3 + 0.7 * [llength $nets]}]

@@ -182,11 +182,15 @@ sndr row. The DAC charge error is worst at ff_hot, where 0.051% rms of a bit's c
 the fit against 0.015% at tt. The SNDR row judges the model, and the transistors' long records, averaged
 over four input phases, lie within 1.03 dB of the model at every corner (section Long records).
 
-`signoff run signoff/resonator.toml` on the drawn resonator alone gives zero DRC errors in Magic's
-full rules and in the kit's KLayout deck, an LVS match (153 devices, 23 ports), 84592 um2
-(608 x 139 um) and 4921 fF of wiring, and a ring decay of 37.10, 48.41 and 36.90 dB at tt, ss_cold
-and ff_hot (extracted, limit 0 dB at least), and ends SIGNOFF PASS. Its planted layout fault is
-caught by the ring row at tt and ss_cold.
+`signoff run signoff/resonator.toml` on the drawn resonator alone (commit fa4e766) gives zero DRC
+errors in Magic's full rules and in the kit's KLayout deck, an LVS match (153 devices, 23 ports),
+85704 um2 (557 x 154 um) and 5734 fF of wiring, and a ring decay of 45.30, 56.67 and 44.78 dB at tt,
+ss_cold and ff_hot (extracted, limit 0 dB at least), and ends SIGNOFF PASS. Its planted layout fault
+is caught by the ring row at every corner. The table above comes from the drawing before its node
+pairs were drawn symmetrically. On the present drawing the notch bench of signoff/ridbp.toml gives
+codes 79, 42 and 151, notch errors of +0.207, -0.071 and +0.087% and Q of 108.2, 118.3 and 94.1 at
+tt, ss_cold and ff_hot (extracted resonator, the other blocks as schematics), and the other rows
+marked extracted have not been run again.
 
 ### Long records
 
@@ -339,7 +343,7 @@ user should expect.
 | netlists | xschem netlists of every leaf cell into build/netlists/ |
 | coeffs | the loop mapping at DELAY (default 0.58) |
 | tran | the modulator bench at CORNER, after netlists, model and core |
-| core | draws the resonator with layout/resonator.tcl into build/layout/ and extracts it through `signoff extract` |
+| core | draws the resonator with layout/resonator.tcl into build/layout/, extracts it through `signoff extract`, and fails if layout/symmetry.py finds a p/n wiring difference of 1 fF or more |
 | layout-png | renders doc/resonator-layout.png from the drawn GDS |
 | model | builds the real-number model with Verilator into build/model/ |
 | datasheet | doc/datasheet.md and its curves, from the last sign-off runs and the model |
@@ -381,7 +385,7 @@ Planted faults, each a patch applied to a copy:
 | dac_reference_width | the DAC's reference diode drawn with one finger instead of two, which doubles full scale | sndr row, on the model |
 | qenh_leg_width | the qen3 leg of the Q-enhancement tail drawn ten times too wide in the schematic | LVS of the drawn resonator |
 | qenh_degeneration_shorted | the Q-enhancement degeneration resistor shorted by a label slip in the schematic | LVS of the drawn resonator |
-| input_dummies_on_drains | the end dummies of the gm_res input pair tied to the drains beside them, in the layout | ring row of the drawn resonator |
+| input_guarded_by_cascode_nodes | each input of gm_res guarded by the cascode node it drives instead of by vss, in the layout | ring row of the drawn resonator |
 
 ## Layout of the repository
 
