@@ -168,7 +168,7 @@ proc terminal {net x y} {
 proc mos {inst model w l nf x y nets} {
     lassign $nets drain gate source
     set finger [expr {double($w) / $nf}]
-    lassign [generate $inst $model [list w $finger l $l nf $nf guard 1 topc 1 botc 0] $x $y] cx cy width height
+    lassign [generate $inst $model [list w $finger l $l nf $nf guard $::guard topc 1 botc 0] $x $y] cx cy width height
 
     # strip pitch, strip centre and gate contact row as the generator draws them. Below 0.33 um the
     # gate contacts alternate top and bottom, and the strips sit centred.
@@ -277,13 +277,17 @@ proc mim {inst model w l x y nets} {
     list $cx $cy $width [expr {$height + 1.9}]
 }
 
-# a row item {NAME UNITS NETS} draws one of UNITS equal parts of a device, {dummy NAME UNITS NET}
-# draws a part with every terminal on NET, and {gap UM} leaves room. A resistor with UNITS = turn lies flat.
+# a row item {NAME UNITS NETS} draws one of UNITS equal parts of a device, or with UNITS = fK a part of
+# K fingers, {dummy NAME UNITS NET} draws a part with every terminal on NET, and {gap UM} leaves room.
+# A resistor with UNITS = turn lies flat.
 proc item {cell entry body x y} {
     global size count
     lassign $entry name units nets
     if {$name eq "gap"} {
         return [list [expr {$x + $units}] 0]
+    }
+    if {$name eq "ring"} {
+        return [ring $cell [lindex $entry 1] $body $x $y]
     }
     if {$name eq "dummy"} {
         lassign $entry - name units tie
@@ -297,9 +301,45 @@ proc item {cell entry body x y} {
     } elseif {[string match res* $model]} {
         lassign [res $inst $model $l $x $y $nets [expr {$units eq "turn"}]] cx cy width height
     } else {
-        lassign [mos $inst $model [expr {double($w) / $units}] $l [expr {$nf / $units}] $x $y $nets] cx cy width height
+        if {[string match f* $units]} {
+            set fingers [string range $units 1 end]
+        } else {
+            set fingers [expr {$nf / $units}]
+        }
+        lassign [mos $inst $model [expr {double($w) * $fingers / $nf}] $l $fingers $x $y $nets] cx cy width height
     }
     list [expr {$cx + $width / 2.0}] $height
+}
+
+# NMOS parts in one guard ring, drawn as the generator draws its own: tap 0.17 um wide, its inner
+# edge 0.34 um from the diffusion and 0.26 um from the poly, contacts kept 0.48 um from the corners,
+# the bottom side on the group's strip of local interconnect
+set guard 1
+proc ring {cell items body x y} {
+    set ::guard 0
+    set cursor [expr {$x + 0.69}]
+    set heights {}
+    foreach entry $items {
+        lassign [item $cell $entry $body $cursor [expr {$y + 0.61}]] cursor h
+        lappend heights $h
+    }
+    set ::guard 1
+    set x1 [expr {$x + 0.18}]
+    set x2 [expr {$cursor + 0.51}]
+    set y1 [expr {$y + 0.18}]
+    set y2 [expr {$y + 0.61 + [tcl::mathfunc::max {*}$heights] + 0.43}]
+    rect pwell $x [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+    foreach layer {psubdiff locali} {
+        rect $layer $x1 $y1 $x2 [expr {$y1 + 0.17}]
+        rect $layer $x1 [expr {$y2 - 0.17}] $x2 $y2
+        rect $layer $x1 $y1 [expr {$x1 + 0.17}] $y2
+        rect $layer [expr {$x2 - 0.17}] $y1 $x2 $y2
+    }
+    rect psubdiffcont [expr {$x1 + 0.48}] $y1 [expr {$x2 - 0.48}] [expr {$y1 + 0.17}]
+    rect psubdiffcont [expr {$x1 + 0.48}] [expr {$y2 - 0.17}] [expr {$x2 - 0.48}] $y2
+    rect psubdiffcont $x1 [expr {$y1 + 0.48}] [expr {$x1 + 0.17}] [expr {$y2 - 0.48}]
+    rect psubdiffcont [expr {$x2 - 0.17}] [expr {$y1 + 0.48}] $x2 [expr {$y2 - 0.48}]
+    list [expr {$x2 + 0.18}] [expr {$y2 + 0.18 - $y}]
 }
 
 # devices side by side, each in its own guard ring (rings that overlap put their contacts too close),
@@ -370,46 +410,87 @@ proc crossing {terms ys} {
     }
 }
 
+# a net listed twice or more gets one track for its stubs and shield tracks for the rest
 proc tracks {terms nets edge direction} {
     set ys [dict create]
     set k 0
     foreach net $nets {
-        dict set ys $net [expr {$edge + $direction * (0.65 + 0.7 * $k)}]
+        dict lappend ys $net [expr {$edge + $direction * (0.65 + 0.7 * $k)}]
         incr k
     }
     foreach t $terms {
         lassign $t net x y
-        set yt [dict get $ys $net]
+        set yt [lindex [dict get $ys $net] 0]
         stub $x $y $yt
         via2 $x $yt
     }
     return $ys
 }
 
-# tracks joined to lanes where a lane exists
-proc channel {terms nets edge direction lanex} {
+# tracks joined to every lane of their net. Twins share one span, and shield tracks run the channel's
+# whole length, so that both halves of a pair see the same wire beside them.
+proc channel {terms nets edge direction lanes {twins {}}} {
     set ys [tracks $terms $nets $edge $direction]
-    foreach net $nets {
+    set all [lmap t $terms {lindex $t 1}]
+    set span [dict create]
+    dict for {net -} $ys {
         set xs [lmap t $terms {expr {[lindex $t 0] eq $net ? [lindex $t 1] : [continue]}}]
-        set yt [dict get $ys $net]
-        if {[dict exists $lanex $net]} {
-            lappend xs [dict get $lanex $net]
-            via2 [dict get $lanex $net] $yt
+        lappend xs {*}[lmap lane $lanes {expr {[lindex $lane 0] eq $net ? [lindex $lane 1] : [continue]}}]
+        if {[llength [dict get $ys $net]] > 1} {
+            lappend xs {*}$all
         }
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
+        dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    foreach pair $twins {
+        if {![dict exists $span [lindex $pair 0]] || ![dict exists $span [lindex $pair 1]]} continue
+        set xs [concat {*}[lmap net $pair {dict get $span $net}]]
+        foreach net $pair {
+            dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+    }
+    dict for {net levels} $ys {
+        lassign [dict get $span $net] x1 x2
+        foreach yt $levels {
+            foreach lane $lanes {
+                if {[lindex $lane 0] eq $net} {via2 [lindex $lane 1] $yt}
+            }
+            rect m2 [expr {$x1 - 0.2}] [expr {$yt - 0.15}] [expr {$x2 + 0.2}] [expr {$yt + 0.15}]
+        }
     }
     return $ys
 }
 
-# m3 lanes from the bottom edge (ports, labelled there) or the lowest track up to the highest
-proc lanes {lanex ports channels} {
-    dict for {net x} $lanex {
+# m3 lanes, each {net x}, from the bottom edge (ports, labelled there) or the lowest track up to the
+# highest. A net with more than one lane has shields, and all its lanes run as high as the highest.
+proc lanes {lanes ports channels} {
+    set tops {}
+    set seen {}
+    foreach lane $lanes {
+        lassign $lane net x
         set ys {}
         foreach ytracks $channels {
-            if {[dict exists $ytracks $net]} {lappend ys [dict get $ytracks $net]}
+            if {[dict exists $ytracks $net]} {lappend ys {*}[dict get $ytracks $net]}
+        }
+        lappend tops [tcl::mathfunc::max {*}$ys]
+    }
+    set height [tcl::mathfunc::max {*}$tops]
+    set names [lmap lane $lanes {lindex $lane 0}]
+    foreach lane $lanes top $tops {
+        lassign $lane net x
+        if {[llength [lsearch -all $names $net]] > 1} {
+            set top $height
+        }
+        if {$net in $seen} {
+            stub $x 0 $height
+            continue
+        }
+        lappend seen $net
+        set ys {}
+        foreach ytracks $channels {
+            if {[dict exists $ytracks $net]} {lappend ys {*}[dict get $ytracks $net]}
         }
         set y1 [expr {$net in $ports ? 0 : [tcl::mathfunc::min {*}$ys]}]
-        stub $x $y1 [tcl::mathfunc::max {*}$ys]
+        stub $x $y1 $top
         if {$net in $ports} {
             box values [i [expr {$x - 0.165}]] 0 [i [expr {$x + 0.165}]] [i 0.5]
             label $net c m3
@@ -418,8 +499,20 @@ proc lanes {lanex ports channels} {
     }
 }
 
-# tracks of the nets in order come first, nearest the rows
-proc leaf {cell nrow prow ports {order {}}} {
+# the first lane of each net, as the level above finds its ports
+proc ends {lanes} {
+    set lanex [dict create]
+    foreach lane $lanes {
+        lassign $lane net x
+        if {![dict exists $lanex $net]} {dict set lanex $net $x}
+    }
+    return $lanex
+}
+
+# Tracks of the nets in order come first, nearest the rows, and a net listed again is a shield track.
+# Lanes lie left to right in the order given, a net listed again being a shield lane, or in
+# alphabetical order without one.
+proc leaf {cell nrow prow ports {order {}} {laneorder {}} {twins {}}} {
     global stubs count
     array unset count
     load $cell
@@ -428,7 +521,7 @@ proc leaf {cell nrow prow ports {order {}}} {
     foreach {side groups} [list n $nrow p $prow] {
         foreach {body items} $groups {
             lappend nets($side) $body
-            foreach entry $items {
+            foreach entry [concat {*}[lmap entry $items {expr {[lindex $entry 0] eq "ring" ? [lindex $entry 1] : [list $entry]}}]] {
                 lassign $entry name units list tie
                 if {$name eq "dummy"} {
                     lappend nets($side) $tie
@@ -438,11 +531,18 @@ proc leaf {cell nrow prow ports {order {}}} {
             }
         }
         set nets($side) [lsort -unique $nets($side)]
-        set nets($side) [concat [lmap net $order {expr {$net in $nets($side) ? $net : [continue]}}] \
-                             [lmap net $nets($side) {expr {$net in $order ? [continue] : $net}}]]
+        set wanted [expr {[dict exists $order $side] ? [dict get $order $side] : {}}]
+        set first [lmap net $wanted {expr {$net in $nets($side) ? $net : [continue]}}]
+        set nets($side) [concat $first [lmap net $nets($side) {expr {$net in $first ? [continue] : $net}}]]
     }
-    set lanes [lsort -unique [concat $ports [lmap net $nets(n) {expr {$net in $nets(p) ? $net : [continue]}}]]]
-    set x0 [expr {0.6 + 0.7 * [llength $lanes]}]
+    set needed [lsort -unique [concat $ports [lmap net $nets(n) {expr {$net in $nets(p) ? $net : [continue]}}]]]
+    if {$laneorder eq {}} {
+        set laneorder $needed
+    }
+    foreach net $needed {
+        if {$net ni $laneorder} {error "$cell: no lane for $net"}
+    }
+    set x0 [expr {0.6 + 0.7 * [llength $laneorder]}]
     set yn [expr {1.1 + 0.7 * [llength $nets(n)]}]
 
     set stubs {}
@@ -456,16 +556,13 @@ proc leaf {cell nrow prow ports {order {}}} {
     check $cell $nterms
     check $cell $pterms
 
-    set lanex [dict create]
-    foreach net $lanes k [lsearch -all $lanes *] {
-        dict set lanex $net [expr {0.6 + 0.7 * $k}]
-    }
-    set yn_tracks [channel $nterms $nets(n) $yn -1 $lanex]
-    set yp_tracks [channel $pterms $nets(p) $ytop 1 $lanex]
-    lanes $lanex $ports [list $yn_tracks $yp_tracks]
+    set lanelist [lmap net $laneorder k [lsearch -all $laneorder *] {list $net [expr {0.6 + 0.7 * $k}]}]
+    set yn_tracks [channel $nterms $nets(n) $yn -1 $lanelist $twins]
+    set yp_tracks [channel $pterms $nets(p) $ytop 1 $lanelist $twins]
+    lanes $lanelist $ports [list $yn_tracks $yp_tracks]
     set width [expr {max($wn, $wp)}]
     set height [expr {$ytop + 1.0 + 0.7 * [llength $nets(p)]}]
-    list $width $height $lanex
+    list $width $height [ends $lanelist]
 }
 
 proc cmfb {} {
@@ -479,21 +576,28 @@ proc cmfb {} {
         vdd {
             {MPX 2 {cx cx vdd}} {MPY 2 {vpb vpb vdd}} {MPY 2 {vpb vpb vdd}} {MPX 2 {cx cx vdd}}
         }
-    } {inp inn vcm vpb ibias vdd vss}
+    } {inp inn vcm vpb ibias vdd vss} {
+        n {vss ca vss cb vss inp vss inn vss}
+    } {ibias vcm vpb cx vss inp vdd inn vss} {{ca cb} {inp inn}}
 }
 
-# the gate capacitors sit beside the degeneration resistors, and a vss track runs between the source
-# tracks, since capacitance from sp to sn adds the same lead as the gate capacitors do
+# The tails and the input pair stand in common centroid, the pair as 8 and 7 fingers since each side
+# has 15. The gate capacitors sit beside the degeneration resistors. Each pair's tracks run between vss
+# shields over one span, and its lanes mirror about a vss lane with a shield on each side.
 proc gm_res {} {
     leaf gm_res {
         vss {
             {MREF 1 {ibias ibias vss}} {MNB 1 {vpc ibias vss}} {MRT 1 {prs ibias vss}}
-            {MT1 3 {sp ibias vss}} {MT2 3 {sn ibias vss}} {MT1 3 {sp ibias vss}}
-            {MT2 3 {sn ibias vss}} {MT1 3 {sp ibias vss}} {MT2 3 {sn ibias vss}}
-            {dummy M1 5 vss}
-            {M1 5 {dn inp sp}} {M2 5 {dp inn sn}} {M1 5 {dn inp sp}} {M2 5 {dp inn sn}} {M1 5 {dn inp sp}}
-            {M2 5 {dp inn sn}} {M1 5 {dn inp sp}} {M2 5 {dp inn sn}} {M1 5 {dn inp sp}} {M2 5 {dp inn sn}}
-            {dummy M2 5 vss}
+            {ring {
+                {dummy MT1 f3 vss}
+                {MT1 2 {sp ibias vss}} {MT2 2 {sn ibias vss}} {MT2 2 {sn ibias vss}} {MT1 2 {sp ibias vss}}
+                {dummy MT2 f3 vss}
+            }}
+            {ring {
+                {dummy M1 5 vss}
+                {M1 f8 {dn inp sp}} {M2 f7 {dp inn sn}} {M2 f8 {dp inn sn}} {M1 f7 {dn inp sp}}
+                {dummy M2 5 vss}
+            }}
             {MN1 1 {outn vnc dn}} {MN2 1 {outp vnc dp}}
             {MRIP 1 {prd inp prs}} {MRIN 1 {prd inn prs}} {MRN 1 {prep vnc prd}}
             {MD 1 {vnc vnc sm}} {RSA 1 {sm sp}} {RSB 1 {sn sm}} {gap 1.5} {CC 1 {sp sn}} {gap 1.5}
@@ -507,7 +611,10 @@ proc gm_res {} {
             {MPCP 1 {ptp vpb vdd}} {MPCN 1 {ptn vpb vdd}}
             {MCP 2 {outp vpc ptp}} {MCN 2 {outn vpc ptn}} {MCN 2 {outn vpc ptn}} {MCP 2 {outp vpc ptp}}
         }
-    } {inp inn outp outn vpb prep ibias vdd vss} {sp vss sn}
+    } {inp inn outp outn vpb prep ibias vdd vss} {
+        n {vss sp vss sn vss dn vss dp vss inp vss inn vss outp vss outn vss}
+        p {vdd ptp vdd ptn vdd outp vdd outn vdd}
+    } {ibias vpb prep vnc vpc vss outp vdd inp vss inn vdd outn vss} {{sp sn} {dn dp} {inp inn} {outp outn} {ptp ptn}}
 }
 
 proc qenh {} {
@@ -524,48 +631,65 @@ proc qenh {} {
             {MPS 1 {sum sum vdd}} {MPN 1 {vnt sum vdd}} {MPQ1 1 {outp sum vdd}} {MPQ2 1 {outn sum vdd}}
         }
         vss {{RQ turn {qb qa}}}
-    } {outp outn qen0 qen1 qen2 qen3 ibias vdd vss}
+    } {outp outn qen0 qen1 qen2 qen3 ibias vdd vss} {
+        n {vss qa vss qb vss outp vss outn vss}
+        p {vdd outp vdd outn vdd vss qa vss qb vss}
+    } {ibias qen0 qen1 qen2 qen3 sum vnt vss qa vdd qb vss outp vdd outn vss} {{qa qb} {outp outn}}
 }
 
-# each side of the bank: switches in a row over the tune channel, the MIM groups standing above them
-# with their top plates joined below each group and their bottom plates joined in a bus on top
+# Switches stand in a row over the tune channel and the MIM groups above them, each group's top plates
+# joined below it. The groups of p and n alternate, p0 n1 p2 n3 p4 n5 p6 n7 p7 n6 p5 n4 p3 n2 p1 n0,
+# so that each bit's halves lie at one distance from the bank's centre, the largest nearest it, and
+# the bank mirrors into itself with p and n exchanged. The bottom plates rise on metal4 to metal5
+# buses on two levels, and every riser runs to the upper level so that both sides carry the same
+# metal.
 proc capbank {} {
     global size grid stubs
     load capbank
     set ports {vss tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 outp outn}
-    set lanex [dict create]
-    foreach net $ports k [lsearch -all $ports *] {
-        dict set lanex $net [expr {0.6 + 0.7 * $k}]
-    }
-    set x0 [expr {0.6 + 0.7 * [llength $ports] + 0.6}]
+    set left {vss tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vss outp vss outn vss}
+    set x0 [expr {0.6 + 0.7 * [llength $left] + 0.6}]
     set nets [lrange $ports 0 8]
     set yrow [expr {1.1 + 0.7 * [llength $nets]}]
     lassign [dict get $size capbank C] - unitw unitl
     set pitchx [expr {$unitw + 3.06}]
     set pitchy [expr {$unitl + 1.6}]
-    set columns [expr [join [lmap g $grid {lindex $g 0}] +]]
-    set sidew [expr {$columns * $pitchx}]
+    set order {p0 n1 p2 n3 p4 n5 p6 n7 p7 n6 p5 n4 p3 n2 p1 n0}
+    set columns [expr {2 * [expr [join [lmap g $grid {lindex $g 0}] +]]}]
+    set start [expr {$x0 + 0.9}]
+    set axis [expr {$start + $columns * $pitchx / 2.0}]
+
+    # outp and outn leave at both edges, each lane between vss shields, the right lanes mirroring the
+    # left ones about the bank's centre with p and n exchanged
+    set lanelist [lmap net $left k [lsearch -all $left *] {list $net [expr {0.6 + 0.7 * $k}]}]
+    foreach net {vss outp vss outn vss} k {13 12 11 10 9} {
+        lappend lanelist [list $net [expr {2 * $axis - 0.6 - 0.7 * $k}]]
+    }
+    set lanex [dict create]
+    foreach lane $lanelist {
+        lassign $lane net x
+        if {$net in {outp outn} || ![dict exists $lanex $net]} {dict lappend lanex $net $x}
+    }
 
     # switches
     set stubs {}
     set ::reach [expr {$x0 + 0.35}]
-    set ::current body
     set top 0
-    set lefts {}
-    foreach side {p n} start [list [expr {$x0 + 0.9}] [expr {$x0 + 0.9 + $sidew + 2.0}]] {
-        set column 0
-        foreach g $grid bit {0 1 2 3 4 5 6 7} {
-            lassign $g nx ny
-            set centre [expr {$start + ($column + $nx / 2.0) * $pitchx}]
-            lassign [dict get $size capbank MS$bit] model w l nf
-            set ::current MS$bit$side
-            lassign [mos MS$bit$side $model $w $l $nf [expr {$centre - $nf * 0.24 - 1.1}] $yrow [list d$bit$side tune$bit vss]] cx cy width height
-            set top [expr {max($top, $cy + $height / 2.0)}]
-            lappend lefts [list $side $bit $start $column]
-            incr column $nx
-        }
-        set right [expr {$cx + $width / 2.0}]
+    set groups {}
+    set column 0
+    foreach half $order {
+        set side [string index $half 0]
+        set bit [string index $half 1]
+        lassign [lindex $grid $bit] nx ny
+        set centre [expr {$start + ($column + $nx / 2.0) * $pitchx}]
+        lassign [dict get $size capbank MS$bit] model w l nf
+        set ::current MS$bit$side
+        lassign [mos MS$bit$side $model $w $l $nf [expr {$centre - $nf * 0.24 - 1.1}] $yrow [list d$bit$side tune$bit vss]] cx cy width height
+        set top [expr {max($top, $cy + $height / 2.0)}]
+        lappend groups [list $side $bit $column]
+        incr column $nx
     }
+    set right [expr {$cx + $width / 2.0}]
     rect li [expr {$x0 + 0.1}] [expr {$yrow + 0.18}] [expr {$right - 0.18}] [expr {$yrow + 0.35}]
     set xb [expr {$x0 + 0.35}]
     set yb [expr {$yrow + 0.265}]
@@ -577,24 +701,31 @@ proc capbank {} {
     set down [lmap t $stubs {expr {[string match d* [lindex $t 0]] ? [continue] : $t}}]
     set up [lmap t $stubs {expr {[string match d* [lindex $t 0]] ? $t : [continue]}}]
     check capbank $stubs
-    set ys [channel $down $nets $yrow -1 $lanex]
+    set ys [channel $down $nets $yrow -1 $lanelist]
 
     # MIM groups in tiles of pitchx by pitchy, the bottom plate 0.6 um in from the tile's edge. The top
     # plates join 1 um below the tiles, as other metal3 keeps 1.2 um from a bottom plate (capm.2b).
     set yarr [expr {$top + 2.2}]
-    set buses [dict create outp [expr {$yarr + 16 * $pitchy + 0.45}] outn [expr {$yarr + 16 * $pitchy + 1.45}]]
-    foreach entry $lefts {
-        lassign $entry side bit start column
+    # the left half hangs p on the lower bus and n on the upper, the right half the other way round
+    set lower [expr {$yarr + 16 * $pitchy + 1.7}]
+    set upper [expr {$lower + 3.2}]
+    set yriser [expr {$upper + 0.59}]
+    set risers {}
+    foreach entry $groups {
+        lassign $entry side bit column
         lassign [lindex $grid $bit] nx ny
         set tile [expr {$start + $column * $pitchx}]
         generate C$bit$side cap_mim_m3_1 [list w $unitw l $unitl nx $nx ny $ny] [expr {$tile + 0.6}] [expr {$yarr + ($ny == 1 ? 0.6 : 0)}]
         set ybar [expr {$yarr - 1.0}]
-        set ybus [dict get $buses out$side]
         set xs {}
         for {set c 0} {$c < $nx} {incr c} {
             set plate [expr {$tile + $c * $pitchx + 0.6}]
+            set half [expr {$plate < $axis ? "left" : "right"}]
+            set ybus [expr {($side eq "p") == ($half eq "left") ? $lower : $upper}]
             rect m4 [expr {$plate + 0.97}] [expr {$ybar - 0.165}] [expr {$plate + 1.49}] [expr {$yarr + $ny * $pitchy}]
-            rect m4 [expr {$plate + 3.4}] $yarr [expr {$plate + 3.92}] [expr {$ybus + 0.15}]
+            rect m4 [expr {$plate + 3.4}] $yarr [expr {$plate + 3.92}] $yriser
+            centred via4 [expr {$plate + 3.66}] $ybus 1.18 1.18
+            lappend risers [list $side $half [expr {$plate + 3.66}]]
             lappend xs [expr {$plate + 1.23}]
         }
         set t [lsearch -inline -index 0 $up d$bit$side]
@@ -604,14 +735,24 @@ proc capbank {} {
         via3 $xd $ybar
         stub $xd [lindex $t 2] $ybar
     }
-    dict for {net y} $buses {
-        set x [dict get $lanex $net]
-        set end [expr {$net eq "outp" ? $x0 + 0.9 + $sidew : $x0 + 2.9 + 2 * $sidew}]
-        rect m4 [expr {$x - 0.2}] [expr {$y - 0.15}] $end [expr {$y + 0.15}]
-        via3 $x $y
+
+    # four bus pieces, each lane climbing to its piece through a via3 below it and a metal4 strip
+    set buses [dict create]
+    foreach net {outp outn} side {p n} {
+        foreach half {left right} x [dict get $lanex $net] {
+            set y [expr {($side eq "p") == ($half eq "left") ? $lower : $upper}]
+            set xs [lmap r $risers {expr {[lindex $r 0] eq $side && [lindex $r 1] eq $half ? [lindex $r 2] : [continue]}}]
+            lappend xs $x
+            rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 0.8}]
+            set yv [expr {$y - 1.6}]
+            via3 $x $yv
+            rect m4 [expr {$x - 0.59}] $yv [expr {$x + 0.59}] $y
+            centred via4 $x $y 1.18 1.18
+            dict lappend buses $net $yv
+        }
     }
-    lanes $lanex $ports [list $ys $buses]
-    list [expr {$x0 + 2.9 + 2 * $sidew}] [dict get $buses outn] $lanex
+    lanes $lanelist $ports [list $ys $buses]
+    list [expr {[lindex $lanelist end 1] + 0.6}] [expr {$yriser + 0.3}] $lanex
 }
 
 # one subcell at (x, y), a flipped one hanging below y with its port ends on top
@@ -625,7 +766,9 @@ proc place {cell inst x y flip lanex pins} {
     identify $inst
     dict for {pin net} $pins {
         set ::current $inst
-        terminal $net [expr {$x + [dict get $lanex $pin]}] $y
+        foreach xl [dict get $lanex $pin] {
+            terminal $net [expr {$x + $xl}] $y
+        }
     }
 }
 
@@ -648,13 +791,15 @@ proc fixed {inst x y flip top bottom} {
     list $cx $cy $width $height
 }
 
+# The node tracks alternate with vss and vdd, so that each node of a pair has the same two neighbours
+# over its length. The shield tracks run the whole channel and meet straps at its left end.
 proc resonator {} {
     global stubs size
     set ports {v1p v1n v2p v2n tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 vcm
                ib_gf ib_gr ib_cmfb ib_qenh vdd vss}
-    # quiet tracks between the node tracks, so that no node runs beside its partner or the other pair
-    set nets {v1p vss v1n vdd v2p tune0 v2n tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0 qen1 qen2 qen3 vcm
-              ib_gf ib_gr ib_cmfb ib_qenh vpb_gf prep_gf prep_gr}
+    set nets {vss v1p vdd v1n vss v2p vdd v2n vss tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 qen0
+              qen1 qen2 qen3 vcm ib_gf ib_gr ib_cmfb ib_qenh vpb_gf prep_gf prep_gr}
+    set straps {vss 1.0 vdd 1.7}
     lassign [gm_res] gmres_width - gmres_lanes
     lassign [cmfb] cmfb_width - cmfb_lanes
     lassign [qenh] qenh_width - qenh_lanes
@@ -662,8 +807,8 @@ proc resonator {} {
     load resonator
     set stubs {}
 
-    # the V1 capacitors and the banks above the channel, the rest flipped below it, so that the V1
-    # tracks end at gr
+    # the V1 capacitors, the banks and the V2 capacitors (in the corner over qenh, n first) above the
+    # channel, and gf, gr, cmfb and qenh flipped below it
     set x0 2.0
     set yb 0
     set ya [expr {$yb + 1.3 + 0.7 * [llength $nets]}]
@@ -674,7 +819,11 @@ proc resonator {} {
     fixed xc1n [expr {$x0 + $w + 4.0}] $ya 0 v1n vss
     set x [expr {$x0 + 2 * $w + 10.0}]
     place capbank xbank1 $x $ya 0 $bank_lanes [list outp v1p outn v1n vss vss {*}$tune]
-    place capbank xbank2 [expr {$x + $bank_width + 2.0}] $ya 0 $bank_lanes [list outp v2p outn v2n vss vss {*}$tune]
+    set x [expr {$x + $bank_width + 2.0}]
+    place capbank xbank2 $x $ya 0 $bank_lanes [list outp v2p outn v2n vss vss {*}$tune]
+    set x [expr {$x + $bank_width + 4.0}]
+    fixed xc2n $x $ya 0 v2n vss
+    fixed xc2p [expr {$x + $w + 4.0}] $ya 0 v2p vss
 
     set x [expr {$x0 + 15.0}]
     place gm_res xgf $x $yb 1 $gmres_lanes {inp v1p inn v1n outp v2p outn v2n vpb vpb_gf prep prep_gf ibias ib_gf vdd vdd vss vss}
@@ -684,21 +833,45 @@ proc resonator {} {
     place cmfb xcmfb $x $yb 1 $cmfb_lanes {inp v2p inn v2n vcm vcm vpb vpb_gf ibias ib_cmfb vdd vdd vss vss}
     set x [expr {$x + $cmfb_width + 2.0}]
     place qenh xqenh $x $yb 1 $qenh_lanes {outp v2p outn v2n qen0 qen0 qen1 qen1 qen2 qen2 qen3 qen3 ibias ib_qenh vdd vdd vss vss}
-    set x [expr {$x + $qenh_width + 4.0}]
-    fixed xc2p $x $yb 1 v2p vss
-    fixed xc2n [expr {$x + $w + 4.0}] $yb 1 v2n vss
 
-    set ys [dict create]
+    set levels [dict create]
     foreach net $nets k [lsearch -all $nets *] {
-        dict set ys $net [expr {$yb + 0.65 + 0.7 * $k}]
+        dict lappend levels $net [expr {$yb + 0.65 + 0.7 * $k}]
     }
-    crossing $stubs $ys
+    set ys [dict map {net y} $levels {lindex $y 0}]
+    set all [lmap t $stubs {lindex $t 1}]
+    set terms $stubs
+    dict for {net x} $straps {
+        lappend terms [list $net $x [lindex [dict get $levels $net] end] strap]
+    }
+    crossing $terms $ys
     tracks $stubs $nets $yb 1
-    foreach net $nets {
+    set spans [dict create]
+    dict for {net y} $levels {
         set xs [lmap t $stubs {expr {[lindex $t 0] eq $net ? [lindex $t 1] : [continue]}}]
         if {$net in $ports} {lappend xs 0.2}
-        set yt [dict get $ys $net]
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
+        if {[dict exists $straps $net]} {
+            lappend xs {*}$all
+        }
+        dict set spans $net $xs
+    }
+    foreach pair {{v1p v1n} {v2p v2n}} {
+        set xs [concat {*}[lmap net $pair {dict get $spans $net}]]
+        foreach net $pair {dict set spans $net $xs}
+    }
+    dict for {net y} $levels {
+        set xs [dict get $spans $net]
+        if {[dict exists $straps $net]} {
+            set xstrap [dict get $straps $net]
+            stub $xstrap [lindex $y 0] [lindex $y end]
+        }
+        foreach yt $y {
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
+            if {[dict exists $straps $net]} {
+                via2 $xstrap $yt
+            }
+        }
+        set yt [lindex $y 0]
         if {$net in $ports} {
             box values 0 [i [expr {$yt - 0.15}]] [i 0.6] [i [expr {$yt + 0.15}]]
             label $net c m2
