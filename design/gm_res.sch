@@ -30,13 +30,13 @@ C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 540 30 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=M1 W=75 L=0.35 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=M1 W=80 L=0.35 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 800 30 0 1 {name=l14 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {lvt pair, Vgs about 0.64 V. Short gate, as gate-source current into the sources is the main lag of the cell} 720 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M2 W=75 L=0.35 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M2 W=80 L=0.35 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1060 30 0 1 {name=l18 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=inn}
@@ -121,13 +121,13 @@ C {lab_pin.sym} 280 810 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 780 0 0 {name=l89 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 780 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {replica half at one fifth} 200 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 780 0 0 {name=MRIP W=7.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 780 0 0 {name=MRIP W=8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 750 0 1 {name=l91 sig_type=std_logic lab=prd}
 C {lab_pin.sym} 540 810 0 1 {name=l92 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 500 780 0 0 {name=l93 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 540 780 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {replica tail at tail drain} 460 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1040 0 0 {name=MRIN W=7.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1040 0 0 {name=MRIN W=8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1010 0 1 {name=l200 sig_type=std_logic lab=prd}
 C {lab_pin.sym} 540 1070 0 1 {name=l201 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 500 1040 0 0 {name=l202 sig_type=std_logic lab=inn}

@@ -6,12 +6,12 @@ dict set size gm_res {
     MRT   {nfet_01v8 10.5 0.25 6}
     MT1   {nfet_01v8 52.5 0.25 30}
     MT2   {nfet_01v8 52.5 0.25 30}
-    M1    {nfet_01v8_lvt 75 0.35 15}
-    M2    {nfet_01v8_lvt 75 0.35 15}
+    M1    {nfet_01v8_lvt 80 0.35 16}
+    M2    {nfet_01v8_lvt 80 0.35 16}
     MN1   {nfet_01v8 16.8 0.15 4}
     MN2   {nfet_01v8 16.8 0.15 4}
-    MRIP  {nfet_01v8_lvt 7.5 0.35 1}
-    MRIN  {nfet_01v8_lvt 7.5 0.35 1}
+    MRIP  {nfet_01v8_lvt 8 0.35 1}
+    MRIN  {nfet_01v8_lvt 8 0.35 1}
     MRN   {nfet_01v8 3.36 0.15 1}
     MD    {nfet_01v8 1 4 1}
     RSA   {res_high_po_1p41 1.41 2.0}
@@ -595,7 +595,7 @@ proc gm_res {} {
             }}
             {ring {
                 {dummy M1 5 vss}
-                {M1 f8 {dn inp sp}} {M2 f7 {dp inn sn}} {M2 f8 {dp inn sn}} {M1 f7 {dn inp sp}}
+                {M1 f8 {dn inp sp}} {M2 f8 {dp inn sn}} {M2 f8 {dp inn sn}} {M1 f8 {dn inp sp}}
                 {dummy M2 5 vss}
             }}
             {MN1 1 {outn vnc dn}} {MN2 1 {outp vnc dp}}

@@ -25,7 +25,7 @@ line cannot be read. `make core` runs it after the extraction, so an unbalanced 
 
 | cell | contents | size, um |
 |---|---|---|
-| gm_res | 28 devices: the tails ABBA in parts of 15 fingers and the input pair ABBA in parts of 8 and 7 fingers, each group in one guard ring with a dummy at each end, the PMOS loads and cascodes ABBA in two parts, CC beside the degeneration resistors | 174 x 50 |
+| gm_res | 28 devices: the tails ABBA in parts of 15 fingers and the input pair ABBA in parts of 8 fingers, each group in one guard ring with a dummy at each end, the PMOS loads and cascodes ABBA in two parts, CC beside the degeneration resistors | 174 x 50 |
 | cmfb | 9 devices, both pairs mirrored about the reference with a dummy at each end, the loads in common centroid | 36 x 31 |
 | qenh | 20 devices, the degeneration resistor lying flat beside the loads | 137 x 34 |
 | capbank | 16 switches and 510 MIM units of 2.06 um, bit k in 2^k units, the p and n groups alternating about the centre | 209 x 82 |

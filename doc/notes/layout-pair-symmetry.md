@@ -58,5 +58,8 @@ lower side faces the capacitor array. Swapping the levels halfway cancels that i
 What is left lies in gm_res. A flat extraction of gm_res alone gives outp 0.97 fF less than outn and
 inp 0.22 fF less than inn. The outputs of the PMOS row stand ABBA, so outp is on the outer parts at the
 row's end and outn on the inner ones, and the input pair's parts of 8 and 7 fingers put inp 0.96 fF
-less to sp than inn to sn. V1 takes gf's inputs and gr's outputs and V2 the other two, so the two
+less to sp than inn to sn. The pair now has 16 fingers a side (80 um, with the replica inputs MRIP and
+MRIN at 8 um to keep their density), so its ABBA parts are equal and share one centroid. The p/n
+differences of make core then read -0.71 fF on V1 and -0.99 fF on V2, against -0.73 and -0.97 fF
+with the 8 and 7 split, so the remainder on V2 comes from the outputs and the wiring. V1 takes gf's inputs and gr's outputs and V2 the other two, so the two
 differences add on one pair and partly cancel on the other.
