@@ -10,8 +10,11 @@ modulator.
 
 The bench runs the trim search first, as the notch and ring benches do, and writes the code it
 finds to both banks, with QEN at 6. It then builds the loop filter as the top level does: the bias
-cell fed by the reference current, gm_in, the extracted resonator, the DAC with its bit held low,
-and gm_sum loaded by the StrongARM. No ideal resistor or capacitor loads a node.
+cell fed by the reference current, gm_in, the extracted resonator, the DAC, and gm_sum loaded by
+the StrongARM. No ideal resistor or capacitor loads a node. The DAC's bit and its complement are
+both held low, so that both switches of each pair are on, as in the drivers' make-before-break
+overlap, and each output carries half its current. That is the mean state of the running loop,
+whose nodes carry no differential offset on average.
 
 | loop | where it is opened | injections |
 |---|---|---|
@@ -50,46 +53,47 @@ poles of the opened loop. The step is the direct check: it must settle in the fi
 
 ## Results
 
-The figures below come from `signoff sim signoff/ridbp.toml cmfb --corner tt,ss_cold,ff_hot -j 2`
-and `signoff sim sweeps/crossed.toml cmfb --corner CORNERS --samples 0 -j 2` on commit 683b495,
-two crossings a run, on the extracted resonator with the other blocks as schematics.
+The figures below come from `signoff sim signoff/ridbp.toml cmfb notch --corner tt,ss_cold,ff_hot
+--samples 0 -j 3` and `signoff sim sweeps/crossed.toml cmfb notch --corner CORNERS --samples 0 -j 2`
+on the symmetric drawing with the input pair in 16 fingers a side, on the extracted resonator with
+the other blocks as schematics.
 
 | corner | code | V1 margin, deg | V2 margin, deg | V1 at 10 Hz | V2 at 10 Hz | V1 unity, MHz | V2 unity, MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 89 | 77.78 | 69.35 | +155 | +363 | 28.69 | 18.93 |
-| ss_cold | 50 | 78.02 | none given (71.95 at the crossing) | +259 | -1707 | 30.97 | 20.31 |
-| ff_hot | 162 | 77.25 | 66.94 | +97.6 | +159.5 | 26.79 | 17.10 |
-| ss_cold_passives_low | 240 | none given (78.75 at the crossing) | none given (73.66 at the crossing) | -4271 | -195 | 27.18 | 18.32 |
-| ff_hot_passives_high | 17 | 60.12 | 65.98 | +89.4 | +153.6 | 33.95 | 18.14 |
-| ff_cold | 106 | 79.23 | 69.40 | +178.5 | +347.3 | 29.88 | 20.59 |
-| ss_hot | 75 | 73.01 | 69.55 | +133.3 | +544.7 | 28.90 | 17.72 |
+| tt | 80 | 75.16 | 68.77 | +152.5 | +331.2 | 28.93 | 18.88 |
+| ss_cold | 42 | 75.82 | 71.63 | +205.3 | +718.9 | 31.29 | 20.36 |
+| ff_hot | 152 | 74.75 | 66.24 | +99.6 | +163.1 | 26.76 | 17.01 |
+| ss_cold_passives_low | 230 | 77.70 | none given (73.91 at the crossing) | +371.1 | -1462.5 | 27.48 | 18.25 |
+| ff_hot_passives_high | 9 | 62.18 | 64.66 | +90.6 | +155.3 | 32.16 | 18.06 |
+| ff_cold | 98 | 76.60 | 68.80 | +179.5 | +341.8 | 30.54 | 20.61 |
+| ss_hot | 65 | 71.59 | 69.10 | +118.0 | +310.3 | 28.39 | 17.60 |
 
-Every loop that the margin routine judges has 60 degrees or more, the least being V1 at
-ff_hot_passives_high with 60.12 degrees. The review of the drawn core and the model (case D3)
-gave 69.7 and 70.9 degrees at ss_cold and 70.3 and 63.5 degrees at ff_hot on schematics at each
-corner's own code, and 58.9 and 65.5 degrees at ff_hot_passives_high on a split extraction. On the extraction with the loop's own
-loads, V1 gains 7 to 8 degrees at ss_cold and ff_hot, and V2 gains 3.4 degrees at ff_hot.
+Every loop that the margin routine judges has 62 degrees or more, the least being V1 at
+ff_hot_passives_high with 62.18 degrees, and the cmfb_pm row holds 66.24 degrees at the sign-off
+corners. The review of the drawn core and the model (case D3) gave 69.7 and 70.9 degrees at
+ss_cold and 70.3 and 63.5 degrees at ff_hot on schematics at each corner's own code, and 58.9 and
+65.5 degrees at ff_hot_passives_high on a split extraction.
 
 Common-mode steps of 5 uA into each side, with both loops closed:
 
 | corner | V1 change, mV | V1 overshoot, % | V1 settling, ns | V2 change, mV | V2 overshoot, % | V2 settling, ns |
 |---|---|---|---|---|---|---|
-| tt | 10.49 | 2.48 | 36.9 | 14.26 | 2.02 | 14.8 |
-| ss_cold | 10.57 | 1.82 | 21.0 | 14.52 | 1.57 | 11.9 |
-| ff_hot | 10.17 | 3.00 | 49.5 | 13.83 | 5.04 | 24.6 |
-| ss_cold_passives_low | 8.51 | 1.43 | 18.1 | 12.09 | 0.87 | 19.9 |
-| ff_hot_passives_high | 13.09 | 7.65 | 43.2 | 17.47 | 14.13 | 41.8 |
-| ff_cold | 9.24 | 2.46 | 34.3 | 12.35 | 2.07 | 28.4 |
-| ss_hot | 11.79 | 2.49 | 40.3 | 16.36 | 2.98 | 17.4 |
+| tt | 10.26 | 2.31 | 37.2 | 13.99 | 2.51 | 17.9 |
+| ss_cold | 10.31 | 1.73 | 19.8 | 14.12 | 1.43 | 11.8 |
+| ff_hot | 9.98 | 2.80 | 50.9 | 13.62 | 5.50 | 27.3 |
+| ss_cold_passives_low | 8.34 | 1.45 | 14.5 | 11.80 | 0.87 | 19.3 |
+| ff_hot_passives_high | 12.82 | 8.09 | 44.7 | 17.13 | 13.44 | 39.2 |
+| ff_cold | 8.99 | 2.35 | 34.8 | 12.05 | 2.33 | 17.9 |
+| ss_hot | 11.58 | 2.51 | 40.4 | 16.07 | 3.03 | 18.7 |
 
-Each node pair moves by about 10 to 17 mV for 10 uA in all, so the closed loops hold the common
-mode with about 1 mS. At tt the V1 settling ends in a drift of 0.16 mV over the last microsecond,
-which the 2% band of 0.21 mV just reaches.
+Each node pair moves by about 8 to 17 mV for 10 uA in all, so the closed loops hold the common
+mode with about 1 mS.
 
 ## Failure
 
-At ss_cold the return ratio of the V2 loop starts at -180 degrees, and at ss_cold_passives_low
-both loops do. The cmfb_pm row therefore has no value at ss_cold, a sign-off corner.
+The first form of the bench held the DAC's bit low. At ss_cold the return ratio of the V2 loop
+then started at -180 degrees, and at ss_cold_passives_low both loops did, so the cmfb_pm row had no
+value at ss_cold, a sign-off corner (commit 683b495, the drawing before it was made symmetric).
 
 | corner | loop | return ratio at 10 Hz | opened loop's real pole | encirclements |
 |---|---|---|---|---|
@@ -149,20 +153,23 @@ tail of each cell is nearer triode than the other. With ideal currents that null
 | ss_cold_passives_low, offsets nulled | 1268 | 1048 | 1888 |
 
 At ss_cold the balanced circuit has no pole, and the held bit's offset creates it. At
-ss_cold_passives_low the V2 loop keeps its pole even when balanced. In operation both nodes swing
-further than these offsets at every bit, so the pole belongs to the working circuit at both
-corners. The same analysis on the schematic resonator with the bench's loads at ss_cold and code
+ss_cold_passives_low the V2 loop keeps its pole even when balanced. In operation the nodes swing
+further than these offsets within every period, but the pole lies near 12 kHz, where the loops see
+the nodes' average, and the average carries no differential offset. The bench measures at that
+mean state. The average of the tails' incremental conductance over the swing is not the same as
+its value at the mean, and no bench measures it. The same analysis on the schematic resonator with the bench's loads at ss_cold and code
 50 gives 1290 against 703 and 1262, so the pole does not come from the extraction. The earlier
 bench had no DAC on the nodes and left them balanced.
 
 ## Judgement
 
-The closed loops are stable at both corners. Each opened loop has one real right-half-plane
-pole, which the negative determinant above shows, and each Nyquist plot encircles -1 once
-counter-clockwise, so the closed loop has none. The common-mode steps settle within 21 ns with
-less than 2% overshoot, and the unity crossings leave 72 to 79 degrees. The hazard is that the
-two node pairs run away together in common mode at these corners if one loop loses its gain,
-for instance while a device of its error amplifier is out of saturation during start-up.
+With the DAC balanced, the V2 loop at ss_cold_passives_low is the one opened loop left with a
+real right-half-plane pole (-1462.5 at 10 Hz). Its Nyquist plot encircles -1 once
+counter-clockwise, so the closed loop has no right-half-plane pole. Its common-mode step of 5 uA a
+side settles in 19.3 ns with 0.87% overshoot, and 73.9 degrees are left at the unity crossing. The
+closed loops are stable there. The hazard is that the two node pairs run away together in common
+mode at this crossing if one loop loses its gain, for instance while a device of its error
+amplifier is out of saturation during start-up.
 
 The bench keeps refusing a margin for such a loop, because the phase at the crossing does not
 measure the distance to instability of a loop whose own opened part is unstable.
@@ -201,5 +208,8 @@ with less gate drive at -40 C), or common-mode sensing of V2 that includes V1. N
 
 ## Fix
 
-None yet. The cmfb_pm row stands on the pending list for ss_cold, and the crossing under
-crossed_corners.
+The bench holds the DAC at the loop's mean state, both switches of each pair on, instead of a held
+bit. At ss_cold both loops then start near 0 degrees and keep 75.8 and 71.6 degrees, and the
+cmfb_pm row holds at every sign-off corner. The V2 loop at ss_cold_passives_low keeps its pole,
+which is judged above and stands on the pending list under crossed_corners. A circuit that removes
+it needs one of the changes named under Attempts.

@@ -39,31 +39,40 @@ gave two that grew (-9.4 and -7.8 dB) and two that trimmed to code 255, the top 
 ## Second failure
 
 Ten mismatch samples at ss_cold_passives_low with QEN = 6, from `signoff sim sweeps/crossed.toml
-ring --corner ss_cold_passives_low --samples 10 -j 2 --out build/sim-ring-mismatch` on commit
-7e52b4b (extracted resonator), still give three that grow, and two that the trim search cannot
-bring to 50 MHz:
+ring notch --corner ss_cold_passives_low --samples 10 -j 3` on the symmetric drawing (extracted
+resonator, the other blocks as schematics), give five that grow, and one whose notch the bank
+cannot bring within 0.5% of fs/4. The same run at QEN = 5, in a copy outside the product, gives
+three that grow.
 
-| sample | code | resonance at code 255, MHz | decay, dB |
-|---|---|---|---|
-| nominal | 240 | 48.61 | 11.84 |
-| 1 | 223 | 47.03 | -26.39 |
-| 2 | 249 | 49.51 | 28.83 |
-| 3 | 255 | 51.43 | 6.48 |
-| 4 | 204 | 45.25 | -1.76 |
-| 5 | 210 | 45.85 | -5.81 |
-| 6 | none | 56.32 | no value, the fine sweep's peak lies at its 53 MHz edge |
-| 7 | 230 | 47.66 | 32.72 |
-| 8 | 255 | 50.41 | 9.69 |
-| 9 | none | 53.17 | no value, the fine sweep's peak lies at its 53 MHz edge |
-| 10 | 239 | 48.57 | 12.96 |
+| sample | code | notch error | ring decay, QEN = 6 | ring decay, QEN = 5 |
+|---|---|---|---|---|
+| nominal | 230 | -0.047% | 7.90 dB | 12.25 dB |
+| 1 | 210 | -0.046% | 0.88 dB | 5.42 dB |
+| 2 | 202 | -0.000% | -0.78 dB | 3.87 dB |
+| 3 | 240 | +0.034% | 14.53 dB | 18.94 dB |
+| 4 | 192 | -0.110% | 1.63 dB | 6.37 dB |
+| 5 | 240 | +0.008% | -5.57 dB | -1.38 dB |
+| 6 | 239 | +0.110% | -8.26 dB | -4.21 dB |
+| 7 | 255 | +0.718% | 2.09 dB | 6.17 dB |
+| 8 | 252 | -0.034% | -14.31 dB | -10.13 dB |
+| 9 | 205 | -0.016% | -1.09 dB | 3.28 dB |
+| 10 | 229 | -0.048% | 12.61 dB | 16.87 dB |
 
-The resonance at code 0 runs from 86.6 to 107.8 MHz over the samples against 92.9 MHz for the
-nominal, so mismatch moves the product of the gm of gf and gr by about 55% from end to end here,
-where the design note on the resonator's mismatch spread found about 12% at tt. The samples that
-grow are the three that trim to the lowest codes (204, 210 and 223), that is those with the
-smallest gm, as at tt. Two samples need more than the bank's full span. At this crossing the
-trim range and the damping both fail under mismatch with QEN = 6. The pattern points where that
-note points, to the spread of the gm_res tail current set by its small reference devices, which
-was not isolated here either.
+Over 200 periods a decay of 1 dB is 0.00018 in 1/Q, so the spread of 8.7 dB rms over the samples
+is about 0.0016 rms in 1/Q, against about 0.0015 of damping in the nominal ring at this crossing.
+One QEN code (about 0.0008 in 1/Q, 4.4 dB of decay) moves two samples across zero, and the worst
+sample needs about four codes, which would take the loop filter's Q at tt from 119 to about 85.
+
+Sample 8 was taken apart in copies of its deck, where raising a device's mult to 1e6 removes its
+mismatch draw and keeps every other draw as it was. With no mismatch in the resonator its ring
+decays by 12.66 dB, and with none in gf and gr alone by 8.55 dB, while the banks, cmfb and qenh
+each move it by less than 3 dB. Within gf and gr, the devices of the bias mirror in 1.75 x 0.25 um
+fingers (tails, replica tail and cascode bias reference) take it to +3.02 dB together, but each
+alone by less than 2 dB, and the reference diodes of gf and gr alone (one finger each) to -9.00
+dB. The damping follows the mirror ratios among the reference, the tails and the replica tail,
+which set each cell's tail current and its loads' share of it. A fix needs those ratios drawn
+from larger devices, for example several reference fingers fed by a larger bias branch, without
+more drain capacitance on the source nodes (design note Compression of gm_res against its
+common-mode transconductance).
 
 No fix has been made. The crossing stands on the pending list under crossed_corners.
