@@ -171,7 +171,7 @@ Review of the drawn core and the model
 
 The second and third landings were read as netlists, layout, extraction and waveforms, with long
 transistor records at input phases that the project had not run, single blocks replaced by ideal
-ones in copies of the deck, and the DAC alone driven by the loop's own bits. D1 and D2 are entered
+ones in copies of the deck, and the DAC alone driven by the loop's own bits. D1 to D7 are entered
 here with the fixes that followed them.
 
 .. list-table::
@@ -210,3 +210,56 @@ here with the fixes that followed them.
      - tests/test_inband.py, whose 2048-bit segments of four 65536-bit model records agree with
        the whole records within 0.5 dB (-0.10 dB, where the former routine reads 3.15 dB low),
        and `make spectrum`.
+   * - D3
+     - benches/cmfb.sp wired both banks to code 89 and QEN 6 at every corner and built the
+       resonator from its schematic leaves, so its margins (75.7 and 73.3 degrees at ss_cold,
+       60.4 and 60.0 at ff_hot) described a circuit that exists only at tt. At each corner's own
+       code the schematic gives 69.7 and 70.9 degrees at ss_cold and 70.3 and 63.5 at ff_hot.
+     - moderate
+     - cmfb is a command bench that trims first, opens the V1 loop at gm_in's sense wires and the
+       V2 loop in a copy of the extraction split at the gf load gates, loads the nodes with the
+       DAC, gm_sum and the StrongARM, and holds the DAC at the loop's mean state with both switches
+       of each pair on. A held bit left 35 to 45 mV of differential offset on the nodes and gave the
+       V2 loop a right-half-plane pole at ss_cold (design note Common-mode loops on the extraction).
+     - The cmfb_pm row at every corner: 75.2 and 68.8 degrees at tt, 75.8 and 71.6 at ss_cold,
+       74.8 and 66.2 at ff_hot on the extraction; tests/test_cmfb.py and the encirclement, unity
+       crossing and settling tests in tests/test_measure.py.
+   * - D4
+     - The pending reason for ss, 1.71 V, -40 C with low passives gave 35 and 53 degrees read at
+       code 89, where the trim picks code 240, and its settled common-mode step was run at QEN 9
+       and code 97.
+     - moderate
+     - The crossing rerun at its own code and QEN 6 and judged by the encirclement count and a
+       closed-loop common-mode step. V1 keeps 77.7 degrees. The opened V2 loop keeps one
+       right-half-plane pole from the common-mode transconductance of the gm_res tails, and its
+       Nyquist plot encircles -1 once counter-clockwise, so the closed loop is stable; a 5 uA step
+       a side settles in 19.3 ns with 0.87% overshoot (design note Common-mode loops at ss, -40 C
+       with low passives). Ten mismatch samples of the ring bench there give five that grow, traced
+       to the mirror ratios of the gm_res bias (design note Damping at the crossed corners).
+     - `make crossed`, recorded in the README; crossed_corners on the pending list.
+   * - D5
+     - gm_res brought its lanes out in alphabetical order (8.1 fF from input to output, 11.8 fF
+       between the inputs, 20.4 fF between the outputs), the top channel gave V1p and V1n 4.2 and
+       20.2 fF to vdd and V2p and V2n 35.1 and 7.2 fF, the pairs were interleaved ABAB with a ring
+       round each finger, and each bank put all its p units left of all its n units.
+     - moderate
+     - Lanes mirrored with shields on both sides of every input and output, the top channel
+       ordered vss, v1p, vdd, v1n, vss, v2p, vdd, v2n, vss, tails and input pair ABBA in shared
+       guard rings with the end dummies inside (the pair in 16 fingers a side so that its parts are
+       equal), each bank's bits interleaved p and n about its centre, and the V2 capacitors moved
+       into the empty corner.
+     - layout/symmetry.py, run by `make core`, which fails the build on a p/n difference of 1 fF or
+       more (-0.71 fF on V1, -0.99 fF on V2, every bank half within 0.04 fF), with its tests in
+       tests/test_symmetry.py; DRC, LVS and the ring row of signoff/resonator.toml.
+   * - D6
+     - The planted fault that ties gm_res's input end dummies to their drains was caught partly
+       because the extraction gave the shorted dummy the whole cascode node's diffusion, 25 to
+       31 fF that are not in the drawing.
+     - moderate
+     - On the symmetric drawing the fault escapes the ring row at every corner, as extracted and
+       with the shorted dummies' junctions zeroed (29.4 to 39.5 dB). It stays in tests/faults as a
+       listed miss, and signoff/resonator.toml plants instead each input's guard tracks tied to
+       the cascode node it drives (21.8 fF from input to cascode node against 3.05 fF), which LVS
+       cannot see (design note Planted layout fault no longer caught by the ring row).
+     - The faults check of signoff/resonator.toml (ring row: decay -37.55, -37.78 and -36.16 dB
+       at tt, ss_cold and ff_hot with the fault, commit fa4e766).
