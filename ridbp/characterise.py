@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from ridbp import bench, coeffs
+from ridbp import coeffs, decks
 from ridbp.measure import MeasureError, _array
 
 PERIOD = coeffs.T
@@ -181,8 +181,8 @@ def settling(times, current, switch, final, start):
     share = (current - start) / (final - start)
     after = times >= switch
     span, fraction = times[after], share[after]
-    half = bench.edges(span, fraction, 0.5, True)
-    most = bench.edges(span, fraction, 0.9, True)
+    half = decks.edges(span, fraction, 0.5, True)
+    most = decks.edges(span, fraction, 0.9, True)
     if half.size == 0 or most.size == 0 or most[0] <= half[0]:
         raise MeasureError("the DAC current does not settle after its switch")
     tau = (most[0] - half[0]) / math.log(5)
@@ -238,7 +238,7 @@ def loop_filter_runs(environment, code, frequency):
         "wrdata filter_ac.dat v(v1p)-v(v1n) v(v2p)-v(v2n) v(yp)-v(yn)",
         ".endc",
     ]
-    body = bench.loop_filter(bench.code_sources("tune", code, 8), bench.QEN_CODE, bench.quiet_input(ac=True))
+    body = decks.loop_filter(decks.code_sources("tune", code, 8), decks.QEN_CODE, decks.quiet_input(ac=True))
     folder = environment.simulate("filter", body + "\n" + "\n".join(control))
 
     data = np.loadtxt(folder / "filter_ac.dat", ndmin=2)
@@ -259,7 +259,7 @@ def curve_runs(environment):
     Q-enhancement pair's negative conductance."""
     cells = "\n".join([
         "vdd vdd 0 {vdd}",
-        bench.reference_current(),
+        decks.reference_current(),
         "xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm vdd 0 bias",
         ".param amp=0.01",
 
@@ -286,7 +286,7 @@ def curve_runs(environment):
         # the Q-enhancement pair at its code, its nodes driven and its current measured
         "vqenhp qenhp mid sin(0 {amp} 50e6)",
         "vqenhn qenhn mid sin(0 {-amp} 50e6)",
-        bench.static_pins("qen", bench.QEN_CODE, 4),
+        decks.static_pins("qen", decks.QEN_CODE, 4),
         "xqenh qenhp qenhn qen0 qen1 qen2 qen3 ib_qenh vdd 0 qenh",
     ])
     control = [".control", "save v(inp) v(inn) v(outp) v(outn) v(nodep) v(noden) i(vheldp) i(vheldn) "
@@ -348,7 +348,7 @@ def timing_run(environment):
     drive = " ".join(points)
     body = "\n".join([
         "vdd vdd 0 {vdd}",
-        bench.reference_current(),
+        decks.reference_current(),
         "xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm vdd 0 bias",
         comparator_chain(start),
 
@@ -369,11 +369,11 @@ def timing_run(environment):
         ".endc",
     ])
     folder = environment.simulate("timing", body)
-    times, (clock, bit, one, two) = bench.read_vectors(folder / "timing.dat", 4)
+    times, (clock, bit, one, two) = decks.read_vectors(folder / "timing.dat", 4)
     half = environment.vdd / 2
 
-    rises = bench.edges(times, clock, half, True)
-    toggles = bench.edges(times, bit, half, None)
+    rises = decks.edges(times, clock, half, True)
+    toggles = decks.edges(times, bit, half, None)
     toggles = toggles[toggles > rises[0]]
     if rises.size < cycles - 1 or toggles.size < cycles - 3:
         raise MeasureError("the bit does not toggle each cycle in the timing run")
@@ -430,16 +430,16 @@ def comparator_run(environment):
         ".endc",
     ])
     folder = environment.simulate("comparator", body)
-    times, (clock, held, flop_clock) = bench.read_vectors(folder / "comparator.dat", 3)
+    times, (clock, held, flop_clock) = decks.read_vectors(folder / "comparator.dat", 3)
     half = environment.vdd / 2
-    rises = bench.edges(times, clock, half, True)
+    rises = decks.edges(times, clock, half, True)
     if rises.size < cycles:
         raise MeasureError("the comparator run shows too few clock edges")
     rises = rises[:cycles]
-    flop_edges = bench.edges(times, flop_clock, half, True)
+    flop_edges = decks.edges(times, flop_clock, half, True)
 
     # resolve time: clock edge to the SR latch's change
-    changes = bench.edges(times, held, half, None)
+    changes = decks.edges(times, held, half, None)
     resolve = []
     for group in range(len(SMALL_INPUTS)):
         found = []
@@ -484,7 +484,7 @@ def parameters(environment, code, frequency, quality):
     qenh_rate = rates["forward_rate"] * qenh_gm / resonator_gm
     bit_delay, dac_delay, dac_tau = timing_run(environment)
     decision = comparator_run(environment)
-    density = bench.noise_density(environment, code, frequency) * 1e-9
+    density = decks.noise_density(environment, code, frequency) * 1e-9
 
     return {
         "fs": coeffs.FS, "substeps": 64, **rates, "qenh_rate": qenh_rate, "qenh_limit": qenh_limit,

@@ -1,9 +1,8 @@
 import argparse
 import sys
 
-from ridbp import measure
-from ridbp.bench import trim as bench_trim
-from ridbp.bench import (QEN_CODE, ROOT, BenchError, Environment, code_alters, resonances,
+from ridbp import decks, measure
+from ridbp.decks import (QEN_CODE, ROOT, BenchError, Environment, code_alters, resonances,
                          code_sources, read_vectors, reference_current, static_pins)
 
 # gm_in's differential output resistance is 238 to 258 kohm at tt, ss_cold and ff_hot (its schematic,
@@ -60,7 +59,7 @@ def sweep(environment, name, codes, start, stop, points):
 
 def trim(environment):
     """Tuning code whose resonance of the resonator alone lies nearest fs/4, with its resonance and Q."""
-    return bench_trim(environment, sweep)
+    return decks.trim(environment, sweep)
 
 
 def ring(environment):

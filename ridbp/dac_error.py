@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ridbp import coeffs, inband
-from ridbp.bench import BAND, PERIOD, TARGET, TEST_AMPLITUDE, BenchError, Environment, edges, read_vectors
+from ridbp.decks import BAND, PERIOD, TARGET, TEST_AMPLITUDE, BenchError, Environment, edges, read_vectors
 from ridbp.measure import MeasureError, _array
 
 TONE = 50.146484375e6

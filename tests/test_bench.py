@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ridbp import bench, coeffs, measure
+from ridbp import bench, coeffs, decks, measure
 
 VDD = 1.8
 STEP = 0.05e-9
@@ -21,8 +21,8 @@ def ideal_bits(amplitude, count):
 
 
 def waveforms(bits, delay=0.3e-9, supply_ma=1.0, offsets=(0.010, -0.020)):
-    period = bench.PERIOD
-    start = bench.CLOCK_START
+    period = decks.PERIOD
+    start = decks.CLOCK_START
     times = np.arange(0, start + (bits.size + 1) * period, STEP)
     phase = (times - start) % period
     clock = np.where((times >= start) & (phase < period / 2), VDD, 0.0)
@@ -44,7 +44,7 @@ def figures(*args, **kwargs):
 
 
 def test_ideal_loop_meets_its_stf():
-    expected = abs(coeffs.signal_transfer(coeffs.TONE)) * bench.TEST_AMPLITUDE / coeffs.FULL_SCALE
+    expected = abs(coeffs.signal_transfer(coeffs.TONE)) * decks.TEST_AMPLITUDE / coeffs.FULL_SCALE
     found = figures(ideal_bits(expected, bench.CYCLES))
     assert found["tone_error_db"] < 0.3
     assert found["max_run"] <= 8
@@ -53,7 +53,7 @@ def test_ideal_loop_meets_its_stf():
 
 
 def test_half_amplitude_reads_six_decibels():
-    expected = abs(coeffs.signal_transfer(coeffs.TONE)) * bench.TEST_AMPLITUDE / coeffs.FULL_SCALE
+    expected = abs(coeffs.signal_transfer(coeffs.TONE)) * decks.TEST_AMPLITUDE / coeffs.FULL_SCALE
     found = figures(ideal_bits(expected / 2, bench.CYCLES))
     assert found["tone_signed_db"] == pytest.approx(-6.0, abs=0.5)
     assert found["tone_error_db"] == pytest.approx(6.0, abs=0.5)
@@ -70,18 +70,18 @@ def test_common_mode_errors_in_order():
 
 def test_stuck_bit_fails():
     bits = np.ones(bench.CYCLES)
-    with pytest.raises(bench.BenchError, match="never toggles"):
+    with pytest.raises(decks.BenchError, match="never toggles"):
         figures(bits)
 
 
 def test_short_record_fails():
-    with pytest.raises(bench.BenchError, match="clock edges"):
+    with pytest.raises(decks.BenchError, match="clock edges"):
         figures(ideal_bits(0.45, 300))
 
 
 def test_retiming_on_the_rising_edge_shows_in_the_delay():
     bits = ideal_bits(0.45, bench.CYCLES)
-    found = figures(bits, delay=-bench.PERIOD / 2 + 0.3e-9)
+    found = figures(bits, delay=-decks.PERIOD / 2 + 0.3e-9)
     assert found["loop_delay_t"] == pytest.approx(0.06, abs=0.02)
 
 
@@ -91,21 +91,3 @@ def test_mid_level_bit_fails():
     level[times > times[-1] - 100e-9] = VDD / 2
     with pytest.raises(measure.MeasureError, match="no valid level"):
         bench.modulator_figures(times, level, clock, one, two, supply, VDD)
-
-
-def test_environment_needs_signoff():
-    with pytest.raises(bench.BenchError, match="not run by signoff"):
-        bench.Environment({})
-
-
-def test_static_pins():
-    lines = bench.static_pins("tune", 0b101, 3).split("\n")
-    assert lines == ["rtune0 tune0 vdd 1k", "rtune1 tune1 0 1k", "rtune2 tune2 vdd 1k"]
-
-
-def test_edges_in_each_direction():
-    times = np.arange(6.0)
-    values = np.array([0.0, 2.0, 2.0, 0.0, 0.0, 2.0])
-    assert list(bench.edges(times, values, 1.0, rising=True)) == [0.5, 4.5]
-    assert list(bench.edges(times, values, 1.0, rising=False)) == [2.5]
-    assert list(bench.edges(times, values, 1.0, rising=None)) == [0.5, 2.5, 4.5]

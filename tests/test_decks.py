@@ -2,7 +2,10 @@ import pathlib
 import re
 import subprocess
 
+import numpy as np
 import pytest
+
+from ridbp import decks
 
 ROOT = pathlib.Path(__file__).parents[1]
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -191,3 +194,21 @@ def test_chain_offset_without_decision_prints_none(tmp_path, changes):
     figures, log = simulate(tmp_path, "chain_offset", CHAIN, chain(**changes))
     assert "offset_mv" not in figures
     assert "offset outside the 50 mV search range" in log
+
+
+def test_environment_needs_signoff():
+    with pytest.raises(decks.BenchError, match="not run by signoff"):
+        decks.Environment({})
+
+
+def test_static_pins():
+    lines = decks.static_pins("tune", 0b101, 3).split("\n")
+    assert lines == ["rtune0 tune0 vdd 1k", "rtune1 tune1 0 1k", "rtune2 tune2 vdd 1k"]
+
+
+def test_edges_in_each_direction():
+    times = np.arange(6.0)
+    values = np.array([0.0, 2.0, 2.0, 0.0, 0.0, 2.0])
+    assert list(decks.edges(times, values, 1.0, rising=True)) == [0.5, 4.5]
+    assert list(decks.edges(times, values, 1.0, rising=False)) == [2.5]
+    assert list(decks.edges(times, values, 1.0, rising=None)) == [0.5, 2.5, 4.5]
