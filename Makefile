@@ -11,12 +11,15 @@ CROSSED := ss_cold_passives_low,ff_hot_passives_high,ff_cold,ss_hot
 
 LEAVES := gm_in gm_res cmfb qenh capbank dac gm_sum strongarm srlatch bias
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
+KIT_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkinv_1
+KIT_NETLISTS := $(KIT_CELLS:%=build/netlists/%.spice)
 
 .PHONY: all netlists coeffs tran model spectrum crossed mismatch test clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(KIT_NETLISTS)
 
 # xschem needs a user folder even with an empty HOME, and runs started together need the memory undo
 build/netlists/%.spice: design/%.sch
@@ -24,6 +27,11 @@ build/netlists/%.spice: design/%.sch
 	cd design && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o ../build/netlists $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# the kit's flop and clock cells with junction areas, which the kit's own netlist leaves at zero
+$(KIT_NETLISTS): build/netlists/%.spice: $(KIT_LIBRARY) ridbp/kit_cells.py
+	@mkdir -p build/netlists
+	$(PYTHON) -m ridbp.kit_cells $(KIT_LIBRARY) $* $@
 
 build/python.stamp:
 	@mkdir -p build

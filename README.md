@@ -139,7 +139,10 @@ spectra as notch_swing_pct. The modulator bench runs the model on its own stimul
 prints agreement_db, the difference of the tone amplitudes.
 
 ridbp has no synthesised logic. The retiming flops and clock buffers are kit cells inside the
-analog top level, so there is no logic bench, OpenROAD flow or logic fault.
+analog top level, so there is no logic bench, OpenROAD flow or logic fault. The kit's SPICE gives
+their transistors no junction areas, so `make netlists` copies the three cells into build/netlists/
+with those that the project's own devices carry, and every bench simulates the copies (design note
+Junction areas of the kit cells).
 
 ## Results
 
@@ -336,7 +339,7 @@ user should expect.
 
 | target | what it does |
 |---|---|
-| netlists | xschem netlists of every leaf cell into build/netlists/ |
+| netlists | xschem netlists of every leaf cell into build/netlists/, and the kit's flop, clock buffer and inverter there with the junction areas of the project's own devices |
 | coeffs | the loop mapping at DELAY (default 0.58) |
 | tran | the modulator bench at CORNER, after netlists, model and core |
 | core | draws the resonator with layout/resonator.tcl into build/layout/ and extracts it through `signoff extract` |
@@ -390,7 +393,7 @@ Planted faults, each a patch applied to a copy:
 | design/ | xschem leaf cells with symbols, and the SPICE of the resonator and the top level |
 | layout/ | the Magic script that draws the resonator, and the script that renders its picture |
 | benches/ | ngspice decks of the block benches |
-| ridbp/ | the mapping, the command benches (trim search, notch, ring, modulator, spectrum, DAC error, the drawn resonator's ring) and the measurements |
+| ridbp/ | the mapping, the ngspice runner and the decks that the benches share (ridbp/decks.py), the command benches (trim search, notch, ring, modulator, spectrum, DAC error, the drawn resonator's ring), the kit cells with junction areas, and the measurements |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the runs outside CI: long records, crossed corners and mismatch |
 | tests/ | pytest tests, with project-written inputs in tests/cases/ and planted faults in tests/faults/ |
