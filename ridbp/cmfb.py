@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 from ridbp import measure
-from ridbp.bench import (QEN_CODE, BenchError, Environment, code_sources, quiet_input, read_vectors,
+from ridbp.decks import (QEN_CODE, BenchError, Environment, code_sources, quiet_input, read_vectors,
                          reference_current, static_pins, trim)
 from ridbp.netlist import NetlistError, split_gate
 from ridbp.post import read_columns

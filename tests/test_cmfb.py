@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from ridbp import cmfb
-from ridbp.bench import BenchError
+from ridbp.decks import BenchError
 from ridbp.measure import MeasureError
 from ridbp.netlist import NetlistError
 
