@@ -185,41 +185,44 @@ means of four phases by the present routine, whose ideal loop reads 54.34 dB on 
 ### Crossed corners
 
 `make crossed` runs the shortest bench of each block at the four crossings of sweeps/crossed.toml,
-without mismatch samples. The notch, ring, cmfb and noise benches hold the extracted resonator, and
-the block benches hold schematics. The table comes from `signoff sim sweeps/crossed.toml` with the
-benches of `make crossed`, run on commit 683b495 with QEN = 6 and two runs at a time (the cmfb bench
-at two crossings a run):
+without mismatch samples. The notch, ring and cmfb benches hold the extracted resonator, and the
+block benches hold schematics. The table comes from one run of `make crossed JOBS=4` on commit
+956128f, the symmetric drawing with QEN = 6. The target exits non-zero, because the cmfb bench
+gives no margin at ss_cold_passives_low.
 
 | bench | ss_cold_passives_low | ff_hot_passives_high | ff_cold | ss_hot | limit |
 |---|---|---|---|---|---|
 | process, supply, temperature, passives | ss, 1.71 V, -40 C, low | ff, 1.71 V, 85 C, high | ff, 1.89 V, -40 C, typical | ss, 1.71 V, 85 C, typical | |
-| notch offset, % (code) | -0.105 (240) | +0.173 (17) | +0.121 (106) | -0.060 (75) | -0.5 to 0.5 |
-| loop-filter Q at QEN = 6 | 475.4 | 76.7 | 85.2 | 151.2 | printed |
-| ring decay, dB | 11.84 | 69.90 | 63.62 | 37.09 | 0 at least |
-| CMFB phase margin, V1 and V2, deg | none given, see below | 60.12, 65.98 | 79.23, 69.40 | 73.01, 69.55 | 55 at least |
-| comparator resolve, +1 and -1 mV, ns | 0.75, 0.81 | 0.44, 0.49 | 0.38, 0.41 | 0.61, 0.68 | 1.5 at most |
+| notch offset, % (code) | -0.047 (230) | -0.128 (9) | -0.108 (98) | -0.028 (65) | -0.5 to 0.5 |
+| loop-filter Q at QEN = 6 | 716.1 | 76.5 | 84.0 | 163.1 | printed |
+| ring decay, dB | 7.90 | 69.42 | 64.47 | 34.28 | 0 at least |
+| CMFB phase margin, V1 and V2, deg | 77.70, none given | 62.18, 64.66 | 76.60, 68.80 | 71.59, 69.10 | 55 at least |
+| comparator resolve, +1 and -1 mV, ns | 0.76, 0.81 | 0.44, 0.49 | 0.38, 0.41 | 0.61, 0.68 | 1.5 at most |
 | gm_in IM3, worse sideband, dBc | -60.3 | -64.6 | -71.6 | -73.2 | -45 at most |
-| gm_res compression at 200 mV, % | -0.41 | 1.02 | 0.82 | 0.61 | 0.5 at most (project's own) |
+| gm_res compression at 200 mV, % | -0.37 | 1.02 | 0.82 | 0.63 | 0.5 at most (project's own) |
 
-The bank spans both crossings that the first review (F2) named, with codes 17 and 240 of 0 to 255.
+The bank spans both crossings that the first review (F2) named, with codes 9 and 230 of 0 to 255.
 An earlier run at QEN = 8 left the loop filter undamped at ss_cold_passives_low (Q = -3312, ring
 decay -1.51 dB), and the Q-enhancement code is now 6 (design note Damping at the crossed corners).
 
-At ss_cold_passives_low the return ratio of both common-mode loops starts at -180 degrees (-4271
-for V1 and -195 for V2 at 10 Hz), so the cmfb bench gives no margin there. Each opened loop has one
-right-half-plane pole, from the common-mode transconductance of the gm_res tails, which sit near
-triode at -40 C and which the replica bias cancels only in part. The closed loops are stable: each
-Nyquist plot encircles -1 once counter-clockwise, the unity crossings leave 78.75 and 73.66 degrees,
-and a common-mode step of 5 uA into each side settles within 2% in 18.1 ns (V1, 1.43% overshoot)
-and 19.9 ns (V2, 0.87%). The V2 loop shows the same pole at ss_cold (design notes Common-mode loops
-on the extraction and Common-mode loops at ss, -40 C with low passives).
+At ss_cold_passives_low the return ratio of the V2 common-mode loop starts at -180 degrees (-1462.5
+at 10 Hz), so the cmfb bench gives it no margin. The opened loop has one right-half-plane pole, from
+the common-mode transconductance of the gm_res tails, which sit near triode at -40 C and which the
+replica bias cancels only in part. The closed loops are stable: the Nyquist plot encircles -1 once
+counter-clockwise, the unity crossing leaves 73.9 degrees, and a common-mode step of 5 uA into each
+side settles within 2% in 19.3 ns with 0.87% overshoot. The bench holds the DAC with both switches
+of each pair on, the loop's mean state. With a held bit, as it first did, the V1 loop at this
+crossing and the V2 loop at ss_cold showed the same pole (design notes Common-mode loops on the
+extraction and Common-mode loops at ss, -40 C with low passives).
 
 Ten mismatch samples of the ring bench at ss_cold_passives_low (`signoff sim sweeps/crossed.toml
-ring --corner ss_cold_passives_low --samples 10 -j 2`, commit 7e52b4b) give decays of -26.39,
-28.83, 6.48, -1.76, -5.81, 32.72, 9.69 and 12.96 dB for samples 1 to 5, 7, 8 and 10. Samples 6
-and 9 have no value, because the bank cannot bring their resonance down to 50 MHz (56.3 and 53.2
-MHz at code 255). The crossing fails on the cmfb bench and under mismatch, and stands on the
-pending list, as does gm_res compression, which is pending at the sign-off corners too.
+ring notch --corner ss_cold_passives_low --samples 10 -j 3`, commit debcf9f) give decays of 0.88,
+-0.78, 14.53, 1.63, -5.57, -8.26, 2.09, -14.31, -1.09 and 12.61 dB for samples 1 to 10, so five
+grow, and sample 7 trims to code 255 with its notch 0.72% above fs/4. The same run at QEN = 5, in a
+copy outside the product, leaves three that grow. In copies of sample 8's deck its damping follows
+the mirror ratios of the gm_res bias (design note Damping at the crossed corners). The crossing
+fails on the cmfb bench and under mismatch, and stands on the pending list, as does gm_res
+compression, which is pending at the sign-off corners too.
 
 ### Mismatch
 
