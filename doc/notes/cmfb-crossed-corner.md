@@ -6,7 +6,7 @@ At ss, 1.71 V, -40 C with low resistors and capacitors the trim search picks cod
 symmetric drawing, and with QEN at 6 the return ratio of the V2 common-mode loop starts at -180
 degrees on the extraction, so the cmfb bench gives it no phase margin. `signoff sim
 sweeps/crossed.toml cmfb notch --corner ss_cold_passives_low,ff_hot_passives_high,ff_cold,ss_hot
---samples 0 -j 2` gives, with the DAC held at the loop's mean state:
+--samples 0 -j 2` on commit 71a7026 gives, with the DAC held at the loop's mean state:
 
 | loop | return ratio at 10 Hz | unity crossing | phase left at the crossing | encirclements of -1 | margin |
 |---|---|---|---|---|---|

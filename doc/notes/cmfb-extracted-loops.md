@@ -55,8 +55,8 @@ poles of the opened loop. The step is the direct check: it must settle in the fi
 
 The figures below come from `signoff sim signoff/ridbp.toml cmfb notch --corner tt,ss_cold,ff_hot
 --samples 0 -j 3` and `signoff sim sweeps/crossed.toml cmfb notch --corner CORNERS --samples 0 -j 2`
-on the symmetric drawing with the input pair in 16 fingers a side, on the extracted resonator with
-the other blocks as schematics.
+on commit debcf9f, the symmetric drawing with the input pair in 16 fingers a side, on the extracted
+resonator with the other blocks as schematics.
 
 | corner | code | V1 margin, deg | V2 margin, deg | V1 at 10 Hz | V2 at 10 Hz | V1 unity, MHz | V2 unity, MHz |
 |---|---|---|---|---|---|---|---|

@@ -39,8 +39,8 @@ gave two that grew (-9.4 and -7.8 dB) and two that trimmed to code 255, the top 
 ## Second failure
 
 Ten mismatch samples at ss_cold_passives_low with QEN = 6, from `signoff sim sweeps/crossed.toml
-ring notch --corner ss_cold_passives_low --samples 10 -j 3` on the symmetric drawing (extracted
-resonator, the other blocks as schematics), give five that grow, and one whose notch the bank
+ring notch --corner ss_cold_passives_low --samples 10 -j 3` on commit debcf9f, the symmetric drawing
+(extracted resonator, the other blocks as schematics), give five that grow, and one whose notch the bank
 cannot bring within 0.5% of fs/4. The same run at QEN = 5, in a copy outside the product, gives
 three that grow.
 
