@@ -75,25 +75,25 @@ parts of given finger counts.
 
 ## Results
 
-From `signoff run signoff/resonator.toml` on commit fa4e766, which ended SIGNOFF PASS:
+From `signoff run signoff/resonator.toml -j 3` on commit cbeb8b3, which ended SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | DRC, Magic full rules and KLayout deck | no violation |
 | LVS | match, 153 devices and 23 ports |
-| wiring capacitance (pex) | 5734 fF |
-| area | 85704 um2, 557 x 154 um |
-| ring decay with zero input, QEN = 6 | met at every corner, 44.78 to 56.67 dB (table below) |
-| planted fault | caught by the ring row at every corner (section Planted fault) |
+| wiring capacitance (pex) | 5743 fF |
+| area | 85983 um2 |
+| ring decay with zero input, QEN = 6 | met at every corner, 39.83 to 52.84 dB (table below) |
+| planted faults | 3 of 3 caught, the layout fault by the ring row at every corner (section Planted fault) |
 
 The ring row of signoff/resonator.limits.toml, from the ring bench of signoff/resonator.toml
 (`python3 -m ridbp.core ring`) on the extracted layout:
 
 | corner | code | Q | decay, dB |
 |---|---|---|---|
-| tt | 105 | 123.3 | 45.30 |
-| ss_cold | 62 | 97.6 | 56.67 |
-| ff_hot | 184 | 124.4 | 44.78 |
+| tt | 106 | 136.7 | 40.72 |
+| ss_cold | 62 | 104.8 | 52.84 |
+| ff_hot | 185 | 140.5 | 39.83 |
 
 The bench trims the code as ridbp.bench does (AC over the codes, resonance nearest 50 MHz), biases the
 resonator from the bias cell and a res_high_po reference, loads V1 with 300 kohm differential (more
@@ -102,22 +102,23 @@ mode, then kicks V2 with 10 fC and follows 200 resonance periods. Its Q is lower
 loop filter in the notch bench of signoff/ridbp.toml at ss_cold (note Resonator damping on the
 extracted layout).
 
-The notch bench of signoff/ridbp.toml (`signoff sim signoff/ridbp.toml notch --corner
-tt,ss_cold,ff_hot`, extracted resonator with the other blocks as schematics, same commit):
+The notch bench of signoff/ridbp.toml (`signoff sim signoff/ridbp.toml cmfb notch --corner
+tt,ss_cold,ff_hot --samples 0 -j 3` on commit debcf9f, the same drawing, extracted resonator with
+the other blocks as schematics):
 
 | corner | code | notch error | Q |
 |---|---|---|---|
-| tt | 79 | +0.207% | 108.2 |
-| ss_cold | 42 | -0.071% | 118.3 |
-| ff_hot | 151 | +0.087% | 94.1 |
+| tt | 80 | -0.105% | 118.8 |
+| ss_cold | 42 | -0.151% | 127.6 |
+| ff_hot | 152 | +0.022% | 103.1 |
 
 The balance of each pair, from layout/symmetry.py after `make core` (extracted wiring capacitance
 of each side and their difference, design note Unequal wiring on the two halves of the node pairs):
 
 | nets | p, fF | n, fF | p - n, fF |
 |---|---|---|---|
-| v1p, v1n | 615.32 | 616.05 | -0.73 |
-| v2p, v2n | 700.33 | 701.31 | -0.97 |
+| v1p, v1n | 616.42 | 617.13 | -0.71 |
+| v2p, v2n | 701.42 | 702.41 | -0.99 |
 | bank bits 0 to 7, p and n top plates, either bank | 2.52 to 158.44 | 2.56 to 158.45 | -0.04 to +0.04 |
 
 Each node carries about 88 fF more wiring than in the drawing of commit 7e52b4b, 65 fF of it in the
@@ -130,11 +131,12 @@ tests/faults/input_guarded_by_cascode_nodes.patch guards each input of gm_res wi
 drives instead of vss, on both sides of its track. LVS sees the same nets, but each input then
 couples to its own cascode node (21.8 fF against 3.05 fF), which delays the output current of gm_res
 and undoes the damping. With it the ring bench gives Q = -67.4, -73.4 and -76.2 and a decay of
--37.55, -37.78 and -36.16 dB at tt, ss_cold and ff_hot (extracted layout with the fault), and the
-ring row fails at every corner.
+-37.55, -37.78 and -36.16 dB at tt, ss_cold and ff_hot (extracted layout with the fault, commit
+fa4e766), and the ring row fails at every corner. On commit cbeb8b3, with the input pair in 16
+fingers a side, the faults check of the same run reads -36.24 to -38.01 dB.
 
 tests/faults/input_dummies_on_drains.patch, which ties the end dummies of the input pair to the drains
-beside them, is no longer caught: Q rises from 123.3 to 485.2 at tt and the decay stays at 11.36 dB,
+beside them, is no longer caught (commit fa4e766): Q rises from 123.3 to 485.2 at tt and the decay stays at 11.36 dB,
 and with the shorted dummies' junctions zeroed (the extraction gives them the cascode node's whole
 diffusion a second time) Q is 190.2 and the decay 29.41 dB. A capacitance from an input lane to an
 output lane does not move the ring row at all, since gf and gr are one cell used in opposite senses
