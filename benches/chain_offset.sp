@@ -40,6 +40,12 @@ xretime clkb q vss vss vdd vdd bit sky130_fd_sc_hd__dfxtp_1
 cbit bit 0 5f
 
 .control
+* gm_sum sets the comparator's input common mode, as in the loop
+op
+let level = (v(yp) + v(yn)) / 2
+echo "input_cm_v = $&level"
+destroy all
+
 save v(vdd) v(q) v(yp) v(yn)
 
 * gain from the shared input to the comparator input, from the settled summer output before the

@@ -9,10 +9,22 @@ vclock clock 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 xclockbuf clock vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xclockinv clock vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_1
 
-* input through 4 kohm each side at 1.2 V common mode
+* gm_sum biased as in the loop, with its inputs at the nodes' common mode, gives the loop's common
+* mode at the comparator input, and the first operating point sets vcommon to it. The bit, held low,
+* moves only the difference. Its own supply keeps its current out of supply_ua.
+vsumsupply sumsupply 0 {vdd}
+ebandgap bandgap 0 sumsupply 0 {0.8/vdd}
+xrref bandgap refsense 0 sky130_fd_pr__res_high_po_0p35 l=39.2 mult=1
+vrefsense refsense 0 0
+fref sumsupply iref vrefsense 1
+xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm sumsupply vss bias
+xsum vcm vcm vcm vcm vss sump sumn ib_sum sumsupply vss gm_sum
+
+* input through 4 kohm each side at that common mode
 * the sign alternates each cycle (+1, -1, +1, -1 mV at the edges at 2.5, 7.5, 12.5 and 17.5 ns)
-vinp sourcep 0 pwl(0 1.2005 5.5n 1.2005 5.55n 1.1995 10.5n 1.1995 10.55n 1.2005 15.5n 1.2005 15.55n 1.1995)
-vinn sourcen 0 pwl(0 1.1995 5.5n 1.1995 5.55n 1.2005 10.5n 1.2005 10.55n 1.1995 15.5n 1.1995 15.55n 1.2005)
+vcommon common 0 0
+vinp sourcep common pwl(0 0.5m 5.5n 0.5m 5.55n -0.5m 10.5n -0.5m 10.55n 0.5m 15.5n 0.5m 15.55n -0.5m)
+vinn sourcen common pwl(0 -0.5m 5.5n -0.5m 5.55n 0.5m 10.5n 0.5m 10.55n -0.5m 15.5n -0.5m 15.55n 0.5m)
 rinp sourcep inp 4k
 rinn sourcen inn 4k
 cinp inp 0 20f
@@ -25,6 +37,14 @@ xretime clkb q vss vss vdd vdd bit sky130_fd_sc_hd__dfxtp_1
 cbit bit 0 5f
 
 .control
+* the loop's common mode at the comparator input, kept in a shell variable across plots
+op
+let level = (v(sump) + v(sumn)) / 2
+set inputcommon = "$&level"
+echo "input_cm_v = $inputcommon"
+alter vcommon dc = $inputcommon
+destroy all
+
 save v(vdd) v(clk) v(clkb) v(q) v(bit) v(inp) v(inn) i(vvdd)
 tran 2p 22.5n
 let half = v(vdd)[0] / 2
@@ -67,9 +87,9 @@ else
   echo "no decision for -1 mV"
 end
 
-* kickback into the source over the last cycle, from the applied -1 mV and 1.2 V
+* kickback into the source over the last cycle, from the applied -1 mV and common mode
 let differential = v(inp) - v(inn) + 1m
-let common = (v(inp) + v(inn)) / 2 - 1.2
+let common = (v(inp) + v(inn)) / 2 - $inputcommon
 meas tran diffhigh max differential from=17.5n to=22.5n
 meas tran difflow min differential from=17.5n to=22.5n
 meas tran commonhigh max common from=17.5n to=22.5n

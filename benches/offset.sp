@@ -9,9 +9,20 @@ vclock clock 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 xclockbuf clock vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xclockinv clock vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_1
 
-* input through 4 kohm each side at 1.2 V common mode
+* gm_sum biased as in the loop, with its inputs at the nodes' common mode, gives the loop's common
+* mode at the comparator input, and the first operating point sets vcommon to it. The bit, held low,
+* moves only the difference. It has a supply of its own, as in the comparator bench.
+vsumsupply sumsupply 0 {vdd}
+ebandgap bandgap 0 sumsupply 0 {0.8/vdd}
+xrref bandgap refsense 0 sky130_fd_pr__res_high_po_0p35 l=39.2 mult=1
+vrefsense refsense 0 0
+fref sumsupply iref vrefsense 1
+xbias iref ib_gmin ib_gf ib_gr ib_cmfb ib_qenh ib_dac ib_sum vcm sumsupply vss bias
+xsum vcm vcm vcm vcm vss sump sumn ib_sum sumsupply vss gm_sum
+
+* input through 4 kohm each side at that common mode
 * the first edge decides a 100 mV input, the second the test input; the search sets both
-vcommon common 0 1.2
+vcommon common 0 0
 vinp sourcep common pwl(0 0 10n 0)
 vinn sourcen common pwl(0 0 10n 0)
 rinp sourcep inp 4k
@@ -26,6 +37,14 @@ xretime clkb q vss vss vdd vdd bit sky130_fd_sc_hd__dfxtp_1
 cbit bit 0 5f
 
 .control
+* the loop's common mode at the comparator input
+op
+let level = (v(sump) + v(sumn)) / 2
+set inputcommon = "$&level"
+echo "input_cm_v = $inputcommon"
+alter vcommon dc = $inputcommon
+destroy all
+
 save v(vdd) v(q)
 
 * binary search for the trip point, once after a high and once after a low decision

@@ -224,10 +224,12 @@ def read_echo(log, names):
 
 
 def loop_filter_runs(environment, code, frequency):
-    """AC of the loop filter around its resonance and its operating points with the bit held."""
+    """AC of the loop filter around its resonance, its operating points with the bit held, and the
+    comparator's input common mode as the mean of theirs."""
     start, stop = frequency * 0.94, frequency * 1.06
     held = ["let one = v(v1p) - v(v1n)", "let two = v(v2p) - v(v2n)", "let output = v(yp) - v(yn)",
-            'echo "one = $&one"', 'echo "two = $&two"', 'echo "output = $&output"']
+            "let common = (v(yp) + v(yn)) / 2",
+            'echo "one = $&one"', 'echo "two = $&two"', 'echo "output = $&output"', 'echo "common = $&common"']
     control = [
         ".control",
         "op", *held,
@@ -246,12 +248,18 @@ def loop_filter_runs(environment, code, frequency):
         raise MeasureError("filter_ac.dat holds no three complex responses")
     frequencies = data[:, 0]
     one, two, output = (data[:, 1 + 3 * k] + 1j * data[:, 2 + 3 * k] for k in range(3))
-    points = read_echo(folder / "filter.log", ("one", "two", "output"))
+    return (frequencies, one, two, output, *held_points(folder / "filter.log"))
+
+
+def held_points(log):
+    """(V1, V2, y) with the bit held low and high, and the mean common mode of yp and yn over both,
+    from the operating points that the loop-filter run echoed."""
+    points = read_echo(log, ("one", "two", "output", "common"))
     if any(len(values) != 2 for values in points.values()):
-        raise MeasureError("filter.log holds no two operating points")
+        raise MeasureError(f"{log.name} holds no two operating points")
     low = tuple(points[name][0] for name in ("one", "two", "output"))
     high = tuple(points[name][1] for name in ("one", "two", "output"))
-    return frequencies, one, two, output, low, high
+    return low, high, (points["common"][0] + points["common"][1]) / 2
 
 
 def curve_runs(environment):
@@ -393,8 +401,8 @@ def timing_run(environment):
     return bit_delay, float(np.mean(delays)), float(np.mean(constants))
 
 
-def comparator_run(environment):
-    """Resolve time at two small inputs, and the threshold ramped up and down."""
+def comparator_run(environment, common):
+    """Resolve time at two small inputs, and the threshold ramped up and down, at an input common mode."""
     start = 5e-9
     resolve_cycles = 4
     levels = []
@@ -414,11 +422,11 @@ def comparator_run(environment):
         "vdd vdd 0 {vdd}",
         comparator_chain(start),
 
-        # input at 1.2 V common mode through the summer's load resistance
+        # input at the loop's common mode through the summer's load resistance
         f"vdrive drive 0 pwl({' '.join(points)})",
         "ep sourcep common drive 0 0.5",
         "en sourcen common drive 0 -0.5",
-        "vcommon common 0 1.2",
+        f"vcommon common 0 {common:.6g}",
         "rp sourcep yp 4k",
         "rn sourcen yn 4k",
         "cp yp 0 20f",
@@ -469,7 +477,7 @@ def parameters(environment, code, frequency, quality):
 
     frequency and quality are the resonance and signed Q that the trim measured at that code.
     """
-    frequencies, one, two, output, low, high = loop_filter_runs(environment, code, frequency)
+    frequencies, one, two, output, low, high, common = loop_filter_runs(environment, code, frequency)
     rates = resonator_rates(fit_resonator(frequencies, 1.0, one, two), frequency, quality)
     sum1, sum2, lag = fit_summer(frequencies, one, two, output)
     dac1, dac2, step = dac_rates(rates, low, high)
@@ -483,7 +491,8 @@ def parameters(environment, code, frequency, quality):
     # the pair's conductance as a rate at V2, by its ratio to gf, whose rate the AC fit gives
     qenh_rate = rates["forward_rate"] * qenh_gm / resonator_gm
     bit_delay, dac_delay, dac_tau = timing_run(environment)
-    decision = comparator_run(environment)
+    decision = comparator_run(environment, common)
+    print(f"input_cm_v = {common:.4f}")
     density = decks.noise_density(environment, code, frequency) * 1e-9
 
     return {

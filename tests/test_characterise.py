@@ -157,6 +157,28 @@ def test_echo_must_hold_every_name(tmp_path):
         characterise.read_echo(log, ("three",))
 
 
+def test_held_points_in_order(tmp_path):
+    log = tmp_path / "filter.log"
+    log.write_text("one = 0.01\ntwo = -0.02\noutput = 0.03\ncommon = 1.10\n"
+                   "one = -0.04\ntwo = 0.05\noutput = -0.06\ncommon = 1.12\n")
+    low, high, common = characterise.held_points(log)
+    assert low == (0.01, -0.02, 0.03)
+    assert high == (-0.04, 0.05, -0.06)
+    assert common == pytest.approx(1.11, abs=1e-12)
+
+
+@pytest.mark.parametrize("text", [
+    "one = 0.01\ntwo = -0.02\noutput = 0.03\n" * 2,
+    "one = 0.01\ntwo = -0.02\noutput = 0.03\ncommon = 1.10\n" + "one = 0.01\ntwo = -0.02\noutput = 0.03\n",
+    "one = 0.01\ntwo = -0.02\noutput = 0.03\ncommon = 1.1O\n" * 2,
+], ids=["no_common_mode", "one_common_mode", "garbled_common_mode"])
+def test_held_points_need_both_common_modes(tmp_path, text):
+    log = tmp_path / "filter.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError):
+        characterise.held_points(log)
+
+
 @pytest.mark.parametrize("third, fifth", [(-0.2, -0.6), (0.05, 0.3)])
 def test_phase_terms_from_describing_function(third, fifth):
     phases = -0.003 + third * np.array(characterise.AMPLITUDES) ** 2 / 4 \

@@ -11,7 +11,8 @@ ROOT = pathlib.Path(__file__).parents[1]
 CASES = pathlib.Path(__file__).parent / "cases"
 FIGURE = re.compile(r"(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
-COMPARATOR = ["ideal_kit.spice", "ideal_srlatch.spice", "ideal_strongarm.spice"]
+COMPARATOR = ["ideal_kit.spice", "ideal_srlatch.spice", "ideal_strongarm.spice", "ideal_bias.spice",
+              "ideal_gm_sum.spice"]
 TRANSCONDUCTOR = ["ideal_kit.spice", "ideal_gm_res.spice"]
 STRONGARM = {
     "polarity": 1,
@@ -21,7 +22,9 @@ STRONGARM = {
     "delay_low": 0.3e-9,
     "kick": 0,
     "supply": 100e-6,
+    "least_common": 0,
 }
+SUMMER = {"sum_gain": 2.2, "sum_offset": 0, "direct": 0.053, "sum_common": 1.2}
 
 
 def simulate(folder, bench, cells, parameters):
@@ -49,7 +52,7 @@ def simulate(folder, bench, cells, parameters):
 
 
 def strongarm(**changes):
-    return {**STRONGARM, **changes}
+    return {**STRONGARM, **SUMMER, **changes}
 
 
 @pytest.mark.parametrize(
@@ -102,6 +105,34 @@ def test_kickback_from_input_current(tmp_path):
     assert figures["kickback_cm_mv"] == pytest.approx([0.2], abs=0.01)
 
 
+@pytest.mark.parametrize("common", [1.05, 1.35])
+def test_comparator_at_summer_common_mode(tmp_path, common):
+    # the kick reads 0.2 mV in common mode only if the inputs sit where the deck measures from
+    figures, _ = simulate(tmp_path, "comparator", COMPARATOR, strongarm(kick=0.1e-6, sum_common=common))
+    assert figures["input_cm_v"] == pytest.approx([common], abs=1e-4)
+    assert figures["kickback_cm_mv"] == pytest.approx([0.2], abs=0.01)
+    assert figures["resolve_ns"] == pytest.approx([0.3, 0.3], abs=0.005)
+
+
+@pytest.mark.parametrize("common", [1.05, 1.35])
+def test_offset_at_summer_common_mode(tmp_path, common):
+    figures, _ = simulate(tmp_path, "offset", COMPARATOR, strongarm(offset=3e-3, sum_common=common))
+    assert figures["input_cm_v"] == pytest.approx([common], abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx([3], abs=0.01)
+
+
+# a comparator that decides low below 0.6 V of input common mode, fed at 0.5 V and at 0.7 V
+@pytest.mark.parametrize("common, decides", [(0.5, False), (0.7, True)])
+def test_comparator_follows_summer_common_mode(tmp_path, common, decides):
+    parameters = strongarm(least_common=0.6, sum_common=common)
+    figures, log = simulate(tmp_path, "comparator", COMPARATOR, parameters)
+    assert ("resolve_ns" in figures) == decides
+    assert ("no decision for +1 mV" in log) != decides
+    figures, log = simulate(tmp_path, "offset", COMPARATOR, parameters)
+    assert ("offset_mv" in figures) == decides
+    assert ("offset outside the 50 mV search range" in log) != decides
+
+
 @pytest.mark.parametrize(
     "changes",
     [{"delay_high": 1, "delay_low": 1}, {"offset": 5e-3}, {"polarity": -1}],
@@ -132,7 +163,6 @@ def test_dead_transconductor_prints_no_drop(tmp_path):
 
 
 CHAIN = ["ideal_kit.spice", "ideal_srlatch.spice", "ideal_strongarm.spice", "ideal_gm_sum.spice"]
-SUMMER = {"sum_gain": 2.2, "sum_offset": 0, "direct": 0.053}
 
 
 def chain(**changes):
@@ -147,6 +177,13 @@ def test_chain_offset_of_known_summer(tmp_path, sum_offset):
     # both pairs take the input, and the direct path steps by twice its weight
     assert figures["gain_vv"] == pytest.approx([4.4], rel=1e-3)
     assert figures["direct_mv"] == pytest.approx([-106], abs=0.1)
+
+
+@pytest.mark.parametrize("common", [1.05, 1.35])
+def test_chain_offset_prints_summer_common_mode(tmp_path, common):
+    figures, _ = simulate(tmp_path, "chain_offset", CHAIN, chain(sum_common=common, sum_offset=5e-3))
+    assert figures["input_cm_v"] == pytest.approx([common], abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx([5], abs=0.05)
 
 
 @pytest.mark.parametrize("sum_gain", [1.1, 4.4])

@@ -119,7 +119,7 @@ model, modulator and spectrum benches each run their own.
 | dac1, dac2, direct | operating points of the loop filter with the bit held low and high |
 | sum1, sum2, sum_tau | AC from V1 and V2 to the comparator input in the same run |
 | bit_delay, dac_delay, dac_tau | the comparator, retiming flops, gm_sum and DAC as in the top level, with the bit toggling each cycle |
-| offset, hysteresis, resolve_1mv, regeneration_tau, latch_window | the comparator and flop with inputs of 1 mV and 0.1 mV, and a threshold ramp up and down |
+| offset, hysteresis, resolve_1mv, regeneration_tau, latch_window | the comparator and flop with inputs of 1 mV and 0.1 mV, and a threshold ramp up and down, at the common mode that gm_sum gives in the loop-filter run |
 | noise_density | the noise bench's .noise at the trimmed code, an estimate |
 
 The model has no term for a DAC charge that depends on earlier bits. The dac_error row measures

@@ -4,7 +4,7 @@
 
 benches/chain_offset.sp holds gm_sum, the StrongARM, the SR latch and the kit flop wired as in the modulator, with the clock buffered as there. V1 and V2 sit at vdd/2 and take the same differential input, each side through 1 kohm, which is about the impedance of the 3 pF node capacitance at fs/4. The direct path's bit comes from a kit inverter, so b is a full CMOS level as the flop gives it.
 
-The deck first measures the gain from the shared input to the comparator input (both pairs, about 4.5) from the settled summer output at +10 mV and -10 mV. It then finds the trip point by a binary search over plus and minus 50 mV, once with the bit high after a high decision and once with the bit low after a low decision, as the loop holds them. The direct path adds -p1 units for a high bit and +p1 units for a low one, so the mean of the two trip points leaves it out. offset_mv is that mean times the measured gain, so it is referred to the comparator input. The deck also prints the gain (gain_vv) and the step of the direct path at the comparator input (direct_mv). A trip point outside the search range for either bit prints no figure.
+The deck's first operating point prints the comparator's input common mode, the mean of gm_sum's outputs, as input_cm_v. The deck then measures the gain from the shared input to the comparator input (both pairs, about 4.5) from the settled summer output at +10 mV and -10 mV. It then finds the trip point by a binary search over plus and minus 50 mV, once with the bit high after a high decision and once with the bit low after a low decision, as the loop holds them. The direct path adds -p1 units for a high bit and +p1 units for a low one, so the mean of the two trip points leaves it out. offset_mv is that mean times the measured gain, so it is referred to the comparator input. The deck also prints the gain (gain_vv) and the step of the direct path at the comparator input (direct_mv). A trip point outside the search range for either bit prints no figure.
 
 tests/test_decks.py runs the deck on stand-in cells (tests/cases/ideal_gm_sum.spice with the stand-in comparator): a known offset of either sign and twice that offset, other gains and direct weights, the comparator's own offset added, offsets outside the range for one bit or both, a dead summer and an inverted or silent comparator.
 

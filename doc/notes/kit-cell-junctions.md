@@ -21,4 +21,6 @@ The DAC's delay after the bit and its settling time constant move by 1 ps or les
 
 The comparator bench with the kit cells alone changed (the earlier deck at 1.2 V common mode) resolves 1 mV in 0.483 and 0.527 ns at tt, 0.757 and 0.814 ns at ss_cold and 0.396 and 0.433 ns at ff_hot, against 0.481 and 0.526, 0.755 and 0.812, and 0.395 and 0.432 ns before. Its supply current rises from 50.5 to 52.7 uA at tt, since the clock buffer and the flop now charge their junctions.
 
-signoff accepts the copies in place of the kit's cells. The dac_error bench, which holds the flops and the inverter, gives -95.56 and -95.54 dB at tt (`signoff sim signoff/ridbp.toml dac_error --corner tt`, schematic), against -95.9 dB for both pairs in the sign-off run recorded under Results in the project's overview. The whole modulator was not run again with the copies, so its loop_delay_t (0.557 and 0.582 T at tt and ss_cold in that sign-off run) is expected to rise by about the same 0.007 and 0.011 T.
+signoff accepts the copies in place of the kit's cells. The dac_error bench, which holds the flops and the inverter, gives -95.56 and -95.54 dB at tt (`signoff sim signoff/ridbp.toml dac_error --corner tt`, schematic), against -95.9 dB for both pairs in the sign-off run recorded under Results in the project's overview.
+
+The whole modulator at ss_cold with the copies and the comparator characterised at the loop's common mode (design note Comparator input common mode) measures a loop delay of 0.592 T to the flop output, against 0.582 T in that sign-off run, a rise of 0.010 T (50 ps), close to the 56 ps that the timing run gives. The same run gives a tone 0.21 dB from its signal-transfer value, a longest run of 7, common-mode errors of 17.4 and 4.0 mV at V1 and V2, and 0.079 dB between the model and the transistors (`signoff sim signoff/ridbp.toml modulator --corner ss_cold`, extracted resonator), against 0.19 dB, 7, 17.4 and 4.1 mV and 0.042 dB in that sign-off run, and draws 3.13 mW. The modulator was not run again at tt or ff_hot.
