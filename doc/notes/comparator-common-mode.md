@@ -42,4 +42,4 @@ The chain_offset row (`signoff sim signoff/ridbp.toml chain_offset --corner tt,s
 
 ## Open
 
-A copy of benches/chain_offset.sp whose gm_sum takes ib_sum from the bias cell and the reference current, as in the comparator bench, puts the comparator input at the loop's common mode within 1 mV at each corner. Over the same 30 seeds it gives a sigma of 3.86, 4.15 and 3.73 mV at tt, ss_cold and ff_hot (`signoff sim CONFIG chain_bias --corner tt,ss_cold,ff_hot --samples 30 -j 2` on a working configuration holding the copy, schematic), and its direct step spreads more (sigma 1.99 mV against 0.86 mV at tt). The added bias cell changes which mismatch draw each device of the deck receives, so the lower figure may come from other samples rather than from the bias. The row keeps the fixed feed until a copy of the old deck with an idle bias cell added, which changes the draws alone, tells the two apart.
+A copy of benches/chain_offset.sp whose gm_sum takes ib_sum from the bias cell and the reference current, as in the comparator bench, puts the comparator input at the loop's common mode: 1.197 and 1.110 V without mismatch at tt and ss_cold, and sample means within 3 mV of the offset bench's at each corner. Over the same 30 seeds it gives a sigma of 3.86, 4.15 and 3.73 mV at tt, ss_cold and ff_hot (`signoff sim CONFIG chain_bias --corner tt,ss_cold,ff_hot --samples 30 -j 2` on a working configuration holding the copy, schematic), and its direct step spreads more (sigma 1.99 mV against 0.86 mV at tt). The added bias cell changes which mismatch draw each device of the deck receives, so the lower figure may come from other samples rather than from the bias. A copy of the old deck with an idle bias cell added, which changes the draws and leaves the circuit, gives 4.85 mV at tt over the same 30 seeds (`signoff sim CONFIG chain_idle --corner tt --samples 30 -j 2`, schematic), against 6.32 mV. The draws alone move the figure by about a quarter, so 30 samples cannot tell what the bias feed does to it. The row keeps the fixed feed until a larger sample, or the deck's operating point over many seeds as in the design note Offset of gm_sum with the comparator, settles it.
