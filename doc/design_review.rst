@@ -263,3 +263,18 @@ here with the fixes that followed them.
        cannot see (design note Planted layout fault no longer caught by the ring row).
      - The faults check of signoff/resonator.toml (ring row: decay -37.55, -37.78 and -36.16 dB
        at tt, ss_cold and ff_hot with the fault, commit fa4e766).
+   * - D7
+     - The kit's flop, clock buffer and inverter were simulated with zero junction areas, so the
+       loop delay and the model's bit delay left out 50 to 65 ps at ss_cold. The comparator
+       benches held their input common mode at 1.2 V, where the loop puts 1.11 V at ss_cold. The
+       README's results came after the ports, start-up, coefficients and model sections.
+     - minor
+     - `make netlists` writes copies of the three kit cells with the junction areas of the
+       project's own devices (W times 0.29 um), which every bench simulates; the clock edge to
+       the bit grows by 32.9 ps at tt and 56.2 ps at ss_cold (design note Junction areas of the
+       kit cells). The comparator and offset decks and the characterisation take the input
+       common mode from gm_sum biased as in the loop, 1.197, 1.110 and 1.288 V at tt, ss_cold and
+       ff_hot (design note Comparator input common mode). The README opens with the
+       design, the block diagram and the results.
+     - tests/test_kit_cells.py; the resolve, offset and chain_offset rows, which print the
+       common mode they used (input_cm_v); the modulator bench's loop_delay_t.
