@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from ridbp import decks, measure
-from ridbp.decks import (QEN_CODE, ROOT, BenchError, Environment, code_alters, resonances,
+from ridbp.decks import (QEN_CODE, ROOT, BenchError, Environment,
                          code_sources, read_vectors, reference_current, static_pins)
 
 # gm_in's differential output resistance is 238 to 258 kohm at tt, ss_cold and ff_hot (its schematic,
@@ -44,17 +44,8 @@ def resonator(tune_lines, stimulus):
 
 def sweep(environment, name, codes, start, stop, points):
     """Resonance and Q of V2 against a current into V1 at each code, from one AC run."""
-    control = [".control"]
-    for code in codes:
-        control += [code_alters("tune", code, 8, environment.vdd),
-                    f"ac lin {points} {start} {stop}",
-                    f"wrdata {name}_{code}.dat v(v2p)-v(v2n)",
-                    "destroy all"]
-    control.append(".endc")
     stimulus = "iacp 0 v1p dc 0 ac 0.5u\niacn 0 v1n dc 0 ac 0.5u 180"
-    folder = environment.simulate(name, resonator(code_sources("tune", codes[0], 8), stimulus) + "\n"
-                                  + "\n".join(control))
-    return resonances(folder, name, codes)
+    return decks.sweep(environment, name, codes, start, stop, points, lambda tune_lines: resonator(tune_lines, stimulus))
 
 
 def trim(environment):

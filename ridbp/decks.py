@@ -187,8 +187,11 @@ def quiet_input(ac=False):
     return input_pair(f"dc {INPUT_COMMON_MODE}", f"dc {INPUT_COMMON_MODE}")
 
 
-def sweep(environment, name, codes, start, stop, points):
-    """Resonance and Q of the loop filter at each code, from one AC run."""
+def sweep(environment, name, codes, start, stop, points, circuit=None):
+    """Resonance and Q at each code, from one AC run of circuit(tune_lines), the loop filter by default."""
+    if circuit is None:
+        def circuit(tune_lines):
+            return loop_filter(tune_lines, QEN_CODE, quiet_input(ac=True))
     control = [".control"]
     for code in codes:
         control += [code_alters("tune", code, 8, environment.vdd),
@@ -196,8 +199,7 @@ def sweep(environment, name, codes, start, stop, points):
                     f"wrdata {name}_{code}.dat v(v2p)-v(v2n)",
                     "destroy all"]
     control.append(".endc")
-    body = loop_filter(code_sources("tune", codes[0], 8), QEN_CODE, quiet_input(ac=True)) + "\n" + "\n".join(control)
-    folder = environment.simulate(name, body)
+    folder = environment.simulate(name, circuit(code_sources("tune", codes[0], 8)) + "\n" + "\n".join(control))
     return resonances(folder, name, codes)
 
 
