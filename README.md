@@ -408,6 +408,11 @@ Planted faults, each a patch applied to a copy:
 | qenh_degeneration_shorted | the Q-enhancement degeneration resistor shorted by a label slip in the schematic | LVS of the drawn resonator |
 | input_guarded_by_cascode_nodes | each input of gm_res guarded by the cascode node it drives instead of by vss, in the layout | ring row of the drawn resonator |
 
+tests/faults/input_dummies_on_drains.patch, the end dummies of the gm_res input pair tied to the
+drains beside them, is a listed miss on the pending list. The symmetric drawing no longer lets the
+ring row catch it, and signoff/resonator.toml no longer plants it (design note Planted layout fault
+no longer caught by the ring row).
+
 ## Layout of the repository
 
 | folder | contents |
