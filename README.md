@@ -49,61 +49,52 @@ driver edge within a period, so the charge that a period delivers does not depen
 
 ## Results
 
-The tables below come from the clean-clone `.ci/run` on commit 96dbaea, with an empty HOME, which
+The tables below come from the clean-clone `.ci/run` on commit 781f317, with an empty HOME, which
 ran `signoff run signoff/ridbp.toml` and `signoff run signoff/resonator.toml`. Rows marked extracted
 hold the drawn resonator's extraction with the other blocks as schematics, rows marked schematic
 hold only schematics, and rows marked model come from the real-number model with its parameters
 from block simulations at the same corner. The margin is the distance from the worst corner to the
 limit. The input-referred noise is an estimate from .noise, because ngspice has no periodic noise
-analysis and its devices are silent in transient. doc/datasheet.md gives the same run, with the
-long records below, as a datasheet.
+analysis and its devices are silent in transient. doc/datasheet.md gives the same run as a
+datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
-| notch offset from fs/4, % (code) | -0.5 to 0.5 | -0.063 (89) | -0.136 (50) | -0.030 (162) | 0.36 | extracted |
-| loop-filter Q at QEN = 6 (notch bench) | printed | 121.4 | 116.0 | 106.2 | plan's 200 missed | extracted |
-| ring decay with zero input, dB | 0 at least | 45.80 | 47.94 | 52.41 | 45.8 dB | extracted |
-| ring decay, 10 mismatch samples at tt, dB | 0 at least | 17.25 to 69.38 | | | 17.3 dB | extracted |
-| tone from its signal-transfer value, 512-cycle Hann DFT, dB | 1.5 at most | 0.19 | 0.19 | 0.49 | 1.01 dB | extracted |
+| notch offset from fs/4, % (code) | -0.5 to 0.5 | -0.105 (80) | -0.151 (42) | +0.022 (152) | 0.35 | extracted |
+| loop-filter Q at QEN = 6 (notch bench) | printed | 118.8 | 127.6 | 103.1 | plan's 200 missed | extracted |
+| ring decay with zero input, dB | 0 at least | 46.81 | 43.68 | 53.85 | 43.7 dB | extracted |
+| ring decay, 10 mismatch samples at tt, dB | 0 at least | 19.65 to 55.81 | | | 19.7 dB | extracted |
+| tone from its signal-transfer value, 512-cycle Hann DFT, dB | 1.5 at most | 0.17 | 0.20 | 0.48 | 1.02 dB | extracted |
 | longest run of equal bits | 8 at most | 7 | 7 | 7 | 1 | extracted |
-| output common mode from vdd/2, V1 and V2, mV | 50 at most | 10.4, 3.8 | 17.4, 4.1 | 5.8, 16.8 | 32.6 mV | extracted |
-| power, mW | 7.5 at most | 3.79 | | | 3.71 mW | extracted |
-| input-referred noise at the trimmed code (estimate from .noise), nV/rtHz | stretch, no limit | 109.4 | 101.7 | 112.6 | | extracted |
+| output common mode from vdd/2, V1 and V2, mV | 50 at most | 10.5, 3.4 | 17.5, 3.5 | 5.7, 16.5 | 32.5 mV | extracted |
+| power, mW | 7.5 at most | 3.80 | | | 3.70 mW | extracted |
+| CMFB phase margin, V1 and V2 loops, deg | 55 at least | 75.2, 68.8 | 75.8, 71.6 | 74.8, 66.2 | 11.2 deg | extracted |
+| input-referred noise at the trimmed code (estimate from .noise), nV/rtHz | stretch, no limit | 109.8 | 101.8 | 112.9 | | extracted |
 | gm_in IM3 at 100 mV per tone, dBc | -45 at most, stretch -55 | -73.2 | -69.7 | -66.4 | 21.4 dB | schematic |
-| CMFB phase margin, V1 and V2 loops, deg | 55 at least | 71.8, 67.4 | 75.7, 73.3 | 60.4, 60.0 | 5.0 deg | schematic |
-| comparator resolves 1 mV, +1 and -1 mV, ns | 1.5 at most | 0.48, 0.53 | 0.75, 0.81 | 0.40, 0.43 | 0.69 ns | schematic |
-| comparator offset sigma, 30 samples at tt, mV | 8 at most | 2.45 | | | 5.55 mV | schematic |
+| comparator resolves 1 mV, +1 and -1 mV, ns | 1.5 at most | 0.48, 0.53 | 0.78, 0.83 | 0.38, 0.42 | 0.67 ns | schematic |
+| comparator offset sigma, 30 samples at tt, mV | 8 at most | 2.51 | | | 5.49 mV | schematic |
 | gm_sum with the comparator, offset sigma, 30 samples at tt, mV | 8 at most (project's own) | 6.32 | | | 1.68 mV | schematic |
-| DAC intersymbol interference, % | -0.5 to 0.5 (project's own) | -0.18 | +0.05 | -0.22 | 0.28 | schematic |
-| DAC charge error at the loop's bits, in band, V1 and V2, dB | -70 at most (project's own) | -95.9, -95.9 | -97.3, -97.3 | -81.5, -81.6 | 11.5 dB | schematic |
-| gm_res compression at 200 mV, % | 0.5 at most (project's own) | 0.745 | 0.086 | 0.807 | missed by 0.31 | schematic |
-| SNDR at -6 dBFS, five tones, dB | 46 at least, stretch 52 | 51.08 to 54.43 | 50.60 to 53.04 | 51.36 to 51.72 | 4.60 dB | model |
-| notch at working swing, frequency of least in-band noise from fs/4, % | -0.5 to 0.5 (project's own) | -0.181 | -0.151 | -0.227 | 0.27 | model |
-| model against transistors, in-band tone amplitude, dB | 1 at most | 0.110 | 0.042 | 0.097 | 0.89 dB | model and extracted |
+| DAC intersymbol interference, % | -0.5 to 0.5 (project's own) | -0.14 | +0.14 | -0.22 | 0.28 | schematic |
+| DAC charge error at the loop's bits, in band, V1 and V2, dB | -70 at most (project's own) | -95.6, -95.5 | -96.3 | -91.6, -91.5 | 21.5 dB | schematic |
+| gm_res compression at 200 mV, % | 0.5 at most (project's own) | 0.743 | 0.125 | 0.806 | missed by 0.31 | schematic |
+| SNDR at -6 dBFS, five tones, dB | 46 at least, stretch 52 | 50.87 to 54.72 | 51.05 to 52.00 | 50.37 to 52.86 | 4.37 dB | model |
+| notch at working swing, frequency of least in-band noise from fs/4, % | -0.5 to 0.5 (project's own) | -0.239 | -0.134 | -0.166 | 0.26 | model |
+| model against transistors, in-band tone amplitude, dB | 1 at most | 0.054 | 0.083 | 0.032 | 0.92 dB | model and extracted |
 
-The CMFB row above comes from the bench as it stood on commit 96dbaea, on schematic leaves at code 89.
-The cmfb bench now opens both loops on the extraction at each corner's own code, with the loop's
-next stages as loads. On commit 683b495 it gives 77.78 and 69.35 degrees at tt and 77.25 and 66.94
-degrees at ff_hot. At ss_cold V1 has 78.02 degrees, and the return ratio of the V2 loop starts at
--180 degrees, so the row has no value there and stands on the pending list (design note
-Common-mode loops on the extraction).
+The modulator bench measures a loop delay of 0.565, 0.592 and 0.551 T at tt, ss_cold and ff_hot,
+with the kit's flop, clock buffer and inverter now simulated with junction areas. The compression
+row stands on the pending list with its reason and three recorded attempts, and the run ends
+SIGNOFF OPEN with 19 of 20 rows met. It catches its three planted faults: the model fault gives
+38.4 dB at worst on the sndr row. The cmfb bench opens both loops on the extraction at each
+corner's own code, with the DAC held at the loop's mean state (design note Common-mode loops on the
+extraction). The transistors' long records below come from an earlier drawing of the resonator.
 
-The modulator bench measures a loop delay of 0.557, 0.582 and 0.547 T at tt, ss_cold and ff_hot.
-The compression row stands on the pending list with its reason, and the run ends SIGNOFF OPEN with
-19 of 20 rows met. It catches its three planted faults: the model fault gives 38.9 dB at worst on the
-sndr row. The DAC charge error is worst at ff_hot, where 0.051% rms of a bit's charge is left after
-the fit against 0.015% at tt. The SNDR row judges the model, and the transistors' long records, averaged
-over four input phases, lie within 1.03 dB of the model at every corner (section Long records).
-
-`signoff run signoff/resonator.toml` on the drawn resonator alone (commit fa4e766) gives zero DRC
-errors in Magic's full rules and in the kit's KLayout deck, an LVS match (153 devices, 23 ports),
-85704 um2 (557 x 154 um) and 5734 fF of wiring, and a ring decay of 45.30, 56.67 and 44.78 dB at tt,
-ss_cold and ff_hot (extracted, limit 0 dB at least), and ends SIGNOFF PASS. Its planted layout fault
-is caught by the ring row at every corner. The table above comes from the drawing before its node
-pairs were drawn symmetrically. On the present drawing the notch bench of signoff/ridbp.toml gives
-codes 79, 42 and 151, notch errors of +0.207, -0.071 and +0.087% and Q of 108.2, 118.3 and 94.1 at
-tt, ss_cold and ff_hot (extracted resonator, the other blocks as schematics), and the other rows
-marked extracted have not been run again.
+`signoff run signoff/resonator.toml` on the drawn resonator alone gives zero DRC errors in Magic's
+full rules and in the kit's KLayout deck, an LVS match (153 devices, 23 ports), 85983 um2 and 5743 fF
+of wiring, and a ring decay of 40.72, 52.84 and 39.83 dB at tt, ss_cold and ff_hot (extracted, limit
+0 dB at least), and ends SIGNOFF PASS. It catches its three planted faults, the layout fault by the
+ring row at every corner. The node pairs are drawn symmetrically, with extracted p/n differences of
+-0.71 fF on V1 and -0.99 fF on V2 (layout/README.md).
 
 ### Long records
 
@@ -152,6 +143,11 @@ pattern does with the phase. Every record keeps its tone within 0.49 dB of its s
 value and its runs within 7. The notch, the vertex of a parabola fitted to one record's noise over
 2 MHz, lies within 0.86% of fs/4 on transistors, a figure that a 2048-bit record resolves only to a
 few tenths of a percent.
+
+These records predate the symmetric drawing of the resonator, its input pair in 16 fingers a side,
+the kit cells with junction areas and the comparator benches at the loop's common mode. `make
+spectrum` has not been run on the present sources, whose twelve runs take 80 to 90 minutes of one
+core each.
 
 The earlier records of the circuit before the shunt follower (commit a178670, one phase, the
 former routine) were taken in another build folder and are not in this one, so they were not
@@ -389,13 +385,13 @@ signoff/resonator.limits.toml carries unchanged. The last line of each run is it
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending with
 its reason. CI (`.ci/run`) builds the netlists, runs the tests, draws the resonator, prints the
 pending list and runs both sign-offs at once, printing each log when its run ends.
-On commits 0417b25 and 5572d4d a whole `.ci/run` on a clean clone (HOME empty) passed in 39.8 and
-36.4 minutes on 8 otherwise idle cores, against the 30 minutes that CI aims at. On commit 96dbaea,
-which adds the dac_error bench at three corners of about 8 minutes each, it passed (exit 0) in 130
-minutes while twelve long records and a `make tran` shared the same 8 cores, so that run's time
-says nothing of CI's. On commit bc5f3a7, with the same circuit, a clean-clone `.ci/run` on 8 idle
-cores passed in 44.3 minutes, its ridbp rows taking 33.2 minutes and its faults 8.5, with the same
-figures as the tables above.
+On commit 781f317 a whole `.ci/run` on a clean clone (HOME empty, CI=true) passed (exit 0) in 21.8
+minutes on 8 otherwise idle cores, against the 30 minutes that CI aims at, with 120 minutes of CPU
+(user and system). Its ridbp rows took 15.4 minutes and its faults 4.5, while the resonator's
+sign-off ran beside them. The modulator and DAC error benches now start first, so that they no
+longer form the tail of the run. On commit bc5f3a7, with the benches in their former order and the
+cmfb bench a deck, the same run took 44.3 minutes, its ridbp rows 33.2 and its faults 8.5. On a
+machine with two cores the same CPU time needs about an hour, within CI's 120 minutes.
 
 Planted faults, each a patch applied to a copy:
 
