@@ -348,12 +348,10 @@ machine two commands do all the set-up and work:
 `make tran` installs the Python packages it needs, netlists the leaf cells with xschem into
 build/netlists/, builds the model, draws and extracts the resonator, and runs the modulator bench
 through `signoff sim` on the extraction, with the model's block runs beside the transient for its
-agreement figure. `CORNER=ss_cold` or `CORNER=ff_hot` selects another corner. In a fresh clone with
-an empty HOME, `make tran` on the sources of commit 6547c45 took 22 minutes of CPU and printed the same figures as
-the sign-off run at tt. That run shared the machine with a sign-off and twelve long records and
-took 56 minutes. In a fresh clone of commit f406e57 on an idle machine, again with an empty HOME, it
-ran to the same figures in 10.7 minutes, most of it the modulator's transient, which is what a new
-user should expect.
+agreement figure. `CORNER=ss_cold` or `CORNER=ff_hot` selects another corner. In a fresh clone of
+commit 24fd793 on an idle machine, with an empty HOME, `make tran` ran in 5.2 minutes and printed the
+same figures as the sign-off run at tt (tone 0.17 dB from its signal-transfer value, longest run 7,
+3.80 mW, agreement 0.054 dB), which is what a new user should expect.
 
 | target | what it does |
 |---|---|
