@@ -386,8 +386,9 @@ pending list and runs both sign-offs at once, printing each log when its run end
 On commit 781f317 a whole `.ci/run` on a clean clone (HOME empty, CI=true) passed (exit 0) in 21.8
 minutes on 8 otherwise idle cores, against the 30 minutes that CI aims at, with 120 minutes of CPU
 (user and system). Its ridbp rows took 15.4 minutes and its faults 4.5, while the resonator's
-sign-off ran beside them. The modulator and DAC error benches now start first, so that they no
-longer form the tail of the run. On commit bc5f3a7, with the benches in their former order and the
+sign-off ran beside them. The modulator and DAC error benches are now listed first in
+signoff/ridbp.toml. The three modulator runs then started first and ended after 6.5 minutes, and
+the DAC error runs started 11 minutes into the rows and took 3.7 minutes. On commit bc5f3a7, with the benches in their former order and the
 cmfb bench a deck, the same run took 44.3 minutes, its ridbp rows 33.2 and its faults 8.5. On a
 machine with two cores the same CPU time needs about an hour, within CI's 120 minutes.
 
