@@ -125,14 +125,20 @@ def nearest_code(sweep, target):
     return min(sorted(sweep), key=lambda code: abs(sweep[code] - target))
 
 
-def unity_crossing(frequencies, ratio):
-    """Frequency and unwrapped phase in degrees of a return ratio at its first unity crossing."""
-    frequencies = _array(frequencies, "frequencies", 3)
+def _response(frequencies, ratio, minimum):
+    """Frequencies and complex return ratio of one loop, checked against each other."""
+    frequencies = _array(frequencies, "frequencies", minimum)
     ratio = np.asarray(ratio, dtype=complex)
     if ratio.shape != frequencies.shape:
         raise MeasureError("frequencies and return ratio differ in length")
     if not np.all(np.isfinite(ratio)):
         raise MeasureError("the return ratio holds a value that is not finite")
+    return frequencies, ratio
+
+
+def unity_crossing(frequencies, ratio):
+    """Frequency and unwrapped phase in degrees of a return ratio at its first unity crossing."""
+    frequencies, ratio = _response(frequencies, ratio, 3)
     magnitude = np.abs(ratio)
     if magnitude[0] <= 1:
         raise MeasureError("the loop gain is below one at the lowest frequency")
@@ -171,12 +177,7 @@ def encirclements(frequencies, ratio, largest_turn=30.0):
     axis, end below a magnitude of 0.5, so that the closing arc cannot reach -1, and be sampled so
     densely that 1 + T turns by less than largest_turn degrees from one point to the next.
     """
-    frequencies = _array(frequencies, "frequencies", 20)
-    ratio = np.asarray(ratio, dtype=complex)
-    if ratio.shape != frequencies.shape:
-        raise MeasureError("frequencies and return ratio differ in length")
-    if not np.all(np.isfinite(ratio)):
-        raise MeasureError("the return ratio holds a value that is not finite")
+    frequencies, ratio = _response(frequencies, ratio, 20)
     if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
         raise MeasureError("frequencies must be positive and rise")
     start = abs(np.degrees(np.angle(ratio[0])))
