@@ -171,7 +171,7 @@ Review of the drawn core and the model
 
 The second and third landings were read as netlists, layout, extraction and waveforms, with long
 transistor records at input phases that the project had not run, single blocks replaced by ideal
-ones in copies of the deck, and the DAC alone driven by the loop's own bits. D1 to D7 are entered
+ones in copies of the deck, and the DAC alone driven by the loop's own bits. D1 to D8 are entered
 here with the fixes that followed them.
 
 .. list-table::
@@ -278,3 +278,9 @@ here with the fixes that followed them.
        design, the block diagram and the results.
      - tests/test_kit_cells.py; the resolve, offset and chain_offset rows, which print the
        common mode they used (input_cm_v); the modulator bench's loop_delay_t.
+   * - D8
+     - The documents omitted that a held tuning code loses the notch over temperature, that small
+       inputs lock the bit, the tone rows' input level, and bit's load.
+     - minor
+     - Stated in the datasheet and the README.
+     - ridbp/datasheet.py.

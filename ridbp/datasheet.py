@@ -30,6 +30,9 @@ NETLISTS = ("schematic", "configured", "layout")
 # figures that hold the model against the transistors
 COMPARED = ("modulator.agreement_db",)
 
+# the modulator bench's tone, at which the tone and run rows are judged
+TEST_TONE = f"{20 * math.log10(bench.TEST_AMPLITUDE / coeffs.FULL_SCALE):.0f} dBFS at {coeffs.TONE / 1e6:.6f} MHz"
+
 LABELS = {
     "notch": "notch offset from fs/4",
     "im3": "gm_in IM3 at 100 mV peak differential per tone",
@@ -39,10 +42,10 @@ LABELS = {
     "resolve": "comparator resolves 1 mV, +1 and -1 mV",
     "offset": "comparator offset sigma, untrimmed",
     "ring": "ring decay with zero input",
-    "tone_tt": "tone from its signal-transfer value, 512-cycle Hann DFT, typical",
-    "runs_tt": "longest run of equal bits, typical",
-    "tone": "tone from its signal-transfer value, 512-cycle Hann DFT",
-    "runs": "longest run of equal bits",
+    "tone_tt": f"tone of {TEST_TONE} from its signal-transfer value, 512-cycle Hann DFT, typical",
+    "runs_tt": f"longest run of equal bits with a tone of {TEST_TONE}, typical",
+    "tone": f"tone of {TEST_TONE} from its signal-transfer value, 512-cycle Hann DFT",
+    "runs": f"longest run of equal bits with a tone of {TEST_TONE}",
     "power": "power at 1.8 V and 27 C",
     "sndr": "SNDR in the 1 MHz band at -6 dBFS, worst of five tones",
     "sndr_stretch": "SNDR in the 1 MHz band at -6 dBFS, worst of five tones",
@@ -60,9 +63,11 @@ PORTS = [
     ("inp, inn", "input", "IF input, common mode 0.9 V, full scale 200 mV peak differential"),
     ("clk", "input", "200 MHz CMOS clock, 50% duty"),
     ("iref", "input", "20 uA reference current, a fixed voltage across res_high_po in the receiver"),
-    ("tune0 to tune7", "static input", "resonator tuning code, written after power-up from all ones"),
+    ("tune0 to tune7", "static input", "resonator tuning code, chosen by the trim search at the operating temperature "
+     "and supply, chosen again when the temperature moves, and written after power-up from all ones"),
     ("qen0 to qen3", "static input", f"Q-enhancement code, {bench.QEN_CODE} at every corner"),
-    ("bit", "output", "retimed bitstream, valid after the falling clock edge"),
+    ("bit", "output", "retimed bitstream, valid after the falling clock edge, into the modulator bench's load of 5 fF, "
+     "with a larger load buffered next to the macro"),
 ]
 
 CONDITIONS = [
@@ -72,7 +77,8 @@ CONDITIONS = [
     ("reference current, iref", "20 uA", "follows res_high_po, so that full scale tracks the degeneration"),
     ("input common mode", "0.9 V", "through a 100 ohm differential source in the benches"),
     ("full scale", "200 mV peak differential", "0 dBFS, a sine of amplitude 1 in the +1 and -1 bitstream"),
-    ("tuning code, tune", "static", "one code a part, chosen at its corner by the trim search"),
+    ("tuning code, tune", "static", "chosen by the trim search at the operating temperature and supply, and again "
+     "when the temperature moves"),
     ("Q-enhancement code, qen", "static", f"{bench.QEN_CODE} at every corner"),
 ]
 
@@ -830,6 +836,15 @@ def build(options):
         "back only over milliseconds, and until then the notch sits about 1% high (design note Tuning bank "
         "nodes behind off switches).",
         "",
+        "The trim search picks the code whose loop-filter resonance lies nearest fs/4. Nothing in the macro "
+        "tracks temperature, so at a held code the notch follows the temperature, and one code does not hold it "
+        "within 0.5% of fs/4 over -40 to 85 C.",
+        "",
+        "Inside the macro bit also drives one of the DAC's two switch drivers and the direct path of gm_sum, "
+        "while its complement drives only the other driver. A load on bit delays one driver against the other, "
+        "so the equal charge of both edges and the delay window of 0.52 to 0.70 T hold only for a light load "
+        "such as the 5 fF of the modulator bench.",
+        "",
         "## Operating conditions",
         "",
         *table(["quantity", "value", "note"], CONDITIONS),
@@ -845,6 +860,9 @@ def build(options):
         "drawn resonator's extraction with the other blocks as schematics.",
         "",
         *results,
+        "",
+        f"The tone and run rows are judged with a tone of {TEST_TONE}, and the run limit holds at that level. "
+        "At and below about -40 dBFS the loop can settle to a constant bit (section Curves).",
         "",
         f"From `signoff run signoff/ridbp.toml` on commit {label} ({known}), which ended SIGNOFF {ridbp.verdict}. "
         + inputs_sentence(ridbp.report),
@@ -981,8 +999,11 @@ def curves_section(label, records, notch_source):
     return lines + [
         "![SNDR against level](sndr-level.png)", "",
         f"SNDR against input level at each corner, model ({RECORD} cycles, one tone, {run}). Circles mark the peak "
-        "and the cross the specification's 46 dB at -6 dBFS. Below about -40 dBFS the one-bit loop falls into idle "
-        "patterns whose tones lie in the band, and the ideal loop of H(z) does the same: it gives "
+        "and the cross the specification's 46 dB at -6 dBFS. At and below about -40 dBFS the loop can settle to a "
+        "constant output bit, and the input tone is then lost. With zero input the output is a constant bit. Once "
+        "the resonator's ring has decayed, a constant bit holds the comparator input at half a unit of its own "
+        "sign, as the prototype's gain at DC is 1/2, and an input too small to swing the resonator past that "
+        "half unit cannot leave this state. The ideal loop of H(z) gives a constant bit with zero input too, and "
         f"{idle_sndr(-45):.1f} dB at -45 dBFS on the same tone and record.", "",
         "![NTF and STF](ntf-stf.png)", "",
         f"NTF and STF computed from the coefficient mapping at the design delay of {DELAY:.2f} T, with the NTF that "

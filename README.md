@@ -64,8 +64,8 @@ datasheet.
 | loop-filter Q at QEN = 6 (notch bench) | printed | 118.8 | 127.6 | 103.1 | plan's 200 missed | extracted |
 | ring decay with zero input, dB | 0 at least | 46.81 | 43.68 | 53.85 | 43.7 dB | extracted |
 | ring decay, 10 mismatch samples at tt, dB | 0 at least | 19.65 to 55.81 | | | 19.7 dB | extracted |
-| tone from its signal-transfer value, 512-cycle Hann DFT, dB | 1.5 at most | 0.17 | 0.20 | 0.48 | 1.02 dB | extracted |
-| longest run of equal bits | 8 at most | 7 | 7 | 7 | 1 | extracted |
+| tone of -6 dBFS at 50.390625 MHz from its signal-transfer value, 512-cycle Hann DFT, dB | 1.5 at most | 0.17 | 0.20 | 0.48 | 1.02 dB | extracted |
+| longest run of equal bits with a tone of -6 dBFS at 50.390625 MHz | 8 at most | 7 | 7 | 7 | 1 | extracted |
 | output common mode from vdd/2, V1 and V2, mV | 50 at most | 10.5, 3.4 | 17.5, 3.5 | 5.7, 16.5 | 32.5 mV | extracted |
 | power, mW | 7.5 at most | 3.80 | | | 3.70 mW | extracted |
 | CMFB phase margin, V1 and V2 loops, deg | 55 at least | 75.2, 68.8 | 75.8, 71.6 | 74.8, 66.2 | 11.2 deg | extracted |
@@ -88,6 +88,10 @@ SIGNOFF OPEN with 19 of 20 rows met. It catches its three planted faults: the mo
 38.4 dB at worst on the sndr row. The cmfb bench opens both loops on the extraction at each
 corner's own code, with the DAC held at the loop's mean state (design note Common-mode loops on the
 extraction). The transistors' long records below come from an earlier drawing of the resonator.
+
+The tone and run rows are judged with the modulator bench's tone of -6 dBFS at 50.390625 MHz, and
+the run limit holds at that level. At and below about -40 dBFS the loop can settle to a constant
+bit and lose the input tone, as the datasheet describes under Curves.
 
 `signoff run signoff/resonator.toml` on the drawn resonator alone gives zero DRC errors in Magic's
 full rules and in the kit's KLayout deck, an LVS match (153 devices, 23 ports), 85983 um2 and 5743 fF
@@ -246,9 +250,18 @@ since the model was added.
 | inp, inn | input | IF input, common mode 0.9 V, full scale 200 mV peak differential |
 | clk | input | 200 MHz CMOS clock, 50% duty |
 | iref | input | 20 uA reference current into the IP, a fixed voltage across res_high_po in the receiver |
-| tune0 to tune7 | static input | resonator tuning code, chosen at each corner by the trim search, written after power-up from all ones |
+| tune0 to tune7 | static input | resonator tuning code, chosen by the trim search at the operating temperature and supply, chosen again when the temperature moves, and written after power-up from all ones |
 | qen0 to qen3 | static input | Q-enhancement code, 6 at every corner |
-| bit | output | retimed bitstream, valid after the falling clock edge |
+| bit | output | retimed bitstream, valid after the falling clock edge, into the modulator bench's load of 5 fF, with a larger load buffered next to the macro |
+
+The trim search picks the code whose loop-filter resonance lies nearest fs/4. Nothing in the macro
+tracks temperature, so at a held code the notch follows the temperature, and one code does not
+hold it within 0.5% of fs/4 over -40 to 85 C.
+
+Inside the macro bit also drives one of the DAC's two switch drivers and the direct path of gm_sum,
+while its complement drives only the other driver. A load on bit delays one driver against the
+other, so the equal charge of both edges and the delay window of 0.52 to 0.70 T (section
+Coefficients) hold only for a light load such as the 5 fF of the modulator bench.
 
 ## Start-up
 

@@ -26,11 +26,15 @@ The bit reaches the DAC half a period after the sampling edge, plus the flop's c
 | inp, inn | input | IF input, common mode 0.9 V, full scale 200 mV peak differential |
 | clk | input | 200 MHz CMOS clock, 50% duty |
 | iref | input | 20 uA reference current, a fixed voltage across res_high_po in the receiver |
-| tune0 to tune7 | static input | resonator tuning code, written after power-up from all ones |
+| tune0 to tune7 | static input | resonator tuning code, chosen by the trim search at the operating temperature and supply, chosen again when the temperature moves, and written after power-up from all ones |
 | qen0 to qen3 | static input | Q-enhancement code, 6 at every corner |
-| bit | output | retimed bitstream, valid after the falling clock edge |
+| bit | output | retimed bitstream, valid after the falling clock edge, into the modulator bench's load of 5 fF, with a larger load buffered next to the macro |
 
 The tuning code must be written after the supply has settled, starting from all ones. A bank node behind a switch that is off while the supply rises is carried up with the resonator node and leaks back only over milliseconds, and until then the notch sits about 1% high (design note Tuning bank nodes behind off switches).
+
+The trim search picks the code whose loop-filter resonance lies nearest fs/4. Nothing in the macro tracks temperature, so at a held code the notch follows the temperature, and one code does not hold it within 0.5% of fs/4 over -40 to 85 C.
+
+Inside the macro bit also drives one of the DAC's two switch drivers and the direct path of gm_sum, while its complement drives only the other driver. A load on bit delays one driver against the other, so the equal charge of both edges and the delay window of 0.52 to 0.70 T hold only for a light load such as the 5 fF of the modulator bench.
 
 ## Operating conditions
 
@@ -42,7 +46,7 @@ The tuning code must be written after the supply has settled, starting from all 
 | reference current, iref | 20 uA | follows res_high_po, so that full scale tracks the degeneration |
 | input common mode | 0.9 V | through a 100 ohm differential source in the benches |
 | full scale | 200 mV peak differential | 0 dBFS, a sine of amplitude 1 in the +1 and -1 bitstream |
-| tuning code, tune | static | one code a part, chosen at its corner by the trim search |
+| tuning code, tune | static | chosen by the trim search at the operating temperature and supply, and again when the temperature moves |
 | Q-enhancement code, qen | static | 6 at every corner |
 
 The results below are taken at these corners:
@@ -67,10 +71,10 @@ Each row is the specification's, or the project's own where marked. The source c
 | comparator resolves 1 mV, +1 and -1 mV | 1.5 at most | 0.4834, 0.5283 | 0.7762, 0.8332 | 0.3778, 0.4151 | ns | schematic |
 | comparator offset sigma, untrimmed | 8 at most | 2.508 (sigma of 30 samples) |  |  | mV | schematic |
 | ring decay with zero input | 0 at least | 46.81 | 43.68 | 53.85 | dB | extracted resonator |
-| tone from its signal-transfer value, 512-cycle Hann DFT, typical | 1.5 at most | 0.1735 |  |  | dB | extracted resonator |
-| longest run of equal bits, typical | 8 at most | 7 |  |  | count | extracted resonator |
-| tone from its signal-transfer value, 512-cycle Hann DFT | 1.5 at most | 0.1735 | 0.1976 | 0.484 | dB | extracted resonator |
-| longest run of equal bits | 8 at most | 7 | 7 | 7 | count | extracted resonator |
+| tone of -6 dBFS at 50.390625 MHz from its signal-transfer value, 512-cycle Hann DFT, typical | 1.5 at most | 0.1735 |  |  | dB | extracted resonator |
+| longest run of equal bits with a tone of -6 dBFS at 50.390625 MHz, typical | 8 at most | 7 |  |  | count | extracted resonator |
+| tone of -6 dBFS at 50.390625 MHz from its signal-transfer value, 512-cycle Hann DFT | 1.5 at most | 0.1735 | 0.1976 | 0.484 | dB | extracted resonator |
+| longest run of equal bits with a tone of -6 dBFS at 50.390625 MHz | 8 at most | 7 | 7 | 7 | count | extracted resonator |
 | power at 1.8 V and 27 C | 7.5 at most | 3.799 |  |  | mW | extracted resonator |
 | SNDR in the 1 MHz band at -6 dBFS, worst of five tones | 46 at least | 50.87 to 54.72 (5 values) | 51.05 to 52 (5 values) | 50.37 to 52.86 (5 values) | dB | model |
 | SNDR in the 1 MHz band at -6 dBFS, worst of five tones | 52 at least (stretch) | 50.87 to 54.72 (5 values), missed | 51.05 to 52 (5 values), missed | 50.37 to 52.86 (5 values), missed | dB | model |
@@ -82,6 +86,8 @@ Each row is the specification's, or the project's own where marked. The source c
 | ring decay with zero input, mismatch samples | 0 at least (project's own) | 19.65 to 55.81 (10 samples) |  |  | dB | extracted resonator |
 | gm_sum with the comparator, offset sigma at the comparator input | 8 at most (project's own) | 6.32 (sigma of 30 samples) |  |  | mV | schematic |
 | in-band DAC charge error at the loop's own bit pattern, after every linear term over eight periods and every transition term over seven are removed, referred to the charge of one bit value | -70 at most (project's own) | -95.56, -95.54 | -96.29 | -91.55, -91.46 | dB | schematic |
+
+The tone and run rows are judged with a tone of -6 dBFS at 50.390625 MHz, and the run limit holds at that level. At and below about -40 dBFS the loop can settle to a constant bit (section Curves).
 
 From `signoff run signoff/ridbp.toml` on commit 781f317 (the commit given to make datasheet as RUN, by default the one checked out when it was built), which ended SIGNOFF OPEN. The 24 input files that its report lists are unchanged in the tree that built this datasheet.
 
@@ -158,7 +164,7 @@ Output spectrum at tt, model (65536 cycles, sign-off run on commit 781f317). No 
 
 ![SNDR against level](sndr-level.png)
 
-SNDR against input level at each corner, model (65536 cycles, one tone, sign-off run on commit 781f317). Circles mark the peak and the cross the specification's 46 dB at -6 dBFS. Below about -40 dBFS the one-bit loop falls into idle patterns whose tones lie in the band, and the ideal loop of H(z) does the same: it gives -2.7 dB at -45 dBFS on the same tone and record.
+SNDR against input level at each corner, model (65536 cycles, one tone, sign-off run on commit 781f317). Circles mark the peak and the cross the specification's 46 dB at -6 dBFS. At and below about -40 dBFS the loop can settle to a constant output bit, and the input tone is then lost. With zero input the output is a constant bit. Once the resonator's ring has decayed, a constant bit holds the comparator input at half a unit of its own sign, as the prototype's gain at DC is 1/2, and an input too small to swing the resonator past that half unit cannot leave this state. The ideal loop of H(z) gives a constant bit with zero input too, and -2.7 dB at -45 dBFS on the same tone and record.
 
 ![NTF and STF](ntf-stf.png)
 
