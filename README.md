@@ -55,8 +55,8 @@ hold the drawn resonator's extraction with the other blocks as schematics, rows 
 hold only schematics, and rows marked model come from the real-number model with its parameters
 from block simulations at the same corner. The margin is the distance from the worst corner to the
 limit. The input-referred noise is an estimate from .noise, because ngspice has no periodic noise
-analysis and its devices are silent in transient. doc/datasheet.md gives the same run as a
-datasheet.
+analysis and its devices are silent in transient. The same run on a clean clone of commit 91f61bf
+gave every figure of these tables again, and doc/datasheet.md gives that run as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
@@ -403,7 +403,10 @@ sign-off ran beside them. The modulator and DAC error benches are now listed fir
 signoff/ridbp.toml. The three modulator runs then started first and ended after 6.5 minutes, and
 the DAC error runs started 11 minutes into the rows and took 3.7 minutes. On commit bc5f3a7, with the benches in their former order and the
 cmfb bench a deck, the same run took 44.3 minutes, its ridbp rows 33.2 and its faults 8.5. On a
-machine with two cores the same CPU time needs about an hour, within CI's 120 minutes.
+machine with two cores the same CPU time needs about an hour, within CI's 120 minutes. On commit
+91f61bf, whose circuits and benches are those of 781f317, the same run on 8 otherwise idle cores
+passed in 40.2 minutes, its ridbp rows taking 30.6 minutes, its faults 7.3 and each modulator run
+15. A lone modulator bench at tt then took 7.8 minutes of wall time on the same machine.
 
 Planted faults, each a patch applied to a copy:
 
