@@ -364,7 +364,9 @@ through `signoff sim` on the extraction, with the model's block runs beside the 
 agreement figure. `CORNER=ss_cold` or `CORNER=ff_hot` selects another corner. In a fresh clone of
 commit 24fd793 on an idle machine, with an empty HOME, `make tran` ran in 5.2 minutes and printed the
 same figures as the sign-off run at tt (tone 0.17 dB from its signal-transfer value, longest run 7,
-3.80 mW, agreement 0.054 dB), which is what a new user should expect.
+3.80 mW, agreement 0.054 dB), which is what a new user should expect. In a clone of commit 1ad8eda,
+emptied with `git clean -xdf` and run with an empty HOME, it printed the same figures in 8.3 minutes
+on a machine where the modulator bench alone takes 7.8.
 
 | target | what it does |
 |---|---|
@@ -403,10 +405,12 @@ sign-off ran beside them. The modulator and DAC error benches are now listed fir
 signoff/ridbp.toml. The three modulator runs then started first and ended after 6.5 minutes, and
 the DAC error runs started 11 minutes into the rows and took 3.7 minutes. On commit bc5f3a7, with the benches in their former order and the
 cmfb bench a deck, the same run took 44.3 minutes, its ridbp rows 33.2 and its faults 8.5. On a
-machine with two cores the same CPU time needs about an hour, within CI's 120 minutes. On commit
-91f61bf, whose circuits and benches are those of 781f317, the same run on 8 otherwise idle cores
-passed in 40.2 minutes, its ridbp rows taking 30.6 minutes, its faults 7.3 and each modulator run
-15. A lone modulator bench at tt then took 7.8 minutes of wall time on the same machine.
+machine with two cores the same CPU time needs about an hour, within CI's 120 minutes. On commits
+91f61bf and 1ad8eda, whose circuits and benches are those of 781f317, the same run on 8 otherwise
+idle cores passed in 40.2 and 39.0 minutes, its ridbp rows taking 30.6 and 28.4 minutes, its faults
+7.3 and 8.2, and each modulator run 14 to 15. The second ran beside ../shared and compared the lock.
+`signoff sim signoff/ridbp.toml modulator --corner tt` alone then took 7.8 minutes of wall time on
+the same machine.
 
 Planted faults, each a patch applied to a copy:
 
